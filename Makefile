@@ -1,0 +1,45 @@
+# Geosyn build
+
+COSIM_DIR := build/cosim
+COSIM_RTL := rtl/cal_logic.sv rtl/geosyn_cal.sv
+
+# Keep the build independent of the caller's compiler settings and cache
+unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
+
+.PHONY: all cosim test loop clean
+
+all: cosim
+
+# Run the tests and every sign-off configuration
+test: cosim
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	python3 -m geosyn.bench_times build/signoff/geosyn/spec doc/bench_times.md || status=1; \
+	exit $$status
+
+# Run the whole loop at typical and plot its lock transient
+loop: cosim
+	signoff sim signoff/geosyn.toml loop --corner tt --samples 0
+	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (schematic)"
+
+cosim: $(COSIM_DIR)/cal_logic.so
+
+# Build the library from a fresh folder with relative source paths, so that
+# it comes out byte for byte the same wherever the project is checked out.
+# vlnggen names its output after a .v source and writes .so for .sv files,
+# so the file is renamed. Verilator gives a reset that is low from time zero
+# no edge, so --x-initial-edge applies the asynchronous reset at the start.
+$(COSIM_DIR)/cal_logic.so: $(COSIM_RTL) Makefile
+	@echo "Verilating cal_logic into $(COSIM_DIR)"
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice -n vlnggen -- -Wall --x-initial-edge --top-module cal_logic $(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+	@echo "Built $@"
+
+clean:
+	rm -rf $(COSIM_DIR)

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was read for failures before the first circuit was drawn. The table
+keeps each finding with the case that breaks it, its fix, and the test or run
+that shows the fix. The figures of the plan column come from phase-domain and
+timing calculations, not from transistors. The status column gives what the
+project's own runs show today, with the run that made each figure.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - Phase margin below 50 degrees: the specification's working point
+       (CH = C/12) gives 39 degrees at typical, and the first plan
+       (R 58 kohm, C 7 pF) 45 to 48 degrees at the worst corner with the
+       sampling delay, 0.1 pF of wiring and the V2I pole.
+     - Serious
+     - R 45 kohm, C 15 pF, CH 0.25 pF, 60 degrees nominal and 54 at the
+       worst combination. Ko is taken through the replica loop and the model
+       carries the V2I pole.
+     - ``model.phase_margin_deg`` at every corner.
+     - Not built yet: the phase-domain model comes in a later part, so the
+       row is pending. The filter values are in ``ip/loop_filter.spice``.
+   * - 2
+     - Lock budget did not close: counts of 5.5 to 6 T and a lock counted at
+       the start of its 10 cycles gave 3.1 to 3.6 us at ff_cold.
+     - Serious
+     - Counts of at most 4.5 T, lock counted at the end of its 10 cycles, and
+       a fast gear (4 Ip, R/2) for 16 cycles after closure.
+     - ``loop.lock_time_us`` at every corner and over mismatch, with
+       ``cal_end_us`` beside it.
+     - STATUS_2
+   * - 3
+     - The V2I input cannot reach the bottom of the window: at ss_cold,
+       1.62 V the window starts at 0.56 V, below a plain nfet's threshold.
+     - Serious
+     - Low-threshold input that conducts over the whole window.
+     - ``trim.span_margin_pct`` at ss over 10 samples, with Ko at both
+       window ends.
+     - STATUS_3
+   * - 4
+     - Count grain and ties: one synchroniser for both counters made the sum
+       always even (grain 4.2%), and the residual reached 8.1%.
+     - Serious
+     - A synchroniser on each counter's own clk edge (grain 2.1%), ties to
+       the higher code.
+     - The logic's own bench (codes at boundaries and ties), and the loop's
+       lock time at the slow corners over mismatch.
+     - Built in ``rtl/geosyn_cal.sv``. The self-checking logic bench comes
+       later and is pending. A tie of sums 47 and 49 was run in Icarus only.
+   * - 5
+     - Hand-over at closure: the divider's first output came on VCO edge 1 or
+       4 instead of 8, and a 25 ns down pulse pulled vctrl towards ground.
+     - Serious
+     - div_run rises on a falling clk edge, the divider's reset state gives
+       its first rise on the 8th clk rise, and en rises at the ref falling
+       edge.
+     - ``divider`` bench prints ``first_edge``; ``loop`` prints
+       ``first_error_ns``.
+     - STATUS_5
+   * - 6
+     - The ring does not start by itself in a noiseless simulator, and an
+       unguarded first count reads a stopped ring.
+     - Serious
+     - One named device makes the ring asymmetric, and a count below 24
+       repeats, at most four times.
+     - ``startup.vco_start_ns`` at every corner, and a late-start case of
+       the logic.
+     - STATUS_6
+   * - 7
+     - Park not settled at the first count: a 10 kohm Thevenin source through
+       a transmission gate left vctrl 71 to 145 mV low.
+     - Minor
+     - A 2.5 kohm divider onto vcap, on only while park, time constant at
+       most 60 ns with C.
+     - ``loop`` prints ``park_error_mv``.
+     - STATUS_7
+   * - 8
+     - Ripple budget over 8 mV: 80 ps of pump offset and 0.5 fC of switch
+       charge gave 10.2 mV at ff.
+     - Serious
+     - Net charge at most 1.2 fC a cycle: skew at most 20 ps, mismatch at
+       most 3%, switch charge at most 0.3 fC.
+     - ``loop.ripple_mv`` at every corner and over mismatch; the ``pump``
+       bench prints skew and charge.
+     - STATUS_8
+   * - 9
+     - Static phase error budget left out the pump offset and the settling
+       tail, and summed to 174 ps at ss_hot.
+     - Serious
+     - Pump offset at most 30 ps, input skew at most 50 ps, and a 5 us run so
+       that the last 20 cycles lie well past lock.
+     - ``loop.phase_error_ps`` at every corner and over mismatch.
+     - STATUS_9
+   * - 10
+     - CI time: ngspice's TMAX defaults to TSTEP, about 14 minutes a loop run.
+     - Serious
+     - Explicit TMAX on every transient, two mismatch samples at each slow
+       corner.
+     - Each bench's time, recorded in ``doc/bench_times.md``.
+     - STATUS_10
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 11
+     - The fast gear's proportional kick leaves the pump's and the V2I's
+       range. At 1.62 V, with a first error of 3.1 ns, 80 uA into 22.5 kohm
+       and 0.35 pF moves vctrl by about 0.59 V, and the divider's release on
+       a clk edge can add half a VCO period. The linear lock figure then no
+       longer holds.
+     - Serious
+     - To be chosen: fast-gear current, R and CH that keep vctrl in range at
+       the worst first error, checked by the transistor loop at forced
+       residuals of +6% and -6%.
+     - ``loop`` at every corner (``first_error_ns`` and the vctrl excursion
+       after closure), and forced-residual loop runs.
+     - STATUS_11
+   * - 12
+     - The first count can include the VCO's start-up. With rst_n at 250 ns
+       and a ring reaching 90% of its frequency at 400 ns, a first window at
+       327 ns reads about 25, above the repeat threshold, and clears the
+       trim MSB wrongly.
+     - Serious
+     - The first window opens no earlier than 4 T after rst_n rises (a wait
+       of three whole ref cycles after the synchroniser), the ring must be
+       within 1% of its frequency by then, and the wait is counted in the
+       lock budget.
+     - The goal ``cal_cosim.first_window_ns`` at least 205.76 ns, at every
+       corner, and ``startup.vco_start_ns``.
+     - STATUS_12

@@ -1,0 +1,78 @@
+* Charge pump, source-switched
+
+.subckt cp up upb dn dnb fast fastb out ibias vdd vss
+
+* take the reference from ibias
+XMref vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from ibias, drain near the diode voltage
+
+* set vbp in the up replica
+XMrps rps vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
+XMrpm rpd vbp rps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps vbp high enough for the reference at 1.62 V
+XMrpc vbp vbpc rpd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the up cascode
+
+* set vbn from a copy of the up branch
+* The down current is copied from the up branch, not from ibias, so up and down match by construction.
+XMcps cps vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
+XMcpm cpd vbp cps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the up source
+XMcpc vbn vbpc cpd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the up cascode, drain near mid window
+XMcnc vbn vbnc cnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the down cascode
+XMcnm cnd vbn cns vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the down source
+XMcns cns vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the down switch, always on
+
+* bias the cascodes
+* Each bias diode stands on a resistor drop, which leaves the source and switch their headroom below the cascode.
+XMbpn vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA from ibias
+XMbpd vbpc vbpc bpr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of the up cascode at a quarter of its current
+XRbp vdd bpr vdd sky130_fd_pr__res_high_po w=0.35 l=75 $ 76 kohm, 0.38 V at 5 uA
+XMbns bns vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the up switch, always on
+XMbnp bnd vbp bns vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the up source, 5 uA
+XMbnq vbnc vbpc bnd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of the up cascode
+XMbnd vbnc vbnc bnr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the down cascode at a quarter of its current
+XRbn bnr vss vss sky130_fd_pr__res_high_po w=0.35 l=63 $ 64 kohm, 0.32 V at 5 uA
+
+* decouple the bias lines
+XCbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF holds vbp against the source kicks
+XCbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42 $ 3.6 pF holds vbn against the source kicks
+XCbpc vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+XCbnc vbnc vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF
+
+* switch the down current
+XMnsw ns dn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 mV at 20 uA
+XMnm nd vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the down replica
+XMnc out vbnc nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom at out = 0.5 V, small to keep nd light
+
+* switch the up current
+XMpsw ps upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV at 20 uA
+XMpm pd vbp ps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the up replica
+XMpc out vbpc pd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ output resistance for 3% over 0.5 to 1.1 V at 1.62 V
+
+* kick the inner nodes
+* Driven by the complements, these push each inner node towards its off level as the switch opens and back as it closes.
+* Without them the inner nodes drift for the whole reference period and their charge reaches out as a long tail.
+XMndm ns dnb ns vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sized against the down tail at tt
+XMnkd nd dnb nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized against the down tail at tt
+XMpdm ps up ps vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sized against the up tail at tt
+XMpkd pd up pd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sized against the up tail at tt
+
+* add 3 Ip down in the fast gear
+XMnfw nfw dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ own switch, so the main switch carries only Ip
+XMnfs nfs fast nfw vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gear switch, 10 mV at 60 uA
+XMnf1 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMnf2 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMnf3 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMnfc out vbnc nfd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three unit cascodes
+
+* add 3 Ip up in the fast gear
+XMpfw pfw upb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own switch, so the main switch carries only Ip
+XMpfs pfs fastb pfw vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gear switch, 10 mV at 60 uA
+XMpf1 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMpf2 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMpf3 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
+XMpfc out vbpc pfd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three unit cascodes
+
+* add estimated wire loads
+Cwns ns vss 2f
+Cwps ps vss 2f
+Cwout out vss 10f
+
+.ends cp

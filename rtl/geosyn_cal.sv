@@ -1,0 +1,197 @@
+// Geosyn start-up calibration
+
+module geosyn_cal (
+    input  logic       rst_n,
+    input  logic       ref_clk,
+    input  logic       clk,
+    output logic [2:0] trim,
+    output logic       park,
+    output logic       en,
+    output logic       div_run,
+    output logic       fast,
+    output logic       cal_done
+);
+
+  localparam logic [2:0] FIRST_CODE = 3'b100;
+  localparam logic [6:0] TARGET_SUM = 7'd48;
+  localparam logic [6:0] RUNNING_SUM = 7'd24;
+  localparam logic [1:0] LAST_WAIT = 2'd2;
+  localparam logic [2:0] READ_STEP = 3'd4;
+  localparam logic [2:0] MAX_REPEATS = 3'd4;
+  localparam logic [3:0] LAST_GEAR_CYCLE = 4'd15;
+
+  typedef enum logic [1:0] {
+    WAITING,
+    COUNTING,
+    CLOSED
+  } phase_t;
+
+  phase_t     phase;
+  logic [1:0] wait_count;
+  logic [2:0] step;
+  logic [1:0] trial;
+  logic [2:0] code;
+  logic [2:0] repeats;
+  logic [2:0] third_code;
+  logic [6:0] third_sum;
+  logic       closed;
+
+  logic       window;
+  logic       clear;
+  logic [6:0] sum_read;
+  logic [3:0] gear_count;
+  logic       gear_done;
+
+  logic [1:0] rise_sync;
+  logic [1:0] fall_sync;
+  logic [5:0] rise_count;
+  logic [5:0] fall_count;
+
+  // Synchronise the reset release
+  logic [1:0] reset_pipe;
+  logic       core_rst_n;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_pipe <= 2'b00;
+    else reset_pipe <= {reset_pipe[0], 1'b1};
+
+  assign core_rst_n = reset_pipe[1];
+
+  // Judge the sum read
+  logic       stopped;
+  logic       slow;
+  logic       fourth_higher;
+  logic [2:0] high_code;
+  logic [2:0] low_code;
+  logic [6:0] high_sum;
+  logic [6:0] low_sum;
+  logic [2:0] chosen_code;
+
+  assign stopped = sum_read < RUNNING_SUM && repeats != MAX_REPEATS;
+  assign slow = sum_read < TARGET_SUM;
+
+  assign fourth_higher = code > third_code;
+  assign high_code = fourth_higher ? code : third_code;
+  assign low_code = fourth_higher ? third_code : code;
+  assign high_sum = fourth_higher ? sum_read : third_sum;
+  assign low_sum = fourth_higher ? third_sum : sum_read;
+
+  // Keep the code nearer 48, a tie going to the higher code. When both sums lie
+  // on one side of 48, the code on the side of 48 is kept, so a clock that
+  // ignores trim settles at code 0 or 7.
+  always_comb
+    if (high_sum >= TARGET_SUM) chosen_code = high_code;
+    else if (low_sum < TARGET_SUM) chosen_code = low_code;
+    else if (low_sum - TARGET_SUM < TARGET_SUM - high_sum) chosen_code = low_code;
+    else chosen_code = high_code;
+
+  // Step the sequence on ref rising edges
+  always_ff @(posedge ref_clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      phase      <= WAITING;
+      wait_count <= 2'd0;
+      step       <= 3'd0;
+      trial      <= 2'd0;
+      code       <= FIRST_CODE;
+      repeats    <= 3'd0;
+      third_code <= 3'd0;
+      third_sum  <= 7'd0;
+      closed     <= 1'b0;
+    end else begin
+      case (phase)
+        WAITING:
+          if (wait_count == LAST_WAIT) phase <= COUNTING;
+          else wait_count <= wait_count + 2'd1;
+
+        COUNTING:
+          if (step != READ_STEP) step <= step + 3'd1;
+          else begin
+            step <= 3'd0;
+            if (stopped) repeats <= repeats + 3'd1;
+            else begin
+              trial <= trial + 2'd1;
+              case (trial)
+                2'd0: code <= {!slow, 2'b10};
+                2'd1: code <= {code[2], !slow, 1'b1};
+                2'd2: begin
+                  third_code <= code;
+                  third_sum  <= sum_read;
+                  if (slow) code <= code - 3'd1;
+                  else if (code != 3'd7) code <= code + 3'd1;
+                end
+                default: begin
+                  code   <= chosen_code;
+                  closed <= 1'b1;
+                  phase  <= CLOSED;
+                end
+              endcase
+            end
+          end
+
+        default: ;
+      endcase
+    end
+
+  // Open, close, read and clear on ref falling edges
+  always_ff @(negedge ref_clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      window   <= 1'b0;
+      clear    <= 1'b1;
+      sum_read <= 7'd0;
+    end else begin
+      window <= phase == COUNTING && step < 3'd3;
+      clear  <= !(phase == COUNTING && step < READ_STEP);
+      if (phase == COUNTING && step == READ_STEP) sum_read <= {1'b0, rise_count} + {1'b0, fall_count};
+    end
+
+  // Count clk edges of both polarities
+  // The clear is an asynchronous reset from the ref domain, because the ring
+  // may be stopped when a count starts. It falls as the window opens, which is
+  // safe since the counters see the window only two clk edges later.
+  always_ff @(posedge clk or posedge clear)
+    if (clear) begin
+      rise_sync  <= 2'b00;
+      rise_count <= 6'd0;
+    end else begin
+      rise_sync <= {rise_sync[0], window};
+      if (rise_sync[1] && rise_count != 6'h3f) rise_count <= rise_count + 6'd1;
+    end
+
+  always_ff @(negedge clk or posedge clear)
+    if (clear) begin
+      fall_sync  <= 2'b00;
+      fall_count <= 6'd0;
+    end else begin
+      fall_sync <= {fall_sync[0], window};
+      if (fall_sync[1] && fall_count != 6'h3f) fall_count <= fall_count + 6'd1;
+    end
+
+  // Hold the fast gear for 16 cycles
+  always_ff @(negedge ref_clk or negedge core_rst_n)
+    if (!core_rst_n) begin
+      en         <= 1'b0;
+      gear_count <= 4'd0;
+      gear_done  <= 1'b0;
+    end else begin
+      en <= closed;
+      if (en && !gear_done) begin
+        if (gear_count == LAST_GEAR_CYCLE) gear_done <= 1'b1;
+        gear_count <= gear_count + 4'd1;
+      end
+    end
+
+  // Start the divider
+  // A single flop on the falling clk edge, so that the divider starts on the
+  // first one after closure. If it resolves late, the divider starts one VCO
+  // period later, which the loop absorbs.
+  always_ff @(negedge clk or negedge core_rst_n)
+    if (!core_rst_n) div_run <= 1'b0;
+    else div_run <= closed;
+
+  // Drive the outputs
+  assign trim = code;
+  assign park = !closed;
+  assign cal_done = closed;
+  assign fast = closed && !gear_done;
+
+endmodule

@@ -1,0 +1,144 @@
+# Calibration logic
+
+The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. While the park holds the control node at mid-supply, it counts VCO edges over three reference periods for four trial codes, keeps the code whose count is nearest 155.52 MHz, and then hands the loop over to the PFD in the fast gear. It runs on two clocks: ref (19.44 MHz, T = 51.44 ns) and clk, the undivided VCO clock. In simulation it runs inside ngspice through XSPICE d_cosim and a Verilator library (`ip/cal_logic.spice`).
+
+## Ports
+
+| Port | Direction | Reset value | Function |
+|---|---|---|---|
+| rst_n | input | | Low resets everything asynchronously and restarts calibration |
+| ref_clk | input | | Reference clock (`ref` in the SPICE view, since `ref` is a SystemVerilog keyword) |
+| clk | input | | VCO clock |
+| trim[2:0] | output | 3'b100 | Trim code. A higher code lowers the frequency |
+| park | output | 1 | Holds the control node at mid-supply until closure |
+| en | output | 0 | Enables the PFD |
+| div_run | output | 0 | Releases the feedback divider |
+| fast | output | 0 | Fast gear of the pump and loop filter |
+| cal_done | output | 0 | High once the loop is closed |
+
+## Sequence
+
+The release of rst_n is taken on ref through a two-flop synchroniser, which takes 1 to 2 T. The sequence then waits three whole ref cycles, so that the first window opens between 4.5 T and 5.5 T after rst_n rises. Two cycles would let it open 3.5 T after rst_n, and a ring that starts late could then be counted as slow.
+
+Each count sets its code at a ref rising edge, opens the window at the next falling edge, closes it 3 T later and reads the sum 1 T after that. A count takes 4.5 T from code to read, and counts follow each other every 5 T because the next code waits for a rising edge. The times below are taken from the rising edge R at which the synchroniser releases.
+
+| Step | Edge | Time after R | Time after rst_n |
+|---|---|---|---|
+| Synchroniser releases | ref rise | 0 | 1 to 2 T |
+| First code (3'b100) counted | ref rise | 3 T | 4 to 5 T |
+| Window of count k opens | ref fall | 3.5 T + 5(k-1) T | 4.5 to 5.5 T for k = 1 |
+| Window closes | ref fall | 3 T after opening | |
+| Sum read | ref fall | 1 T after closing | |
+| Closure (park, fast, cal_done, final trim) | ref rise | 23 T | 24 to 25 T |
+| div_run rises | clk fall | first one after closure | |
+| en rises | ref fall | 23.5 T | |
+| fast falls | ref fall | 39.5 T (16.5 T after closure) | |
+
+Calibration therefore ends 24 to 25 T (1.235 to 1.286 us) after rst_n, against the 21 T of the first plan. Each repeated count adds 5 T, so four repeats bring it to 44 to 45 T (2.26 to 2.31 us). Because en rises half a period after closure, the PFD first compares at the next ref rising edge, and the fast gear covers 16 comparisons before it falls at a falling edge, when the pump is idle.
+
+## Search
+
+Counts 1 to 3 are a successive search, MSB first, from 3'b100. A sum below 48 means that the ring is slow at that code, so the bit is cleared. At 48 or above it is kept. Count 4 takes the neighbour of the third code on the side that the third count points to: one code higher if the third sum was 48 or more (clamped at 7), one code lower otherwise. The choice is then made between the third and the fourth code.
+
+| Sums of the two codes | Code kept |
+|---|---|
+| Both 48 or more | The higher code |
+| Both below 48 | The lower code |
+| One on each side | The one nearer 48, a tie going to the higher code |
+
+A clock that does not follow trim therefore ends at code 7 if its sum is 48 or more and at code 0 otherwise.
+
+A sum below 24 means that the ring is not running yet, and the count is repeated with the same code. At most four repeats are allowed in the whole calibration. After that, a low sum is taken as it is and clears its bit.
+
+## Counters
+
+The window reaches two 6-bit counters, one on each clk edge, each through a two-flop synchroniser on its own edge, so the sum (48 at 155.52 MHz) moves in steps of one count (2.1%). The counters saturate at 63. They are cleared asynchronously by a flop in the ref domain that is high from each read until the next window opens, and during reset and after closure. The clear must come from the ref domain because the ring may be stopped. It is released at the edge that opens the window, which is safe because the counters see the window only two clk edges later.
+
+Note that the read 1 T after closing assumes that the close has reached both counters, which takes two edges of each polarity. A ring slower than about 40 MHz may still be counting when the sum is read. Such a ring gives sums below 12 and is normally repeated, but a binary counter read during an increment can give a wrong value.
+
+## Co-simulation view
+
+`ip/cal_logic.spice` contains the subcircuit below. It must be included by the deck (or by a file that the deck includes), and never listed in `[library] cells` of the sign-off configuration, for the reason given under Library path.
+
+    .subckt cal_logic rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd vss
+
+The three inputs reach the model through adc_bridges with both thresholds at {vdd/2}. The model is the wrapper `rtl/cal_logic.sv`, because vlnggen reorders ports. Its vectors are listed below, first node first, which is the top bit of each vector.
+
+| Vector | Bits, first to last |
+|---|---|
+| Input | rst_n, ref, clk |
+| Output | trim2, trim1, trim0, park, en, div_run, fast, cal_done, window |
+
+The last output bit is the count window. It reaches the internal node `window` (probe it as `v(xcal.window)`) through its dac_bridge and drives nothing else. Every other output drives a kit sky130_fd_sc_hd__buf_2 on vdd and vss, and parkb and fastb come from sky130_fd_sc_hd__inv_2 on the same bridge outputs, so that levels follow the supply during its ramp. Every bridge and the d_cosim model have explicit 50 ps delays.
+
+The d_cosim shim that vlnggen compiles keeps the last output values in static memory. Use one cal_logic instance per circuit and one transient per ngspice process (no alterparam or reset loops).
+
+### Library path
+
+The model line reads `simulation="$ROOT/build/cosim/cal_logic.so"`. `signoff sim` replaces `$ROOT` with the project root in the deck and in every project file that the deck includes, at any depth. It does not replace it in the schematic of a cell listed in `[library] cells`. A test configuration that listed cal_logic there failed with "d_cosim failed to load simulation binary $ROOT/build/cosim/cal_logic.so". Note that ngspice goes on after such a failure with every output low, so check the log of a hand run for this message.
+
+Plain ngspice passes the path to dlopen unchanged, as a path relative to the working folder. For a hand run, place a symbolic link named `$ROOT` that points at the project root in your run folder:
+
+    ln -s /path/to/project '$ROOT'
+
+## Building
+
+`make` (or `make cosim`) builds `build/cosim/cal_logic.so` from rtl/ with `ngspice -n vlnggen` and Verilator's `-Wall`, with no warning waived. The build starts from an empty `build/cosim`, uses relative source paths, skips any `.spiceinit` and drops CFLAGS, CXXFLAGS, CPPFLAGS, LDFLAGS and OBJCACHE from the environment. Two builds from different folders, one with no HOME and CXXFLAGS=-O3, gave byte-identical libraries. The library must be rebuilt after any change to rtl/, before a simulation.
+
+`--x-initial-edge` is passed because Verilator's two-state model starts with every flop at 0 and sees no edge on a reset that is low from time zero. Without it, trim read 3'b000 until the first ref edge.
+
+## Bench
+
+`benches/cal_cosim.sp` runs the logic alone for 3 us. The supply ramps from 0 V in 200 ns. ref comes from a 50 ohm source with 200 ps edges, and rst_n rises at `rst_time` (250 ns) through 50 ohm. clk comes through 50 ohm from one of eight pulse sources, chosen by the present trim code. Source k runs at fclk/(1 + k fstep), so with the default fstep = 0 the clock ignores trim. `clk_delay` starts every source late. Each output is loaded with an estimated capacitance of its next stage.
+
+| Figure | Meaning |
+|---|---|
+| code | Trim code when en rises |
+| cal_end_us | cal_done rise after rst_n rise |
+| first_window_ns | First window opening after rst_n rise |
+| counts | Counts taken, 4 plus the repeats |
+| en_delay_ns | en rise after cal_done rise, expected 0.5 T (25.7 ns) |
+| div_run_delay_ns | div_run rise after cal_done rise, at most one clk period |
+| fast_ns | fast high time, expected 16.5 T (848.8 ns) |
+
+With fstep other than 0, switching the source at closure can put a clk edge right after closure, so div_run_delay_ns is meaningful only with fstep = 0.
+
+A 3 us run takes about 6 s under `signoff sim` at any corner. A hand run with the combined model file takes 9 s, or 15 to 17 s with fstep other than 0 because the eight sources add breakpoints.
+
+## Results
+
+These runs are of the RTL in d_cosim with the kit buffers as schematics. The default deck was run with `signoff sim` through a test configuration holding only this bench, at every corner.
+
+| Corner | code | cal_end_us | first_window_ns | counts | en_delay_ns | div_run_delay_ns | fast_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 7 | 1.242 | 238.81 | 4 | 25.66 | 3.13 | 848.75 |
+| ss_cold | 7 | 1.2421 | 238.81 | 4 | 25.62 | 3.08 | 848.74 |
+| ss_hot | 7 | 1.2421 | 238.81 | 4 | 25.64 | 3.11 | 848.74 |
+| ff_cold | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
+| ff_hot | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
+
+At exactly 8 times the reference, every window holds exactly 48 edges, so every bit is kept and the code is 7. The other cases were run by hand at tt with plain ngspice. The expected sum of code k is 6 f(k)/fref, within one count.
+
+| Case | Parameters | Expected | code | counts | cal_end_us | first_window_ns |
+|---|---|---|---|---|---|---|
+| Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.242 | 238.8 |
+| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.242 | 238.8 |
+| Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.242 | 238.8 |
+| Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.242 | 238.8 |
+| Late clock | as code 3, clk_delay = 600 ns | 3, one repeat | 3 | 5 | 1.499 | 238.8 |
+| Later clock | as code 3, clk_delay = 1.45 us | 3, four repeats | 3 | 8 | 2.271 | 238.8 |
+| No clock | clk_delay = 5 us | 0, four repeats | 0 | 8 | 2.271 | 238.8 |
+| Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.8 |
+| Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.286 | 282.9 |
+
+The code 3, code 5 and late cases were also run under `signoff sim` at ss_cold and ff_hot, with the same codes and counts. In a further hand run at tt, rst_n fell again at 2.5 us. park returned high 0.23 ns later, and trim returned to 3'b100 while en and div_run went low.
+
+Ties and sums exactly at a code boundary were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO here, and the Icarus reset test and the OpenROAD flow have not been run.
+
+## Problems met
+
+- The adc_bridge and dac_bridge ports are vectors, so a bridge for each pin with a bare port failed with "Missing [, an array connection was expected". One bridge for all inputs and one for all outputs, with bracketed port lists, fixed it.
+- vlnggen names its library after the first `.v` source, so with `.sv` sources it wrote a file named `.so`. The Makefile renames it.
+- With absolute source paths, the library bytes changed with the checkout folder. The build now runs in build/cosim with relative paths.
+- The two-state model started with trim at 3'b000 until the first ref edge. `--x-initial-edge` applies the reset at time zero.
+- ngspice has no `round()` in measure expressions. The bench uses `floor(x + 0.5)`.

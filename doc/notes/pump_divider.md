@@ -1,0 +1,147 @@
+# Phase detector, charge pump, loop filter, park and divider
+
+These blocks close the loop around the VCO. The phase-frequency detector compares ref with fb from the divide-by-8, the charge pump turns its up and down pulses into current on vctrl, and the loop filter integrates that current. The park holds the filter at VDD/2 while calibration counts, and the divider takes the VCO clock from d2s down to the reference rate.
+
+## Phase-frequency detector
+
+The detector (`pfd`) has two identical edge-storing stages, one on ref and one on fb. Each stage has an arm node that charges while its input is low, and a fired node that falls on the next rising input edge when the stage is armed. When both stages have fired, a NAND pair raises rst through two more inverters, which clears both arm nodes. The reset path is made of gate delay only, about 210 ps at tt from the later stage to rst, so both pump branches switch fully on in every cycle and there is no dead zone.
+
+Both inputs pass identical two-inverter buffers. Each side drives its true output (up, dn) through a transmission gate and its complement (upb, dnb) through an inverter from the same node, so upb falls when dn rises. When en is low, rst is held high and neither output can fire.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref, fb | input | Reference and divided clock, compared on rising edges |
+| en | input | Low holds both stages reset |
+| up, upb | output | ref leads fb: up is high |
+| dn, dnb | output | fb leads ref: dn is high |
+| vdd, vss | supply | |
+
+## Charge pump
+
+The pump (`cp`) switches each current source at its source, so the switches never touch out. Every branch is a switch, a current source and a cascode. The 20 uA reference is mirrored from ibias once, by a W=4 L=1 nfet whose drain sits near the diode voltage. That current sets vbp in a replica of the up branch that is diode-connected through its cascode. A copy of the up branch then feeds a replica of the down branch, which sets vbn, so the down current is a copy of the up current and not a second copy of ibias. Up and down therefore match by construction, and the pin current sets only Ip itself. The cascode gates come from quarter-size diodes standing on 76 kohm and 64 kohm resistors, which leaves the source and switch 0.3 to 0.4 V below each cascode.
+
+Low-threshold pfets carry the up current because a plain pfet needs about 1.2 V of gate drive at 20 uA and L=1, which would leave the reference with too little drain voltage at 1.62 V. The down cascode is a low-threshold nfet for headroom at out = 0.5 V.
+
+After a switch opens, the inner nodes of its branch drift towards cut-off for the rest of the reference period, and their charge reaches out as a long tail. Four small devices driven by up and dnb act as charge kicks that move those nodes to their off levels when the switch opens and back when it closes. They are sized to balance the two tails at tt.
+
+While fast is high, a second set of three 20 uA units is added on each side through its own switch pair, which gives about 74 uA in all at tt instead of the nominal 80 uA.
+
+| Port | Direction | Function |
+|---|---|---|
+| up, upb, dn, dnb | input | From `pfd`. upb switches the up current and dn the down current, while up and dnb drive the kick devices |
+| fast, fastb | input | High adds 3 Ip to both sides |
+| out | output | To vctrl |
+| ibias | bias | Gate and drain node of the top cell's bias diode. The pump takes 25 uA of mirrored current from it |
+| vdd, vss | supply | |
+
+## Loop filter
+
+The filter (`loop_filter`) places R = 45 kohm between vctrl and vcap as two 22.5 kohm res_high_po in series, C = 15 pF from vcap to vss as nine equal cap_mim_m3_1 units, and CH = 0.25 pF from vctrl to vss. While fast is high, a transmission gate shorts the half next to vcap. Its resistance is 0.25 to 1.2 kohm across the window and corners, so R becomes 22.7 to 23.7 kohm in the fast gear.
+
+The block has no vdd, so the bulk of the gate's pfet is tied to its own vcap-side terminal. The vcap-side junction is then never biased. The junction on the mid side is forward-biased only while current flows from vctrl towards vcap with the switch open, and then by the drop across the open half. That drop cannot exceed Ip × 22.5 kohm = 0.45 V, which needs an up current held for several R·CH time constants (about 11 ns). A 2 ns pulse gives about 50 mV. At 0.45 V the junction of the W=12 device carries about 0.2 uA at 85 C, 1% of Ip, and at 0.3 V it carries 5 nA.
+
+| Port | Direction | Function |
+|---|---|---|
+| vctrl | inout | Pump output and VCO control |
+| vcap | inout | Top of C, also driven by `park` |
+| fast, fastb | input | High shorts the vcap half of R |
+| vss | supply | |
+
+## Park
+
+The park (`park`) is a divider of two 5 kohm res_high_po from vdd to vss, switched at both ends by devices that conduct only while park is high, so it draws no current after calibration. A transmission gate connects its midpoint to vcap, and vctrl follows through R. The Thevenin resistance with C gives a time constant of 40 to 44 ns.
+
+| Port | Direction | Function |
+|---|---|---|
+| park, parkb | input | High powers the divider and closes the gate |
+| vcap | inout | Top of the filter capacitor |
+| vdd, vss | supply | |
+
+## TSPC flip-flop and divide-by-8
+
+The flip-flop (`tspc`) is a nine-transistor positive-edge TSPC stage with static output inverters and an active-high reset. In reset, x is held low, y high and z low, so q is high and every internal node agrees with that state whatever the clock does. A stage whose clock is high when reset is released therefore does not toggle. The reset needs its complement, which a small inverter inside the cell provides.
+
+The divider (`div8`) is a ripple of three toggling stages, each with d tied to its own qb. The first is clocked by clk and the next two by the q of the stage before. A kit inverter turns run into rst. Every stage resets to q high, so the chain counts down from 7 and out first rises on the 8th clk rise after run rises. out is high while run is low, falls on the 4th clk rise and rises on the 8th.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | `tspc`: clock. `div8`: VCO clock from d2s |
+| d | input | `tspc` only: data, sampled on the clk rise |
+| q, qb | output | `tspc` only |
+| rst | input | `tspc` only: high holds q high |
+| run | input | `div8` only: low holds every stage reset |
+| out | output | `div8` only: clk / 8, to fb |
+| vdd, vss | supply | |
+
+## Verification
+
+You run the two benches from the project root, one corner at a time:
+
+```
+signoff sim signoff/geosyn.toml pump --corner tt
+signoff sim signoff/geosyn.toml divider --corner tt
+```
+
+The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs two cycles in phase, one with ref leading by 10 ns and one with fb leading by 10 ns. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. The bench prints one line per level while it runs, and then these figures:
+
+| Figure | Meaning |
+|---|---|
+| mismatch_pct | Worst \|Iup − Idn\| over the mean, over 0.5 to 1.1 V, from the 10 ns leads |
+| skew_ps | Worst difference between the up and down current edges at half current, turn-on or turn-off, in the in-phase cycle |
+| charge_fc | Worst magnitude of the charge into out over one in-phase cycle |
+| fast_up_ua, fast_down_ua | Currents in the fast gear at 0.8 V |
+| power_uw | Detector, pump and bias diode in phase |
+
+The `divider` bench feeds `d2s` from a differential sine source at 155.52 MHz through 50 ohm, swinging from vdd down to 0.6 V below it, and loads clk with a clkbuf_4 and fb with a detector input. run rises through a kit buffer a quarter period after the inputs cross downwards, so clk is low at that moment, then falls during a count and rises again. The bench counts the clk rises from each run rise to the next out rise (first_edge and first_edge_restart, both must be 8) and prints the output period, its ratio to the clk period and the divider power.
+
+### Results
+
+The figures below come from `signoff sim` on the schematics at each corner. The worst skew and charge lie at the ends of the out window. Between 0.6 and 1.0 V the skew is 29 to 56 ps except at ss_hot (119 ps), and the charge is 0.37 fC at tt and 0.40 fC at ff_cold.
+
+| Corner | mismatch_pct | skew_ps | charge_fc | fast up / down (uA) | power_uw |
+|---|---|---|---|---|---|
+| tt | 1.35 | 128 | 0.77 | 74.4 / 73.6 | 142 |
+| ss_cold | 1.87 | 191 | 2.06 | 69.5 / 70.3 | 122 |
+| ss_hot | 1.50 | 269 | 1.21 | 72.2 / 71.8 | 125 |
+| ff_cold | 1.53 | 62 | 0.40 | 76.4 / 77.5 | 160 |
+| ff_hot | 1.40 | 51 | 2.63 | 78.7 / 75.6 | 165 |
+
+| Corner | first_edge | first_edge_restart | ratio | period_ns | power_uw |
+|---|---|---|---|---|---|
+| tt | 8 | 8 | 8.000 | 51.44 | 13.3 |
+| ss_cold | 8 | 8 | 8.000 | 51.44 | 10.4 |
+| ss_hot | 8 | 8 | 8.000 | 51.44 | 11.0 |
+| ff_cold | 8 | 8 | 8.000 | 51.44 | 15.7 |
+| ff_hot | 8 | 8 | 8.000 | 51.44 | 17.0 |
+
+These hand runs were made with the kit's combined model file and nominal resistors and capacitors at each corner:
+
+| Check | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Detector input buffer skew, ref (50 ohm, 200 ps) against fb (kit buffer), ps | 18 | 13 | 14 | 13 | 14 |
+| Detector reset delay from the later stage to rst, ps | 210 | 262 | 275 | 172 | 182 |
+| Park time constant with C, ns | 42 | 42 | 44 | 40 | 43 |
+| Park error against VDD/2, mV | −1 | −10 | 1 | −4 | 2 |
+| Park supply current after calibration, nA | 0.04 | 0.01 | 0.3 | 0.0 | 9 |
+| Fast switch resistance at the window ends, kohm | 0.47 / 0.59 | 0.83 / 1.23 | 0.81 / 0.73 | 0.25 / 0.49 | 0.31 / 0.40 |
+
+The divider also divides by 8 with first_edge = 8 at 1.3 × 155.52 MHz (202 MHz) and at 333 MHz at ss_cold, and at 202 and 400 MHz at ss_hot, all at 1.62 V. These hand runs drive clk through a kit clkbuf_4 from a 50 ohm source with 100 ps edges.
+
+## Design notes
+
+- The first pump mirrored every source straight from ibias with W=4 L=1 nfets at 0.3 V of drain voltage. The diode sits at 0.78 V at tt, and the sources gave 16.7 uA instead of 20 uA. Its pfet cascode bias came from a W=1 L=4 diode that needed 1.6 V of gate drive, which put the up source in triode. The fix is the replica chain described above, low-threshold pfets and resistor-set cascode gates.
+- With short pfet cascodes (L=0.35) the up current fell 5% from out = 0.5 V to 1.1 V at ss_cold, because the up source had only 0.16 V across it. An L=0.5 cascode and a 76 kohm bias drop bring the mismatch to 1.9% there.
+- Large cascodes (L=1) kept the mismatch at 0.7% but their gate capacitance on the inner node delayed the current by 0.4 ns and stretched it into a 1 ns tail, so the in-phase cycle carried 3 fC. The cascodes were made small and the charge kicks were added.
+- Even with clean edges, the inner nodes kept drifting by 0.1 to 0.2 V for the whole reference period and gave 3 to 7 fC of tail on the up side. The kicks bring tt to 0.4 fC within the window and 0.8 fC at its ends. The drift depends on the corner, so the slow corners and ff_hot keep 1.2 to 2.6 fC (open).
+- With the fast units behind the main switches, the shared switch drop degenerated every source and the fast gear gave 50 uA. The fast units now have their own switches.
+- The divider bench stopped with "timestep too small" at a clk edge 480 ns into the run. Breakpoints of the long pulse train fell within femtoseconds of each other. `.option minbreak=1e-14` in the bench avoids it.
+- The pump currents read through an ideal source on out rang between time steps under trapezoidal integration. The pump bench uses `method=gear`.
+- The park divider was 21 mV low at ss_cold with a W=10 top switch against a W=4 bottom switch. A W=16 top switch brings it within 10 mV.
+- The first detector had four delay inverters and a reset delay of 266 ps at tt and 357 ps at ss_hot. Two were removed.
+
+## Open items
+
+- charge_fc is above 0.3 fC at every corner (0.40 to 2.63 fC), and skew_ps is above 20 ps at every corner (51 to 269 ps). The largest skews are at the ends of the out window, where the cascodes have the least headroom. A clamp that holds each inner node at its off level, instead of a fixed kick, would track the corners, and a separate delay on dn could take out the common lag of the up edges.
+- At ff_hot the up side leaks about 50 nA between pulses, which alone gives about 2 fC a cycle.
+- The fast gear gives 69 to 79 uA rather than 80 uA.
+- The reset delay is 262 to 275 ps at the slow corners, above the 250 ps aimed for.
