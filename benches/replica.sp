@@ -3,12 +3,12 @@ Geosyn replica loop stability
 .include ip/v2i.spice
 .include ip/vco.spice
 
-* supply and bias diode
+* Supply the bias diode
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 20u
 XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* open loop, broken at the amplifier output
+* Break the loop at the amplifier output
 * The 1 GH inductor closes the loop for the operating point and opens it for the AC run,
 * and the 1 F capacitor injects the test signal into the replica side.
 Vctrl vctrl 0 {vdd/2}
@@ -18,12 +18,12 @@ Lbreak aout vcnh 1e9
 Cbreak inject vcnh 1
 Vinject inject 0 dc 0 ac 1
 
-* loads on both sides of the break
+* Load both sides of the break
 * The oscillator tails and a second replica_half load the amplifier output as the closed loop does.
 Xdummy vctrl aout vcpd sensed vdd 0 replica_half
 Xvco 0 vdd 0 aout vcp outp outn vdd 0 vco
 
-* closed loop, for the response to vctrl
+* Close a second copy for the vctrl response
 Vctrlc vctrlc 0 dc {vdd/2} ac 1
 Xv2i vctrlc vcnc vcpc ibias vdd 0 v2i
 Xvcoc 0 vdd 0 vcnc vcpc outpc outnc vdd 0 vco
@@ -41,7 +41,7 @@ foreach k 0 1 2
   set lv = "$&level"
   run
 
-  * loop gain and its margin
+  * Measure the loop gain
   let loop = -v(aout)/v(vcnh)
   let mag = db(loop)
   let phase = 180/pi*cph(loop)
@@ -50,7 +50,7 @@ foreach k 0 1 2
   let pm = 180 + phu
   let ugf = fu/1e6
 
-  * closed-loop response of vcn to vctrl
+  * Measure the vctrl pole
   let resp = db(v(vcnc))
   let ref = resp[0] - 3
   meas ac fp when resp=$&ref fall=1
@@ -61,7 +61,7 @@ foreach k 0 1 2
   set pole$k = "$&pole"
 end
 
-* worst over the window
+* Keep the worst level
 setplot const
 let pms = vector(3)
 let ugfs = vector(3)

@@ -4,34 +4,34 @@ Geosyn oscillator start-up from the supply ramp
 .include ip/vco.spice
 .include ip/div8.spice
 
-* supply ramp and bias diode, every node starts at 0 V
+* Ramp the supply from 0 V
 Vdd vdd 0 pwl(0 0 200n {vdd})
 Ibias vdd ibias pwl(0 0 200n 20u)
 XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control voltage from a divider of vdd, as the park holds it
+* Divide vdd for vctrl as the park does
 XRtop vdd vctrl 0 sky130_fd_pr__res_high_po w=1 l=15 $ about 5 kohm
 XRbot vctrl 0 0 sky130_fd_pr__res_high_po w=1 l=15 $ about 5 kohm
 Cctrl vctrl 0 0.25p
 
-* trim at the reset code 3'b100 through kit buffers on the ramping supply
+* Hold the reset code 3'b100
 Xb0 0 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xb1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xb2 vdd 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 
-* oscillator
+* Place the oscillator
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
 Xd2s outp outn clk vdd 0 d2s
 
-* clock loads: divider, clk_out buffer and its load
+* Load clk as in the top cell
 Vrun run 0 {vdd}
 Xdiv clk run fb vdd 0 div8
 Xout clk 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
 Xload clk_out 0 0 vdd vdd load_out sky130_fd_sc_hd__clkbuf_4
 Cload clk_out 0 50f
 
-* estimated wire load
+* Add estimated wire load
 Cwclk clk 0 10f
 
 .save v(clk) v(vdd)
@@ -41,7 +41,7 @@ Cwclk clk 0 10f
 set num_threads=1
 run
 
-* rising edges of clk at half the final supply
+* Find the rising edges of clk
 linearize v(clk) v(vdd)
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let x = v(clk)
@@ -61,12 +61,12 @@ while i < n
 end
 echo clk edges found: $&count
 
-* final frequency over the last ten periods
+* Average the last ten periods
 let last = count - 1
 let vco_final_mhz = 10e-6/(edges[last] - edges[last-10])
 let limit = 0.9*vco_final_mhz
 
-* earliest edge from which every period is at 90 % or more
+* Find where it stays above 90 %
 let k = last - 1
 while k > 0
   let fk = 1e-6/(edges[k] - edges[k-1])
@@ -77,7 +77,8 @@ while k > 0
 end
 let tstart = edges[k]
 
-* count from the end of the ramp, at the first edge after it if the clock was already fast
+* Count from the end of the ramp
+* If the clock was already fast, the first edge after the ramp is taken.
 let j = 0
 while edges[j] < 200e-9
   let j = j + 1

@@ -4,12 +4,12 @@ Geosyn trim span and Ko over the codes
 .include ip/vco.spice
 .include ip/div8.spice
 
-* supply and bias diode
+* Ramp the supply and bias
 Vdd vdd 0 pwl(0 0 10n {vdd})
 Ibias vdd ibias pwl(0 0 10n 20u)
 XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control voltage, three levels for each code
+* Step vctrl through the window
 * The levels run low, mid, high on even codes and back down on odd ones, so every step is 0.25 V.
 Vctrl vsrc 0 pwl(
 + 0n {vdd/2-0.25} 192n {vdd/2-0.25} 192.2n {vdd/2} 272n {vdd/2} 272.2n {vdd/2+0.25}
@@ -26,7 +26,7 @@ Vctrl vsrc 0 pwl(
 Rctrl vsrc vctrl 1k
 Cctrl vctrl 0 0.25p
 
-* trim code through kit buffers
+* Set the code through kit buffers
 Vt0 t0src 0 pwl(
 + 0 0 352n 0 352.2n {vdd} 592n {vdd} 592.2n 0 832n 0 832.2n {vdd} 1072n {vdd} 1072.2n 0
 + 1312n 0 1312.2n {vdd} 1552n {vdd} 1552.2n 0 1792n 0 1792.2n {vdd})
@@ -38,19 +38,19 @@ Xb0 t0src 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
 Xb1 t1src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xb2 t2src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 
-* oscillator
+* Place the oscillator
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
 Xd2s outp outn clk vdd 0 d2s
 
-* clock loads: divider, clk_out buffer and its load
+* Load clk as in the top cell
 Vrun run 0 {vdd}
 Xdiv clk run fb vdd 0 div8
 Xout clk 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_4
 Xload clk_out 0 0 vdd vdd load_out sky130_fd_sc_hd__clkbuf_4
 Cload clk_out 0 50f
 
-* estimated wire load
+* Add estimated wire load
 Cwclk clk 0 10f
 
 .save v(clk) v(vdd)
@@ -60,7 +60,7 @@ Cwclk clk 0 10f
 set num_threads=1
 run
 
-* measure two periods late in every segment
+* Measure two periods per level
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let freq = vector(24)
 let k = 0
@@ -72,7 +72,7 @@ while k < 24
   let k = k + 1
 end
 
-* sort into low, mid and high for each code
+* Sort the levels by code
 let flow = vector(8)
 let fmid = vector(8)
 let fhigh = vector(8)
@@ -102,7 +102,7 @@ while c < 8
   let c = c + 1
 end
 
-* best code
+* Pick the best code
 let best_code = 0
 let c = 1
 while c < 8

@@ -2,7 +2,7 @@
 
 .subckt d2s inp inn out vdd vss
 
-* amplifier a, ya high while inp is above inn
+* Amplify inp over inn into ya
 XMta ta vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ tail from the supply, 20 to 60 uA over corners
 XM1a ma inp ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular threshold leaves drain room at a 1.9 V input level
 XM2a na inn ta vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM1a
@@ -13,7 +13,7 @@ XM6a ka na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 XM7a ka ka vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down mirror, edges equal to the pull-up
 XM8a ya ka vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XM7a
 
-* amplifier b, the same with its inputs swapped
+* Amplify inn over inp into yb
 XMtb tb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XMta
 XM1b mb inn tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM1a
 XM2b nb inp tb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XM1a
@@ -24,26 +24,26 @@ XM6b kb nb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 XM7b kb kb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XM7a
 XM8b yb kb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XM7a
 
-* first inverters
+* Invert both outputs
 XM9a za ya vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XM10a za ya vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x nfet for a mid-supply threshold
 XM9b zb yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XM9a
 XM10b zb yb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as XM10a
 
-* cross-coupled pair
+* Couple the two halves
 * Both halves switch at the crossing of ya and yb, so the residual skew of the two amplifiers averages out.
 XM11a zb za vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, weaker than the first inverters
 XM12a zb za vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ long, weaker than the first inverters
 XM11b za zb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XM11a
 XM12b za zb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.6 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as XM12a
 
-* output driver and its twin on zb
+* Drive out, with a twin on zb
 XM13a out za vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives about 30 fF
 XM14a out za vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2x nfet for equal edges
 XM13b dum zb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loads zb like za
 XM14b dum zb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ loads zb like za
 
-* estimated wire loads
+* Add estimated wire loads
 Cwya ya vss 1f
 Cwyb yb vss 1f
 Cwout out vss 3f

@@ -2,11 +2,11 @@
 
 .subckt replica_half vctrl vcn vcp amp vdd vss
 
-* mid-supply reference
+* Make a VDD/2 reference
 XRh vdd vref vss sky130_fd_pr__res_high_po w=1 l=300 $ about 100 kohm each, 9 uA
 XRl vref vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRh
 
-* control input against the reference
+* Compare vctrl with the reference
 XMc v2d vctrl v2s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold conducts down to 0.56 V at ss_cold
 XRc v2s vss vss sky130_fd_pr__res_high_po w=1 l=300 $ sets Ko, about 100 kohm
 XMr amp vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMc, cancels its current at VDD/2
@@ -14,17 +14,17 @@ XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
 XMcd v2d v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror, longer for matching
 XMco amp v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMcd
 
-* sense node, its resistor carries the swing
-XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=79 $ about 51 kohm, narrow to keep its pole near 200 MHz
+* Sense the swing
+XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=79 $ about 51 kohm, narrow to keep its own capacitance small
 XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter cell tail
 
-* half-cell replica
+* Copy one half cell
 XMda vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ full cell load, vcp follows its threshold
 XMdb vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XMda, gate at vcp as in the cell
 XMi vcp vdd rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cell input device, fully on
 XMt rt vcn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cell tail
 
-* estimated wire loads
+* Add estimated wire loads
 Cwamp amp vss 2f
 Cwvref vref vss 1f
 

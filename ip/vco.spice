@@ -2,12 +2,12 @@
 
 .subckt vco trim0 trim1 trim2 vcn vcp outp outn vdd vss
 
-* delay stages, crossed at the last one
+* Chain three cells, crossed at the last
 X1 outp outn a ab vcn vcp vdd vss vco_cell
 X2 a ab b bb vcn vcp vdd vss vco_cell
 X3 b bb outn outp vcn vcp vdd vss vco_cell
 
-* one bank on every ring node
+* Trim every ring node
 XTa a trim0 trim1 trim2 vss vco_trim
 XTab ab trim0 trim1 trim2 vss vco_trim
 XTb b trim0 trim1 trim2 vss vco_trim
@@ -15,12 +15,12 @@ XTbb bb trim0 trim1 trim2 vss vco_trim
 XTp outp trim0 trim1 trim2 vss vco_trim
 XTn outn trim0 trim1 trim2 vss vco_trim
 
-* start-up asymmetry
+* Unbalance the first cell
 * A symmetric ring in a noiseless simulator can rest at its balance point after the supply ramp.
-* This extra capacitor on node a makes the two halves charge unequally during the ramp, so the ring always starts.
+* This extra capacitor on node a makes the two halves charge unequally during the ramp, which kicks the ring off that point.
 XCstart a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, 5 % of node a
 
-* estimated wire loads
+* Add estimated wire loads
 Cwvcn vcn vss 5f
 Cwvcp vcp vss 5f
 Cwa a vss 3f
