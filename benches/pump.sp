@@ -1,10 +1,9 @@
 Geosyn charge pump driven by the phase detector
 
-* Each held out voltage gets four reference cycles: in phase twice, ref leading by 10 ns, fb leading by 10 ns.
 .param period=51.44n
 .param lead=10n
 .param start=102.88n
-.param group=205.76n
+.param group={6*period}
 
 * power the bench
 vdd vdd 0 {vdd}
@@ -20,12 +19,16 @@ iibiasdn vdd ibiasdn 20u
 XMbiasdn ibiasdn ibiasdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drive ref and fb through 50 ohm with 200 ps edges
+* Each held out voltage gets six reference cycles: in phase twice, ref leading by 10 ns, fb leading by 10 ns, in phase twice.
+* The in-phase figures come from the last cycle, five periods after the out step, because the inner nodes of the pump relax for tens of ns after a step.
 vrefsrc refsrc 0 pulse(0 {vdd} 10n 200p 200p 25.52n {period})
 rref refsrc ref 50
 vfbsrc fbsrc 0 pwl(0 0 1p 0 201p {vdd} 25.72n {vdd} 25.92n 0
 + {period} 0 {period+200p} {vdd} {period+25.72n} {vdd} {period+25.92n} 0
 + {2*period+lead} 0 {2*period+lead+200p} {vdd} {2*period+lead+25.72n} {vdd} {2*period+lead+25.92n} 0
 + {3*period-lead} 0 {3*period-lead+200p} {vdd} {3*period-lead+25.72n} {vdd} {3*period-lead+25.92n} 0
++ {4*period} 0 {4*period+200p} {vdd} {4*period+25.72n} {vdd} {4*period+25.92n} 0
++ {5*period} 0 {5*period+200p} {vdd} {5*period+25.72n} {vdd} {5*period+25.92n} 0
 + {group} 0) r=0 td={start+10n-1p}
 rfb fbsrc fb 50
 cwref ref 0 5f
@@ -39,14 +42,15 @@ xfast fastsrc 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
 xfastb fastsrc 0 0 vdd vdd fastb sky130_fd_sc_hd__inv_2
 
 * hold out at 0.5 to 1.1 V, then at 0.8 V in the fast gear
+* Each step falls 40 ns after the last in-phase pulse of the group before, outside every measured window.
 vhold hold 0 pwl(0 0.5
-+ {start+1*group+20n} 0.5 {start+1*group+21n} 0.6
-+ {start+2*group+20n} 0.6 {start+2*group+21n} 0.7
-+ {start+3*group+20n} 0.7 {start+3*group+21n} 0.8
-+ {start+4*group+20n} 0.8 {start+4*group+21n} 0.9
-+ {start+5*group+20n} 0.9 {start+5*group+21n} 1.0
-+ {start+6*group+20n} 1.0 {start+6*group+21n} 1.1
-+ {start+7*group+20n} 1.1 {start+7*group+21n} 0.8)
++ {start+1*group-1.44n} 0.5 {start+1*group-0.44n} 0.6
++ {start+2*group-1.44n} 0.6 {start+2*group-0.44n} 0.7
++ {start+3*group-1.44n} 0.7 {start+3*group-0.44n} 0.8
++ {start+4*group-1.44n} 0.8 {start+4*group-0.44n} 0.9
++ {start+5*group-1.44n} 0.9 {start+5*group-0.44n} 1.0
++ {start+6*group-1.44n} 1.0 {start+6*group-0.44n} 1.1
++ {start+7*group-1.44n} 1.1 {start+7*group-0.44n} 0.8)
 vout out hold 0
 voutup outup hold 0
 voutdn outdn hold 0
@@ -64,7 +68,7 @@ xcpdn 0 vdd dncopy dnbcopy fast fastb outdn ibiasdn vdd 0 cp
 .save v(half) i(vout) i(voutup) i(voutdn) i(vmainsupply)
 
 .option minbreak=1e-14 method=gear
-.tran 10p 1760n 0 50p
+.tran 10p 2435n 0 50p
 
 .control
 set num_threads=1
@@ -72,7 +76,7 @@ run
 let vdd = 2*v(half)[0]
 let period = 51.44e-9
 let lead = 10e-9
-let group = 4*period
+let group = 6*period
 let worst_mismatch = 0
 let worst_skew = 0
 let worst_charge = 0
@@ -95,8 +99,8 @@ while step lt 8
 
   if step lt 7
     * net charge over a whole in-phase cycle
-    let cycle_from = edge + 0.75*period
-    let cycle_to = edge + 1.75*period
+    let cycle_from = edge + 4.75*period
+    let cycle_to = edge + 5.75*period
     meas tran cycle_charge integ i(vout) from=$&cycle_from to=$&cycle_to
     let signed_charge = cycle_charge*1e15
     let charge = abs(signed_charge)
@@ -106,8 +110,8 @@ while step lt 8
     meas tran copy_down avg i(voutdn) from=$&down_from to=$&down_to
     let up_half = copy_up/2
     let down_half = copy_down/2
-    let edge_from = edge + period - 1e-9
-    let edge_to = edge + period + 2e-9
+    let edge_from = edge + 5*period - 1e-9
+    let edge_to = edge + 5*period + 2e-9
     meas tran up_on when i(voutup)=$&up_half rise=1 from=$&edge_from to=$&edge_to
     meas tran up_off when i(voutup)=$&up_half fall=1 from=$&edge_from to=$&edge_to
     meas tran down_on when i(voutdn)=$&down_half fall=1 from=$&edge_from to=$&edge_to
@@ -139,7 +143,7 @@ while step lt 8
 end
 
 * measure detector, pump and bias power in phase
-let power_from = 112.98e-9 + 3*group + 0.75*period
+let power_from = 112.98e-9 + 3*group + 4.75*period
 let power_to = power_from + period
 meas tran supply_current avg i(vmainsupply) from=$&power_from to=$&power_to
 let power_uw = -supply_current*vdd*1e6

@@ -6,13 +6,13 @@
 XMref vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from ibias, drain near the diode voltage
 
 * set vbp in the up replica
-XMrps rps vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
+XMrps rps vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
 XMrpm rpd vbp rps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold keeps vbp high enough for the reference at 1.62 V
 XMrpc vbp vbpc rpd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the up cascode
 
 * set vbn from a copy of the up branch
 * The down current is copied from the up branch, not from ibias, so up and down match by construction.
-XMcps cps vss vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
+XMcps cps vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the up switch, always on
 XMcpm cpd vbp cps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the up source
 XMcpc vbn vbpc cpd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ copy of the up cascode, drain near mid window
 XMcnc vbn vbnc cnd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the down cascode
@@ -24,7 +24,7 @@ XMcns cns vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMbpn vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA from ibias
 XMbpd vbpc vbpc bpr vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of the up cascode at a quarter of its current
 XRbp vdd bpr vdd sky130_fd_pr__res_high_po w=0.35 l=75 $ 76 kohm, 0.38 V at 5 uA
-XMbns bns vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the up switch, always on
+XMbns bns vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the up switch, always on
 XMbnp bnd vbp bns vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of the up source, 5 uA
 XMbnq vbnc vbpc bnd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ quarter of the up cascode
 XMbnd vbnc vbnc bnr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the down cascode at a quarter of its current
@@ -42,7 +42,7 @@ XMnm nd vbn ns vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps
 XMnc out vbnc nd vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold for headroom at out = 0.5 V, small to keep nd light
 
 * switch the up current
-XMpsw ps upb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 mV at 20 uA
+XMpsw ps upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 mV at 20 uA, high threshold against leakage
 XMpm pd vbp ps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirrors the up replica
 XMpc out vbpc pd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ output resistance for 3% over 0.5 to 1.1 V at 1.62 V
 
@@ -63,8 +63,8 @@ XMnf3 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 XMnfc out vbnc nfd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three unit cascodes
 
 * add 3 Ip up in the fast gear
-XMpfw pfw upb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own switch, so the main switch carries only Ip
-XMpfs pfs fastb pfw vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gear switch, 10 mV at 60 uA
+XMpfw pfw upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own switch, so the main switch carries only Ip
+XMpfs pfs fastb pfw vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gear switch, high threshold because it blocks the whole drop to pfs in the slow gear
 XMpf1 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf2 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf3 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit

@@ -22,9 +22,11 @@ The pump (`cp`) switches each current source at its source, so the switches neve
 
 Low-threshold pfets carry the up current because a plain pfet needs about 1.2 V of gate drive at 20 uA and L=1, which would leave the reference with too little drain voltage at 1.62 V. The down cascode is a low-threshold nfet for headroom at out = 0.5 V.
 
+Every switch on the up side is a high-threshold pfet (pfet_01v8_hvt), and so are the always-on switch copies in the replicas, so that each copy still drops what its switch drops. With its gate at its source, a plain pfet at L = 0.15 leaks 2.6 nA/um at ff_hot and 0.5 V, while the high-threshold device leaks 6 pA/um for an on-resistance only 15 to 20% higher. The gear switch of the fast units needs this most. In the slow gear its source, pfw, is pulled to vdd at every up pulse, so it holds off the whole drop to pfs for the rest of the period.
+
 After a switch opens, the inner nodes of its branch drift towards cut-off for the rest of the reference period, and their charge reaches out as a long tail. Four small devices driven by up and dnb act as charge kicks that move those nodes to their off levels when the switch opens and back when it closes. They are sized to balance the two tails at tt.
 
-While fast is high, a second set of three 20 uA units is added on each side through its own switch pair, which gives about 74 uA in all at tt instead of the nominal 80 uA.
+While fast is high, a second set of three 20 uA units is added on each side through its own switch pair, which gives about 73 uA in all at tt instead of the nominal 80 uA.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -82,13 +84,13 @@ signoff sim signoff/geosyn.toml pump --corner tt
 signoff sim signoff/geosyn.toml divider --corner tt
 ```
 
-The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs two cycles in phase, one with ref leading by 10 ns and one with fb leading by 10 ns. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. The bench prints one line per level while it runs, and then these figures:
+The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs six reference cycles: two in phase, one with ref leading by 10 ns, one with fb leading by 10 ns and two more in phase. Each step of out comes 40 ns after the last in-phase pulse of the level before. The currents come from the 10 ns leads, and the charge and the edges come from the last in-phase cycle, five periods after the step, because the inner nodes of the pump take tens of ns to relax after out moves. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. The bench prints one line per level while it runs, and then these figures:
 
 | Figure | Meaning |
 |---|---|
 | mismatch_pct | Worst \|Iup − Idn\| over the mean, over 0.5 to 1.1 V, from the 10 ns leads |
-| skew_ps | Worst difference between the up and down current edges at half current, turn-on or turn-off, in the in-phase cycle |
-| charge_fc | Worst magnitude of the charge into out over one in-phase cycle |
+| skew_ps | Worst difference between the up and down current edges at half current, turn-on or turn-off, in the last in-phase cycle |
+| charge_fc | Worst magnitude of the charge into out over the last in-phase cycle |
 | fast_up_ua, fast_down_ua | Currents in the fast gear at 0.8 V |
 | power_uw | Detector, pump and bias diode in phase |
 
@@ -96,15 +98,17 @@ The `divider` bench feeds `d2s` from a differential sine source at 155.52 MHz th
 
 ### Results
 
-The figures below come from `signoff sim` on the schematics at each corner. The worst skew and charge lie at the ends of the out window. Between 0.6 and 1.0 V the skew is 29 to 56 ps except at ss_hot (119 ps), and the charge is 0.37 fC at tt and 0.40 fC at ff_cold.
+The pump figures below come from `signoff sim signoff/geosyn.toml pump --corner C --samples 0` on the schematics at each corner, and the divider figures from the same command with the `divider` bench. The largest turn-on skews lie at out = 0.5 V, where nd already sits near its on level between pulses, so the down current starts as soon as dn rises. From 0.7 to 1.0 V the turn-on skew is within 18 ps at tt and at the fast corners, 46 to 55 ps at ss_cold and 4 to 64 ps at ss_hot. At ss_hot and 1.1 V the up current crosses half its value 200 ps before the down current. The turn-off skew is nearly the same at every level (43 to 48 ps at tt, 14 to 24 ps at ss_cold, 61 to 70 ps at ss_hot, 22 to 28 ps at ff_cold and 41 to 50 ps at ff_hot), and most of it is the lag of the up-side detector outputs behind the down-side ones. The in-phase charge spans −0.09 to −0.58 fC at tt, 0.74 to 1.48 fC at ss_cold, −0.77 to 0.28 fC at ss_hot, −0.05 to −0.26 fC at ff_cold and −0.87 to −1.18 fC at ff_hot over the window.
 
 | Corner | mismatch_pct | skew_ps | charge_fc | fast up / down (uA) | power_uw |
 |---|---|---|---|---|---|
-| tt | 1.35 | 128 | 0.77 | 74.4 / 73.6 | 142 |
-| ss_cold | 1.87 | 191 | 2.06 | 69.5 / 70.3 | 122 |
-| ss_hot | 1.50 | 269 | 1.21 | 72.2 / 71.8 | 125 |
-| ff_cold | 1.53 | 62 | 0.40 | 76.4 / 77.5 | 160 |
-| ff_hot | 1.40 | 51 | 2.63 | 78.7 / 75.6 | 165 |
+| tt | 1.32 | 101 | 0.58 | 73.4 / 73.6 | 142 |
+| ss_cold | 1.85 | 195 | 1.48 | 68.0 / 70.3 | 122 |
+| ss_hot | 1.45 | 277 | 0.77 | 71.1 / 71.7 | 125 |
+| ff_cold | 1.54 | 44 | 0.26 | 78.6 / 77.3 | 160 |
+| ff_hot | 1.04 | 50 | 1.18 | 80.0 / 75.3 | 165 |
+
+A `loop` run at ff_hot on the schematics with this pump (`signoff sim signoff/geosyn.toml loop --corner ff_hot --samples 0`) gave a static phase error of 22.9 ps and a control ripple of 4.0 mV. Before the up switches were changed, the same bench gave 129 ps and 8.7 mV there.
 
 | Corner | first_edge | first_edge_restart | ratio | period_ns | power_uw |
 |---|---|---|---|---|---|
@@ -138,10 +142,16 @@ The divider also divides by 8 with first_edge = 8 at 1.3 × 155.52 MHz (202 MHz)
 - The pump currents read through an ideal source on out rang between time steps under trapezoidal integration. The pump bench uses `method=gear`.
 - The park divider was 21 mV low at ss_cold with a W=10 top switch against a W=4 bottom switch. A W=16 top switch brings it within 10 mV.
 - The first detector had four delay inverters and a reset delay of 266 ps at tt and 357 ps at ss_hot. Two were removed.
+- The up side of the pump leaked about 50 nA between pulses at ff_hot. A DC run with every switch held off shows only 5.4 nA in the main up branch and 3.5 nA in the fast up branch, because two switches in series hold each other off. In a hand transient of one detector and one pump in phase at ff_hot and out = 0.8 V, the fast up branch alone carried 51 nA between pulses. In the slow gear pfw is pulled to vdd at every up pulse, so the plain L=0.15 gear switch held off about 0.45 V for the whole period. All up switches and their copies are now high-threshold pfets. On the `pump` bench at ff_hot the charge went from 2.63 fC to −1.1 to −1.6 fC, negative because the kicks had been balanced against part of the leak.
+- The `pump` bench measured the 0.5 V level in the second cycle after en rose, while the inner nodes were still near their DC off levels, and measured every other level 31 ns after out stepped. At tt on the original pump, repeating the first group once moved the 0.5 V charge from −0.77 fC to 0.43 fC and its turn-on skew from 128 ps to 89 ps. At ss_cold the 1.1 V level read −0.43 fC while 0.5 to 1.0 V read 1.4 to 2.1 fC, and with low-threshold up kicks a hand run held at 1.1 V for seven cycles gave 0.74 fC where the bench gave −1.38 fC. Each level now has six cycles and is measured five periods after its step. On the same pump at ff_hot the charge went from 1.61 fC to 1.18 fC, with skew and mismatch unchanged. The bench figures in the notes below were taken before this fix.
+- Switching the cascode gates to the rails between pulses, with pd and nd clamped to the copy branch, removed the tails (0.00 fC after the pulse in a hand run at tt). The cascode gates then had to swing about 1 V through pass devices into vbpc and vbnc, so the current turned on 186 to 206 ps after the switch edges and the pulse at half current shrank from 310 ps to 165 ps. The gate-drain overlap of the cascodes also put the swing onto out. At tt the bench gave 1.71 fC and 44 ps, and with a wider down cascode and W=8 pass devices 1.90 fC and 74 ps, with 3 to 5 fC peak-to-peak within the cycle against 1.3 fC for the kick design. The cascode gates stay fixed.
+- A W=8 L=0.35 up cascode with a half-size pd kick, meant to cut the cascode channel charge, raised the mismatch at tt to 1.68% because the up current fell 3.0% over the window, and the up tail stayed (1.77 fC against 1.37 fC in a hand run). The run also had the doubled upb inverter of the next note, and the bench gave 142 ps and 1.23 fC at tt. It was reverted.
+- Doubling the upb inverter of the detector and loading dn with a W=6 nfet brought the detector skew at half swing from 35 and 47 ps to 15 and 18 ps at tt. The pump currents did not follow, because the up current edges are set by the kicks on up as much as by upb. The up current then turned on 101 ps after upb, and the bench gave 137 ps and 1.56 fC at tt. It was reverted.
+- Low-threshold pfets for the up kicks, whose kick charge depends less on the threshold at ss_cold, brought the charge from 0.6 to 1.0 V at ss_cold down to 0.33 to 0.86 fC on the bench before its settling fix. The pd kick then pushed enough charge through the cascode at turn-on that the up current crossed half 90 to 145 ps before the down current, and the peak-to-peak charge within the cycle rose from 1.6 fC to 2.3 to 2.7 fC in hand runs. The plain kicks were kept.
 
 ## Open items
 
-- charge_fc is above 0.3 fC at every corner (0.40 to 2.63 fC), and skew_ps is above 20 ps at every corner (51 to 269 ps). The largest skews are at the ends of the out window, where the cascodes have the least headroom. A clamp that holds each inner node at its off level, instead of a fixed kick, would track the corners, and a separate delay on dn could take out the common lag of the up edges.
-- At ff_hot the up side leaks about 50 nA between pulses, which alone gives about 2 fC a cycle.
-- The fast gear gives 69 to 79 uA rather than 80 uA.
+- charge_fc is above 0.3 fC at every corner except ff_cold (0.26 fC), with 1.48 fC at ss_cold and 1.18 fC at ff_hot. Each side still carries up to 6 fC of tail that the kicks only balance, and the kick charge scales with vdd while the tails do not. A larger up kick helps ss_cold only if it does not push charge through the up cascode at turn-on.
+- skew_ps is above 20 ps at every corner (44 to 277 ps). The turn-on skew at out = 0.5 V comes from the out-dependent off level of nd. The turn-off skew follows the kick edges on up and dnb, so a detector fix must move up and dnb together with upb and dn.
+- The fast gear gives 68 to 80 uA rather than 80 uA.
 - The reset delay is 262 to 275 ps at the slow corners, above the 250 ps aimed for.
