@@ -40,7 +40,7 @@ Findings on the plan
        a fast gear (4 Ip, R/2) for 16 cycles after closure.
      - ``loop.lock_time_us`` at every corner and over mismatch, with
        ``cal_end_us`` beside it.
-     - STATUS_2
+     - Lock time 1.92 us at tt and at most 2.54 us over the five corners, 2.74 us at worst over the mismatch samples at ss_cold and ss_hot, against 3 us; ``cal_end_us`` 1.25 us. From ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). The fast gear keeps its open case 11.
    * - 3
      - The V2I input cannot reach the bottom of the window: at ss_cold,
        1.62 V the window starts at 0.56 V, below a plain nfet's threshold.
@@ -48,7 +48,7 @@ Findings on the plan
      - Low-threshold input that conducts over the whole window.
      - ``trim.span_margin_pct`` at ss over 10 samples, with Ko at both
        window ends.
-     - STATUS_3
+     - Low-threshold input with a 100 kohm res_high_po degeneration. Span margin 4.39 to 11.0% over the 10 samples at ss_cold and ss_hot, from ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). Ko at the window ends is 51 to 96 MHz/V and misses the 80 MHz/V top at ff_cold and ff_hot (rows ``ko_low_end`` and ``ko_high_end``, pending).
    * - 4
      - Count grain and ties: one synchroniser for both counters made the sum
        always even (grain 4.2%), and the residual reached 8.1%.
@@ -68,7 +68,7 @@ Findings on the plan
        edge.
      - ``divider`` bench prints ``first_edge``; ``loop`` prints
        ``first_error_ns``.
-     - STATUS_5
+     - ``first_edge`` and ``first_edge_restart`` are 8 at every corner (rows ``divider_first_edge`` and ``divider_first_edge_restart``). In the loop the first compared error is -3.0 to +4.4 ns over the corners and samples of the CI run, because the divider releases up to one VCO period after closure, see case 11.
    * - 6
      - The ring does not start by itself in a noiseless simulator, and an
        unguarded first count reads a stopped ring.
@@ -77,7 +77,7 @@ Findings on the plan
        repeats, at most four times.
      - ``startup.vco_start_ns`` at every corner, and a late-start case of
        the logic.
-     - STATUS_6
+     - ``XCstart`` (about 9 fF on node a) makes the ring asymmetric. ``vco_start_ns`` is at most 4.5 ns over the five corners, from ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). The repeat of a count below 24 was shown with a late clk in a hand run of ``benches/cal_cosim.sp`` only.
    * - 7
      - Park not settled at the first count: a 10 kohm Thevenin source through
        a transmission gate left vctrl 71 to 145 mV low.
@@ -85,7 +85,7 @@ Findings on the plan
      - A 2.5 kohm divider onto vcap, on only while park, time constant at
        most 60 ns with C.
      - ``loop`` prints ``park_error_mv``.
-     - STATUS_7
+     - 2.5 kohm Thevenin divider, time constant 40 to 44 ns with C in hand runs. ``park_error_mv`` is 3.9 mV at tt and 36.6 mV at ss_cold (loop runs of ``signoff sim`` at each corner); the ss_cold figure is the largest vctrl excursion during calibration, which includes the trim steps, and is not yet broken down.
    * - 8
      - Ripple budget over 8 mV: 80 ps of pump offset and 0.5 fC of switch
        charge gave 10.2 mV at ff.
@@ -94,7 +94,7 @@ Findings on the plan
        most 3%, switch charge at most 0.3 fC.
      - ``loop.ripple_mv`` at every corner and over mismatch; the ``pump``
        bench prints skew and charge.
-     - STATUS_8
+     - Ripple 2.1 to 4.6 mV over the five corners and at most 5.3 mV over mismatch, against 8 mV, from ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). The pump's own skew (44 to 277 ps) and charge (0.26 to 1.48 fC) still miss the budget's 20 ps and 0.3 fC (rows ``pump_skew`` and ``pump_charge``, pending).
    * - 9
      - Static phase error budget left out the pump offset and the settling
        tail, and summed to 174 ps at ss_hot.
@@ -102,14 +102,14 @@ Findings on the plan
      - Pump offset at most 30 ps, input skew at most 50 ps, and a 5 us run so
        that the last 20 cycles lie well past lock.
      - ``loop.phase_error_ps`` at every corner and over mismatch.
-     - STATUS_9
+     - Static phase error 15.5 to 55.1 ps over the five corners and at most 100.2 ps over mismatch, against 150 ps, from ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). Judged on the schematic until the extracted VCO exists.
    * - 10
      - CI time: ngspice's TMAX defaults to TSTEP, about 14 minutes a loop run.
      - Serious
      - Explicit TMAX on every transient, two mismatch samples at each slow
        corner.
      - Each bench's time, recorded in ``doc/bench_times.md``.
-     - STATUS_10
+     - TMAX 40 ps in ``benches/loop.sp``; one loop run at tt takes 6 minutes 52 seconds on one thread (``signoff sim`` at tt, alone on the machine). The times of the CI run are in ``doc/bench_times.md``.
 
 Findings of the second reading
 ------------------------------
@@ -136,7 +136,7 @@ Findings of the second reading
        residuals of +6% and -6%.
      - ``loop`` at every corner (``first_error_ns`` and the vctrl excursion
        after closure), and forced-residual loop runs.
-     - STATUS_11
+     - Still open, listed in ``signoff/pending`` as ``fast_gear_range``. The transistor loop shows the case: in the CI run vctrl leaves the window after closure at ff_hot (down to 0.34 V), ff_cold (up to 1.37 V), ss_cold (1.31 V) and one ss_hot sample (1.33 V), and every run still locks within 2.74 us. Before the pump's leakage fix, ff_hot started from -7.0 ns and fell to 0.16 V. The forced-residual runs are not built yet.
    * - 12
      - The first count can include the VCO's start-up. With rst_n at 250 ns
        and a ring reaching 90% of its frequency at 400 ns, a first window at
@@ -149,4 +149,4 @@ Findings of the second reading
        lock budget.
      - The goal ``cal_cosim.first_window_ns`` at least 205.76 ns, at every
        corner, and ``startup.vco_start_ns``.
-     - STATUS_12
+     - Fixed in ``rtl/geosyn_cal.sv``: the first window opens 4.5 to 5.5 T after rst_n, and calibration takes 24 to 25 T (1.25 us), which the lock times above include. Row ``first_window_after_reset`` holds 238.8 ns at every corner. The ring is running 4.5 ns after the ramp at the latest (``vco_start_ns``), so it is settled long before the first window, though the 1% settling itself is not measured by a bench.

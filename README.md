@@ -19,7 +19,32 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), from the CI run of commit a082dc5 (`signoff run signoff/geosyn.toml`, the five corners of the specification and two fixed-seed mismatch samples at each slow corner for the loop, ten for the trim bench). The worst case and its corner are given.
+
+| Row | Limit | Worst | Where | tt | Status |
+|---|---|---|---|---|---|
+| Lock time after reset release | at most 3 us | 2.54 us | ff_hot | 1.92 us | met |
+| Lock time over mismatch | at most 3 us | 2.74 us | ss_cold, sample 1 | | met |
+| Static phase error | at most 150 ps | 55.1 ps | ss_cold | 15.5 ps | met (schematic, the row asks for the extracted VCO) |
+| Static phase error over mismatch | at most 150 ps | 100.2 ps | ss_cold, sample 1 | | met |
+| Control ripple | at most 8 mV | 4.56 mV | ss_cold | 2.91 mV | met |
+| Control ripple over mismatch | at most 8 mV | 5.27 mV | ss_cold, sample 1 | | met |
+| Duty cycle of clk_out | 45 to 55% | 50.87% | ss_cold | 50.57% | met (schematic, the row asks for the extracted VCO) |
+| Frequency error at lock | at most 1000 ppm | 32.9 ppm | ss_hot | 3.3 ppm | met |
+| Power | at most 3 mW at tt | | | 0.87 mW | met |
+| Trim span margin, 10 samples | at least 0% | 4.39% | ss_cold, sample 8 | | met |
+| Replica loop phase margin | at least 45 degrees | 53.6 degrees | ff_cold | 63.8 degrees | met |
+| VCO start after the supply ramp | at most 200 ns | 4.5 ns | ss_cold | 4.4 ns | met |
+| Loop phase margin (model) | at least 50 degrees | | | | not built yet |
+| Model against transistors | at most 20% | | | | not built yet |
+| Calibration logic bench, reset test and flow | no failure, no unknown, no negative slack, no violation | | | | not built yet |
+| Jitter generation (stretch) | at most 64 ps rms | | | | not built yet |
+
+The design's own rows (pump, divider, V2I and the calibration sequence) are in `signoff/geosyn.toml`. Of these, the pump's skew (44 to 277 ps against 20 ps) and net charge (0.26 to 1.48 fC against 0.3 fC), the VCO gain at ff (up to 96 MHz/V against 80) and the V2I pole at ss_cold, ss_hot and ff_hot (down to 19 MHz against 30) are missed and listed in `signoff/pending`. The lock transient at tt from the same run is below.
+
+![Lock transient at tt](doc/lock_tt.png)
+
+Each bench's run time in that CI run is in `doc/bench_times.md`. A loop run takes 6 to 8 minutes of one thread.
 
 ## Ports
 
