@@ -67,10 +67,10 @@ Run the whole loop at typical and plot its lock transient (vctrl, phase error an
 python3 -m pip install -r requirements.txt && make loop
 ```
 
-Pass the tests (pytest on the measurements, then `signoff run` on every configuration in `signoff/`):
+Pass the tests (pytest on the measurements, then `signoff run` on every configuration in `signoff/`). This is the command that `.ci/run` calls after it has installed the Debian and Python packages:
 
 ```
-bash .ci/run
+python3 -m pip install -r requirements.txt && make test
 ```
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The CI prints that list at the end of every run.
