@@ -231,3 +231,35 @@ def mean_power(time, supply_current, supply_volts, start, end):
         raise WaveformError("too few samples in the power window")
     charge = np.trapezoid(-current[inside], time[inside])
     return supply_volts * charge / (time[inside][-1] - time[inside][0])
+
+
+def period_step(feedback_edges, at, periods=2):
+    """Largest change of the divided period across the instant at.
+
+    The period that ends at the last feedback edge before at is compared with
+    each of the next periods; the change of largest magnitude is returned,
+    with its sign.
+    """
+    feedback_edges = np.sort(np.asarray(feedback_edges, dtype=float))
+    before = np.nonzero(feedback_edges < at)[0]
+    if before.size < 2:
+        raise WaveformError(f"fewer than two feedback edges before {at:.4g} s")
+    last = before[-1]
+    if feedback_edges.size < last + 1 + periods:
+        raise WaveformError(f"fewer than {periods} feedback periods after {at:.4g} s")
+    reference = feedback_edges[last] - feedback_edges[last - 1]
+    after = np.diff(feedback_edges[last:last + 1 + periods])
+    changes = after - reference
+    return float(changes[np.argmax(np.abs(changes))])
+
+
+def clock_counts(feedback_edges, clock_edges, start):
+    """Clock rising edges in each feedback period that begins after start"""
+    feedback_edges = np.sort(np.asarray(feedback_edges, dtype=float))
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    feedback_edges = feedback_edges[feedback_edges > start]
+    if feedback_edges.size < 2:
+        raise WaveformError(f"fewer than two feedback edges after {start:.4g} s")
+    counts = [np.count_nonzero((clock_edges > begin) & (clock_edges <= end))
+              for begin, end in zip(feedback_edges[:-1], feedback_edges[1:])]
+    return np.array(counts)

@@ -47,6 +47,28 @@ def loop_figures(waves, vdd):
         raise measure.WaveformError("calibration closed before its first window")
     figures["park_error_mv"] = float(np.max(np.abs(waves["v(xdut.vctrl)"][parked] - level))) * 1e3
 
+    closed = time >= closure
+    figures["vctrl_low_v"] = float(np.min(waves["v(xdut.vctrl)"][closed]))
+    figures["vctrl_high_v"] = float(np.max(waves["v(xdut.vctrl)"][closed]))
+    counts = measure.clock_counts(feedback, clock, closure)
+    figures["divider_miscounts"] = int(np.count_nonzero(counts != 8))
+    after = clock[clock > closure]
+    if after.size < 2:
+        raise measure.WaveformError("clk_out stops after closure")
+    figures["clk_low_mhz"] = 1e-6 / float(np.max(np.diff(after)))
+
+    # The loop first compares at the reference edge one period after closure, so
+    # until then the ring runs the chosen code with vctrl still near VDD/2.
+    figures["residual_pct"] = (measure.mean_frequency(clock, closure + 2e-9, closure + PERIOD)
+                               / measure.OUTPUT_HZ - 1) * 100
+
+    gear_change = measure.crossings(time, waves["v(xdut.fast)"], level, rising=False)
+    gear_change = gear_change[gear_change > closure]
+    if gear_change.size == 0:
+        raise measure.WaveformError("fast never falls after closure")
+    figures["gear_step_ps"] = measure.period_step(feedback, gear_change[0]) * 1e12
+    figures["gear_change_us"] = (gear_change[0] - reset) * 1e6
+
     first_reference = reference[reference > enable]
     if first_reference.size == 0:
         raise measure.WaveformError("no reference edge after en rose")

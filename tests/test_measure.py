@@ -92,3 +92,37 @@ def test_missing_vector_fails():
     waves = measure.read_waveforms(CASES / "skew_fb_lags.txt")
     with pytest.raises(measure.WaveformError, match="no vector"):
         waves["v(vctrl)"]
+
+
+def test_period_step_longer_after():
+    fb = PERIOD * np.arange(20)
+    fb[11:] += 60e-12
+    assert measure.period_step(fb, at=10.5 * PERIOD) == pytest.approx(60e-12, abs=1e-15)
+
+
+def test_period_step_shorter_second_period_wins():
+    fb = PERIOD * np.arange(20)
+    fb[11:] += 20e-12
+    fb[12:] -= 100e-12
+    assert measure.period_step(fb, at=10.5 * PERIOD) == pytest.approx(-100e-12, abs=1e-15)
+
+
+def test_period_step_needs_edges_both_sides():
+    with pytest.raises(measure.WaveformError, match="after"):
+        measure.period_step(PERIOD * np.arange(12), at=10.5 * PERIOD)
+    with pytest.raises(measure.WaveformError, match="before"):
+        measure.period_step(PERIOD * np.arange(12), at=0.5 * PERIOD)
+
+
+def test_clock_counts_find_a_missed_edge():
+    clock = PERIOD / 8 * (np.arange(160) + 0.5)
+    clock = np.delete(clock, 44)
+    fb = PERIOD * np.arange(21)
+    counts = measure.clock_counts(fb, clock, start=-1e-9)
+    assert counts[5] == 7
+    assert np.count_nonzero(counts != 8) == 1
+
+
+def test_clock_counts_need_feedback_edges():
+    with pytest.raises(measure.WaveformError, match="feedback edges"):
+        measure.clock_counts([1e-6], PERIOD / 8 * np.arange(100), start=0.0)
