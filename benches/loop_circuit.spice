@@ -1,0 +1,36 @@
+* Geosyn whole loop, shared by the loop benches
+.include ip/div8.spice
+.include ip/v2i.spice
+.include ip/vco.spice
+.include ip/cal_logic.spice
+.include ip/geosyn.spice
+
+* supplies
+vdd vdd 0 pwl(0 0 200n {vdd})
+vload vload 0 {vdd}
+iibias vdd ibias pwl(0 0 200n 20u)
+
+* reference and reset through 50 ohm
+vrefsrc refsrc 0 pulse(0 {vdd} 10n 200p 200p {25.72n-200p} 51.44n)
+rref refsrc ref 50
+vrstsrc rstsrc 0 pwl(0 0 250n 0 250.2n {vdd})
+rrst rstsrc rst_n 50
+
+* design under test
+xdut ref ibias rst_n clk_out cal_done vdd 0 geosyn
+
+* clk_out load
+xload clk_out 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_4
+cload clk_out 0 50f
+
+.save v(ref) v(xdut.fb) v(clk_out) v(rst_n) v(cal_done) v(xdut.en) v(xdut.fast) v(xdut.vctrl)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) i(vdd)
+
+.tran 40p 5u 0 40p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(xdut.fb) v(clk_out) v(rst_n) v(cal_done) v(xdut.en) v(xdut.fast) v(xdut.vctrl) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) i(vdd)
+.endc
