@@ -20,14 +20,4 @@ XTn outn trim0 trim1 trim2 vss vco_trim
 * This extra capacitor on node a makes the two halves charge unequally during the ramp, which kicks the ring off that point.
 XCstart a vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 9 fF, 5 % of node a
 
-* Add estimated wire loads
-Cwvcn vcn vss 5f
-Cwvcp vcp vss 5f
-Cwa a vss 3f
-Cwab ab vss 3f
-Cwb b vss 3f
-Cwbb bb vss 3f
-Cwp outp vss 5f
-Cwn outn vss 5f
-
 .ends vco

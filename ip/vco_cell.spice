@@ -19,9 +19,4 @@ XMbp outp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=
 XCn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 83 fF, puts code 3 near 155.52 MHz at tt
 XCp outp vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ same as XCn
 
-* Add estimated wire loads
-Cwn outn vss 2f
-Cwp outp vss 2f
-Cwt tail vss 1f
-
 .ends vco_cell

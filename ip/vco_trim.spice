@@ -18,9 +18,4 @@ XC2c node b2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ unit
 XC2d node b2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ unit
 XMs2 b2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled with its units
 
-* Add estimated wire loads
-Cw0 b0 vss 0.5f
-Cw1 b1 vss 0.5f
-Cw2 b2 vss 1f
-
 .ends vco_trim
