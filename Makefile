@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test loop clean
+.PHONY: all cosim test loop layout clean
 
 all: cosim
 
@@ -26,6 +26,18 @@ loop: cosim
 	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (schematic)"
 
 cosim: $(COSIM_DIR)/cal_logic.so
+
+# Draw the VCO core from the kit's device generators
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/vco.gds
+
+$(LAYOUT_DIR)/vco.gds: layout/vco.tcl
+	@echo "Drawing the VCO core into $(LAYOUT_DIR)"
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR).log 2>&1 </dev/null || { cat $(LAYOUT_DIR).log; exit 1; }
+	@test -f $@ || { cat $(LAYOUT_DIR).log; echo "magic wrote no layout"; exit 1; }
+	@grep "^vco:" $(LAYOUT_DIR).log
 
 # Build the library from a fresh folder with relative source paths, so that
 # it comes out byte for byte the same wherever the project is checked out.
