@@ -12,10 +12,11 @@ set switch_l 0.15
 
 # Placement
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set track_pitch 0.8
+set track_pitch 1.6
 set unit_pitch 3.9
-set node_width 10.6
+set node_width 8.6
 set node_gap 1.0
+set cell_gap 1.2
 set edge 2.0
 
 # Bank order from bottom to top, common centroid of the 1, 2 and 4 groups
@@ -134,7 +135,9 @@ set cells {
     {bb b a ab}
     {outp outn b bb}
 }
-set tracks {vcn outp outn a ab b bb vcp}
+# Neighbouring ring tracks are one stage (60 degrees) apart, never a
+# differential pair, so that no track couples to its own complement.
+set tracks {vcn outp a b outn ab bb vcp}
 
 # Cell pitch from the widest row
 lassign $tail_size tail_hx tail_hy
@@ -143,8 +146,8 @@ lassign $load_size load_hx load_hy
 set nrow_width [expr {2 * $tail_hx + 4 * $pair_hx}]
 set prow_width [expr {8 * $load_hx}]
 set device_width [expr {max($nrow_width, $prow_width)}]
-set cell_pitch [expr {2 * $node_width + 2 * $node_gap + $device_width}]
-set width [expr {3 * $cell_pitch + 2 * $edge}]
+set cell_pitch [expr {2 * $node_width + 2 * $node_gap + $device_width + $cell_gap}]
+set width [expr {3 * $cell_pitch - $cell_gap + 2 * $edge}]
 
 # Heights from the bottom up
 set y_vss_low 0.5
@@ -222,8 +225,8 @@ for {set cell 0} {$cell < 3} {incr cell} {
     }
 
     # Node columns with the fixed capacitor, the bank and its switches
-    foreach net [list $left $right] nx [list $x0 [expr {$x0 + $cell_pitch - $node_width}]] {
-        set x_cap [expr {$nx + 2.2 + $cap_hx}]
+    foreach net [list $left $right] nx [list $x0 [expr {$x0 + $cell_pitch - $cell_gap - $node_width}]] {
+        set x_cap [expr {$nx + 0.2 + $cap_hx}]
         set x_unit [expr {$nx + 2.2 + $unit_hx}]
         set x_plate [expr {$x_unit - 0.7}]
 
@@ -233,7 +236,7 @@ for {set cell 0} {$cell < 3} {incr cell} {
 
         # Top plates from the ring track
         set y_bottom [expr {$net eq "a" ? $y_start : $y_unit0}]
-        vbar m4 $x_plate $y_bottom $y_track_top 1.0
+        vbar m4 $x_plate $y_bottom $y_track_top 0.4
         via 3 $x_plate $y_track($net)
 
         # Bank units on the group lines
