@@ -35,9 +35,10 @@ layout: $(LAYOUT_DIR)/vco.gds
 
 $(LAYOUT_DIR)/vco.gds: layout/vco.tcl
 	@echo "Drawing the VCO core into $(LAYOUT_DIR)"
-	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR).log 2>&1 </dev/null || { cat $(LAYOUT_DIR).log; exit 1; }
-	@test -f $@ || { cat $(LAYOUT_DIR).log; echo "magic wrote no layout"; exit 1; }
-	@grep "^vco:" $(LAYOUT_DIR).log
+	@mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/vco.log 2>&1 </dev/null || { cat $(LAYOUT_DIR)/vco.log; exit 1; }
+	@test -f $@ || { cat $(LAYOUT_DIR)/vco.log; echo "magic wrote no layout"; exit 1; }
+	@grep "^vco:" $(LAYOUT_DIR)/vco.log
 
 # Build the library from a fresh folder with relative source paths, so that
 # it comes out byte for byte the same wherever the project is checked out.
