@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test loop layout clean
+.PHONY: all cosim test loop layout layout-picture clean
 
 all: cosim
 
@@ -39,6 +39,14 @@ $(LAYOUT_DIR)/vco.gds: layout/vco.tcl
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/vco.log 2>&1 </dev/null || { cat $(LAYOUT_DIR)/vco.log; exit 1; }
 	@test -f $@ || { cat $(LAYOUT_DIR)/vco.log; echo "magic wrote no layout"; exit 1; }
 	@grep "^vco:" $(LAYOUT_DIR)/vco.log
+
+# Picture of the drawn core for the documents, with KLayout's Python module
+PYTHON_EXE ?= python3
+
+layout-picture: doc/vco_layout.png
+
+doc/vco_layout.png: $(LAYOUT_DIR)/vco.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 800
 
 # Build the library from a fresh folder with relative source paths, so that
 # it comes out byte for byte the same wherever the project is checked out.
