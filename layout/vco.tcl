@@ -15,8 +15,8 @@ set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/lay
 set track_pitch 1.6
 set unit_pitch 3.9
 set node_width 8.6
-set node_gap 1.0
-set cell_gap 1.2
+set node_gap 2.6
+set cell_gap 1.4
 set edge 2.0
 
 # Bank order from bottom to top, common centroid of the 1, 2 and 4 groups
@@ -139,14 +139,13 @@ set cells {
 # differential pair, so that no track couples to its own complement.
 set tracks {vcn outp a b outn ab bb vcp}
 
-# Cell pitch from the widest row
+# Cell pitch from the two node columns under each cell
+# The gap between the columns keeps both top-plate lines clear of the
+# transistor rows above them.
 lassign $tail_size tail_hx tail_hy
 lassign $pair_size pair_hx pair_hy
 lassign $load_size load_hx load_hy
-set nrow_width [expr {2 * $tail_hx + 4 * $pair_hx}]
-set prow_width [expr {8 * $load_hx}]
-set device_width [expr {max($nrow_width, $prow_width)}]
-set cell_pitch [expr {2 * $node_width + 2 * $node_gap + $device_width + $cell_gap}]
+set cell_pitch [expr {2 * $node_width + $node_gap + $cell_gap}]
 set width [expr {3 * $cell_pitch - $cell_gap + 2 * $edge}]
 
 # Heights from the bottom up
@@ -197,7 +196,7 @@ foreach x [list 0.5 [expr {$width - 0.5}]] {
 for {set cell 0} {$cell < 3} {incr cell} {
     lassign [lindex $cells $cell] left right in_p in_n
     set x0 [expr {$edge + $cell * $cell_pitch}]
-    set xc [expr {$x0 + $node_width + $node_gap + $device_width / 2.0}]
+    set xc [expr {$x0 + $node_width + $node_gap / 2.0}]
 
     # Input pair and tail
     set x_inp [expr {$xc - $tail_hx - $pair_hx}]
@@ -225,7 +224,7 @@ for {set cell 0} {$cell < 3} {incr cell} {
     }
 
     # Node columns with the fixed capacitor, the bank and its switches
-    foreach net [list $left $right] nx [list $x0 [expr {$x0 + $cell_pitch - $cell_gap - $node_width}]] {
+    foreach net [list $left $right] nx [list $x0 [expr {$x0 + $node_width + $node_gap}]] {
         set x_cap [expr {$nx + 0.2 + $cap_hx}]
         set x_unit [expr {$nx + 2.2 + $unit_hx}]
         set x_plate [expr {$x_unit - 0.7}]
