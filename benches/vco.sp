@@ -50,7 +50,7 @@ Cwclk clk 0 10f
 set num_threads=1
 run
 
-* Measure three cycles at the end of every code
+* Measure three cycles in every code
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let duty_min_pct = 100
 let duty_max_pct = 0
