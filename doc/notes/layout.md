@@ -25,7 +25,7 @@ Every ring in the substrate ties to vss and every load ring (n-tap) to vdd, so v
 
 ## Matching
 
-Each bank is one column of seven units in the order 4, 2, 4, 1, 4, 2, 4 (group 2, 1, 2, 0, 2, 1, 2) from the bottom, so the three groups share one centroid, the middle unit. Each group has its own metal 2 line beside the column, fed from its switch by a metal 3 jog.
+Each bank is one column of seven units. From the bottom they belong to the trim2, trim1, trim2, trim0, trim2, trim1 and trim2 groups, so the three groups share one centroid, the middle unit. Each group has its own metal 2 line beside the column, fed from its switch by a metal 3 jog.
 
 Every ring node has the same wiring: one channel track across the whole core and one metal 4 line from the top of the channel to the foot of its column. Neighbouring tracks are one stage (60 degrees) apart, so no track lies beside its own complement. vcn and vcp shield the two outer ring tracks. The two node columns of a cell are 2.7 um apart, which keeps both metal 4 lines clear of the transistor rows.
 
