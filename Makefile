@@ -9,19 +9,19 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test loop crossings clean
+.PHONY: all cosim test loop crossings layout layout-picture clean
 
-all: cosim
+all: cosim layout
 
 # Run the tests and every sign-off configuration
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
 	python3 -m geosyn.bench_times build/signoff/geosyn/spec doc/bench_times.md || status=1; \
 	exit $$status
 
 # Run the whole loop at typical and plot its lock transient
-loop: cosim
+loop: cosim layout
 	signoff sim signoff/geosyn.toml loop --corner tt --samples 0
 	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (schematic)"
 
@@ -29,7 +29,7 @@ loop: cosim
 # Corners run one after another for each bench, since a bench's runs share one folder.
 CROSSING_BENCHES := pump divider trim replica startup cal_cosim
 CROSSING_CORNERS := ss_cold ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
@@ -41,6 +41,27 @@ crossings: cosim
 	@grep -h "^row " build/crossings/*.log
 
 cosim: $(COSIM_DIR)/cal_logic.so
+
+# Draw the VCO core from the kit's device generators
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT_DIR)/vco.gds
+
+$(LAYOUT_DIR)/vco.gds: layout/vco.tcl
+	@echo "Drawing the VCO core into $(LAYOUT_DIR)"
+	@mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) $< > $(LAYOUT_DIR)/vco.log 2>&1 </dev/null || { cat $(LAYOUT_DIR)/vco.log; exit 1; }
+	@test -f $@ || { cat $(LAYOUT_DIR)/vco.log; echo "magic wrote no layout"; exit 1; }
+	@grep "^vco:" $(LAYOUT_DIR)/vco.log
+
+# Picture of the drawn core for the documents, with KLayout's Python module
+PYTHON_EXE ?= python3
+
+layout-picture: doc/vco_layout.png
+
+doc/vco_layout.png: $(LAYOUT_DIR)/vco.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 800
 
 # Build the library from a fresh folder with relative source paths, so that
 # it comes out byte for byte the same wherever the project is checked out.
