@@ -4,15 +4,15 @@
 set tail_w 8;     set tail_l 1
 set pair_w 8;     set pair_l 0.5
 set load_w 5;     set load_l 0.35
-set cell_cap 6.3
-set unit_cap 2.3
+set node_cap 3.5
+set unit_cap 2
 set start_cap 2
 set switch_w {0.5 1 2}
 set switch_l 0.15
 
 # Set the placement pitches
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set track_pitch 1.6
+set track_pitch 2.4
 set cell_gap 1.4
 set edge 2.0
 
@@ -40,6 +40,7 @@ proc hbar {layer y x1 x2 width} {
 }
 
 proc via {kind x y {height 0}} {
+    lappend ::via_x([format %.3f $y]) $x
     set size [dict get {1 0.26 2 0.28 3 0.32} $kind]
     if {$height < $size} { set height $size }
     box values [um [expr {$x - $size / 2}]] [um [expr {$y - $height / 2}]] \
@@ -115,6 +116,39 @@ proc route_mos {x y l w gate_offset half_y gate_dir gate_to left_to right_to rin
     via 2 $ring_x $ring_to
 }
 
+# Route a gate capacitor placed at x y, gate up to the top-plate line
+# Source, drain and ring all go up to vss. The gate stacks its vias up to
+# metal 4 just above the ring, where the top-plate line passes.
+proc route_gate_cap {x y size gate_offset half_y vss_y} {
+    set column [expr {$size / 2.0 + 0.145}]
+    set ring_x [expr {$x - ($size / 2.0 + 0.715)}]
+    set ring_y [expr {$y - ($size / 2.0 + $gate_offset + 0.51)}]
+    set pad_y [expr {$y + $size / 2.0 + $gate_offset}]
+    set exit_y [expr {$y + $half_y + 0.45}]
+
+    # Take the source and drain columns to vss
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * $column}]
+        column_via $cx $y [expr {$size - 0.4}]
+        vbar m2 $cx $y $vss_y 0.26
+        via 2 $cx $vss_y
+    }
+
+    # Stack the gate up to metal 4 and grow the idle pad to the minimum area
+    vbar m1 $x $pad_y $exit_y 0.23
+    set idle_y [expr {$y - $size / 2.0 - $gate_offset}]
+    vbar m1 $x [expr {$idle_y + 0.115}] [expr {$idle_y - 0.175}] 0.31
+    via 1 $x $exit_y
+    via 2 $x $exit_y
+    via 3 $x $exit_y
+    rect m3 [expr {$x - 0.25}] [expr {$exit_y - 0.25}] [expr {$x + 0.25}] [expr {$exit_y + 0.25}]
+
+    # Tie the ring to vss
+    via 1 $ring_x $ring_y
+    vbar m2 $ring_x $ring_y $vss_y 0.26
+    via 2 $ring_x $vss_y
+}
+
 # Draw the device cells
 # Each ring has metal on the side away from the gate only.
 load vco
@@ -130,7 +164,7 @@ foreach index {0 1 2} width $switch_w {
     lappend switch_size [device vco_switch$index sky130_fd_pr__nfet_01v8 \
         [dict merge $ring_p [list w $width l $switch_l]]]
 }
-set cell_size [device vco_cell_cap sky130_fd_pr__cap_mim_m3_1 [list w $cell_cap l $cell_cap]]
+set cell_size [device vco_node_cap sky130_fd_pr__nfet_01v8_lvt [dict merge $ring_n [list w $node_cap l $node_cap]]]
 set unit_size [device vco_unit_cap sky130_fd_pr__cap_mim_m3_1 [list w $unit_cap l $unit_cap]]
 set start_size [device vco_start_cap sky130_fd_pr__cap_mim_m3_1 [list w $start_cap l $start_cap]]
 
@@ -196,7 +230,6 @@ hbar m3 $y_vss_low 0 $width 1.0
 hbar m3 $y_vss 0 $width 0.8
 hbar m3 $y_vdd 0 $width 1.0
 foreach y $y_trim { hbar m3 $y 0 $width 0.4 }
-foreach net $tracks { hbar m3 $y_track($net) 0 $width 0.4 }
 
 # Join the two vss tracks at both ends
 foreach x [list 0.5 [expr {$width - 0.5}]] {
@@ -238,13 +271,12 @@ for {set cell 0} {$cell < 3} {incr cell} {
 
     # Draw each node column with its fixed capacitor, bank and switches
     foreach net [list $left $right] nx [list $x0 [expr {$x0 + $node_width + $node_gap}]] {
-        set x_cap [expr {$nx + 0.2 + $cap_hx}]
         set x_unit [expr {$nx + 2.2 + $unit_hx}]
         set x_plate [expr {$x_unit - $unit_hx + 0.2 + $unit_cap / 2.0}]
 
-        # Put the bottom plate of the fixed capacitor on vss
-        place vco_cell_cap $x_cap $y_cap
-        rect m3 [expr {$x_cap - $cap_hx}] [expr {$y_cap + $cap_hy - 0.1}] [expr {$x_cap + $cap_hx}] $y_vss
+        # Place the gate capacitor under the top-plate line
+        place vco_node_cap $x_plate $y_cap
+        route_gate_cap $x_plate $y_cap $node_cap $nfet_pad $cap_hy $y_vss
 
         # Join the top plates to the ring track
         set y_bottom [expr {$net eq "a" ? $y_start : $y_unit0}]
@@ -290,6 +322,36 @@ for {set cell 0} {$cell < 3} {incr cell} {
     }
 }
 
+# Run the channel tracks
+# Every ring track has the length of the longest span, the wrap from the last
+# cell back to the first, and is centred on the vias that it joins. vcn and
+# vcp cover every ring track beside them.
+proc track_span {y} {
+    set xs [lsort -real $::via_x([format %.3f $y])]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+set ring_length 0
+foreach net [lrange $tracks 1 end-1] {
+    lassign [track_span $y_track($net)] low high
+    set ring_length [expr {max($ring_length, $high - $low + 1.0)}]
+}
+set channel_low $width
+set channel_high 0
+foreach net [lrange $tracks 1 end-1] {
+    lassign [track_span $y_track($net)] low high
+    set start [expr {($low + $high - $ring_length) / 2.0}]
+    set start [expr {min(max($start, 0.0), $width - $ring_length)}]
+    set track_x($net) $start
+    hbar m3 $y_track($net) $start [expr {$start + $ring_length}] 0.4
+    set channel_low [expr {min($channel_low, $start)}]
+    set channel_high [expr {max($channel_high, $start + $ring_length)}]
+}
+foreach net {vcn vcp} {
+    lassign [track_span $y_track($net)] low high
+    set track_x($net) [expr {min($low - 0.5, $channel_low)}]
+    hbar m3 $y_track($net) $track_x($net) [expr {max($high + 0.5, $channel_high)}] 0.4
+}
+
 # Label the ports on metal
 proc port_label {name layer x y} {
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
@@ -298,10 +360,10 @@ proc port_label {name layer x y} {
 port_label trim0 m3 0.5 [lindex $y_trim 0]
 port_label trim1 m3 0.5 [lindex $y_trim 1]
 port_label trim2 m3 0.5 [lindex $y_trim 2]
-port_label vcn m3 0.5 $y_track(vcn)
-port_label vcp m3 0.5 $y_track(vcp)
-port_label outp m3 0.5 $y_track(outp)
-port_label outn m3 0.5 $y_track(outn)
+port_label vcn m3 [expr {$track_x(vcn) + 0.5}] $y_track(vcn)
+port_label vcp m3 [expr {$track_x(vcp) + 0.5}] $y_track(vcp)
+port_label outp m3 [expr {$track_x(outp) + 0.5}] $y_track(outp)
+port_label outn m3 [expr {$track_x(outn) + 0.5}] $y_track(outn)
 port_label vdd m3 0.5 $y_vdd
 port_label vss m3 0.5 $y_vss_low
 
