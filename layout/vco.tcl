@@ -4,7 +4,7 @@
 set tail_w 8;     set tail_l 1
 set pair_w 8;     set pair_l 0.5
 set load_w 5;     set load_l 0.35
-set node_cap 3.5
+set node_cap 3
 set unit_cap 2
 set start_cap 2
 set switch_w {0.5 1 2}
