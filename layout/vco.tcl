@@ -370,6 +370,7 @@ port_label vss m3 0.5 $y_vss_low
 # Write the layout
 select top cell
 puts "vco: [magic::i2u [box width]] x [magic::i2u [box height]] um"
+puts "vco: ring tracks [format %.2f $ring_length] um long"
 file mkdir $out_dir
 gds write $out_dir/vco.gds
 puts "wrote $out_dir/vco.gds"

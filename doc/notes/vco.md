@@ -39,6 +39,8 @@ Supply current at tt with code 3 and `vctrl` at VDD/2 (hand run of the trim circ
 
 ## Trim and tuning
 
+The gate capacitors `XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks code 3 or 4 at every corner (see `doc/notes/layout.md`).
+
 Frequency at VDD/2 for every code, `trim` bench without mismatch (`signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0`):
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
