@@ -26,18 +26,16 @@ loop: cosim layout
 	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (schematic)"
 
 # Run each block's shortest bench at the crossings of the ranges
-# Corners run one after another for each bench, since a bench's runs share one folder.
 CROSSING_BENCHES := pump divider trim replica startup cal_cosim
 CROSSING_CORNERS := ss_cold ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 crossings: cosim layout
 	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSING_CORNERS); do \
-	      echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
-	      signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench at $$corner failed"; \
-	    done ) & \
-	done; wait
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
+	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
+	    || echo "$$bench at $$corner failed" ) & \
+	done; wait; done
 	@grep -h "^row " build/crossings/*.log
 
 cosim: $(COSIM_DIR)/cal_logic.so
