@@ -4,6 +4,8 @@ Geosyn charge pump driven by the phase detector
 .param lead=10n
 .param start=102.88n
 .param group={6*period}
+.param gear_on={10n+2*period+25.72n}
+.param gear_off={10n+18*period+25.72n}
 
 * power the bench
 vdd vdd 0 {vdd}
@@ -17,6 +19,8 @@ iibiasup vdd ibiasup 20u
 XMbiasup ibiasup ibiasup 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 iibiasdn vdd ibiasdn 20u
 XMbiasdn ibiasdn ibiasdn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+iibiasgear vdd ibiasgear 20u
+XMbiasgear ibiasgear ibiasgear 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * drive ref and fb through 50 ohm with 200 ps edges
 * Each held out voltage gets six reference cycles: in phase twice, ref leading by 10 ns, fb leading by 10 ns, in phase twice.
@@ -65,7 +69,19 @@ xpfdcopy ref fb en upcopy upbcopy dncopy dnbcopy vdd 0 pfd
 xcpup upcopy upbcopy 0 vdd fast fastb outup ibiasup vdd 0 cp
 xcpdn 0 vdd dncopy dnbcopy fast fastb outdn ibiasdn vdd 0 cp
 
-.save v(half) i(vout) i(voutup) i(voutdn) i(vmainsupply)
+* leave the fast gear at a ref falling edge
+* A third detector sees the same edge on both inputs, so its pump runs exactly in phase. fast rises and falls at ref falling edges 16 cycles apart, as in the loop.
+vrefgearsrc refgearsrc 0 pulse(0 {vdd} 10n 200p 200p 25.52n {period})
+rrefgear refgearsrc refgear 50
+rfbgear refgearsrc fbgear 50
+xpfdgear refgear fbgear en upgear upbgear dngear dnbgear vdd 0 pfd
+vgearsrc gearsrc 0 pwl(0 0 {gear_on} 0 {gear_on+200p} {vdd} {gear_off} {vdd} {gear_off+200p} 0)
+xgearfast gearsrc 0 0 vdd vdd gearfast sky130_fd_sc_hd__buf_2
+xgearfastb gearsrc 0 0 vdd vdd gearfastb sky130_fd_sc_hd__inv_2
+voutgear outgear half 0
+xcpgear upgear upbgear dngear dnbgear gearfast gearfastb outgear ibiasgear vdd 0 cp
+
+.save v(half) i(vout) i(voutup) i(voutdn) i(voutgear) i(vmainsupply)
 
 .option minbreak=1e-14 method=gear
 .tran 10p 2435n 0 50p
@@ -148,6 +164,17 @@ let power_to = power_from + period
 meas tran supply_current avg i(vmainsupply) from=$&power_from to=$&power_to
 let power_uw = -supply_current*vdd*1e6
 
+* measure the charge of the gear change
+* Four cycles from just before the fall of fast, less the four in-phase cycles after them, leave the charge that the change adds.
+let gear_from = 10e-9 + 18*period + 25.72e-9 - 5e-9
+let gear_to = gear_from + 4*period
+let settled_to = gear_to + 4*period
+meas tran gear_cycles integ i(voutgear) from=$&gear_from to=$&gear_to
+meas tran settled_cycles integ i(voutgear) from=$&gear_to to=$&settled_to
+let gear_signed_fc = (gear_cycles - settled_cycles)*1e15
+let gear_charge_fc = abs(gear_signed_fc)
+echo "gear change at VDD/2: $&gear_signed_fc fC, settled in-phase charge $&settled_cycles C over four cycles"
+
 echo "mismatch_pct = $&worst_mismatch"
 echo "skew_ps = $&worst_skew"
 echo "charge_fc = $&worst_charge"
@@ -155,6 +182,7 @@ echo "fast_up_ua = $&fast_up_ua"
 echo "fast_down_ua = $&fast_down_ua"
 echo "fast_mismatch_pct = $&fast_mismatch_pct"
 echo "power_uw = $&power_uw"
+echo "gear_charge_fc = $&gear_charge_fc"
 .endc
 
 .end
