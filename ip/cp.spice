@@ -54,21 +54,49 @@ XMnkd nd dnb nd vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 p
 XMpdm ps up ps vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ sized against the up tail at tt
 XMpkd pd up pd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sized against the up tail at tt
 
+* gate the fast unit switches with fast
+* The unit switches follow up and dn only in the fast gear, and the units reach out through gear switches.
+* In the slow gear the inner nodes of the units drift for microseconds, and the gear switches keep that charge off out.
+* The gates take minimum inputs so that up and dn keep nearly the load they had without them.
+XMgu1 fua up gu vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of up and fast, minimum load on up
+XMgu2 gu fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of up and fast
+XMgu3 fua up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of up and fast
+XMgu4 fua fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of up and fast
+XMgu5 fub fua vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ buffer stage
+XMgu6 fub fua vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x nfet
+XMgu7 fupb fub vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=6.1 ps=6.1 $ drives the W=12 unit switch
+XMgu8 fupb fub vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 2x nfet
+XMgd1 fdnb dn gd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as up
+XMgd2 gd fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as up
+XMgd3 fdnb dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as up
+XMgd4 fdnb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as up
+XMgd5 fdn fdnb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives the W=6 unit switch
+XMgd6 fdn fdnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=6.1 ps=6.1 $ 2x nfet
+
+* keep the switch line loads
+* These stand in for the gates of the unit switches, which up and dn no longer drive, so the detector edges stay where the kicks were sized.
+XMlpu vdd upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same gate as the up unit switch
+XMldn vss dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same gate as the down unit switch
+
 * add 3 Ip down in the fast gear
-XMnfw nfw dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ own switch, so the main switch carries only Ip
-XMnfs nfs fast nfw vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gear switch, 10 mV at 60 uA
+XMnfw nfs fdn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ own switch, so the main switch carries only Ip, 10 mV at 60 uA
 XMnf1 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnf2 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnf3 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
-XMnfc out vbnc nfd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three unit cascodes
+XMnfc nfo vbnc nfd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three unit cascodes
+XMnog nfo fast out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the up one so their charges cancel near VDD/2
 
 * add 3 Ip up in the fast gear
-XMpfw pfw upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own switch, so the main switch carries only Ip
-XMpfs pfs fastb pfw vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gear switch, high threshold because it blocks the whole drop to pfs in the slow gear
+XMpfw pfs fupb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ own switch, so the main switch carries only Ip, high threshold against leakage
 XMpf1 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf2 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf3 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
-XMpfc out vbpc pfd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three unit cascodes
+XMpfc pfo vbpc pfd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three unit cascodes
+XMpog pfo fastb out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the down one
+
+* balance the gear switch charge
+* The nfet gear switch puts about 0.9 fC more on out than the pfet as the gear changes, at every corner. A small nfet on out, turned on by fastb, takes it back.
+XMgdm out fastb out vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized on the gear change at tt
 
 * add estimated wire loads
 Cwns ns vss 2f
