@@ -22,15 +22,17 @@ The pump (`cp`) switches each current source at its source, so the switches neve
 
 Low-threshold pfets carry the up current because a plain pfet needs about 1.2 V of gate drive at 20 uA and L=1, which would leave the reference with too little drain voltage at 1.62 V. The down cascode is a low-threshold nfet for headroom at out = 0.5 V.
 
-Every switch on the up side is a high-threshold pfet (pfet_01v8_hvt), and so are the always-on switch copies in the replicas, so that each copy still drops what its switch drops. With its gate at its source, a plain pfet at L = 0.15 leaks 2.6 nA/um at ff_hot and 0.5 V, while the high-threshold device leaks 6 pA/um for an on-resistance only 15 to 20% higher. The gear switch of the fast units needs this most. In the slow gear its source, pfw, is pulled to vdd at every up pulse, so it holds off the whole drop to pfs for the rest of the period.
+Every switch on the up side is a high-threshold pfet (pfet_01v8_hvt), and so are the always-on switch copies in the replicas, so that each copy still drops what its switch drops. With its gate at its source, a plain pfet at L = 0.15 leaks 2.6 nA/um at ff_hot and 0.5 V, while the high-threshold device leaks 6 pA/um for an on-resistance only 15 to 20% higher. The unit switch of the fast units needs this most, because in the slow gear it holds off the whole drop from vdd to the decayed unit sources.
 
 After a switch opens, the inner nodes of its branch drift towards cut-off for the rest of the reference period, and their charge reaches out as a long tail. Four small devices driven by up and dnb act as charge kicks that move those nodes to their off levels when the switch opens and back when it closes. They are sized to balance the two tails at tt.
 
-While fast is high, a second set of three 20 uA units is added on each side through its own switch pair, which gives about 73 uA in all at tt instead of the nominal 80 uA.
+While fast is high, a second set of three 20 uA units is added on each side, which gives about 75 uA in all at tt instead of the nominal 80 uA. Each set has one unit switch at its sources, driven by the NAND of up and fast (and of dn and fast on the down side) through a small buffer, so the units switch with their side only in the fast gear. The cascodes of the units reach out through a gear switch, a pfet driven by fastb on the up side and an nfet driven by fast on the down side. In the slow gear the units therefore rest cut off and apart from out, and the charge of their inner nodes, which drift for microseconds after the last fast pulse, stays off vctrl. The two gear switches have the same width, so most of their gate and channel charge cancels near VDD/2 as the gear changes. The nfet still puts about 0.9 fC more on out than the pfet at every corner, and a W=0.9 nfet on out, turned on by fastb, takes that back.
+
+The unit switches are no longer driven by upb and dn, so two dummy gates of the same size stay on those lines. This keeps the detector edges where the kicks were sized. Without them the turn-on skew at tt went from 101 to 136 ps and the in-phase charge from 0.27 to 0.78 fC.
 
 | Port | Direction | Function |
 |---|---|---|
-| up, upb, dn, dnb | input | From `pfd`. upb switches the up current and dn the down current, while up and dnb drive the kick devices |
+| up, upb, dn, dnb | input | From `pfd`. upb switches the up current and dn the down current, up and dnb drive the kick devices, and up and dn also drive the fast unit switches in the fast gear |
 | fast, fastb | input | High adds 3 Ip to both sides |
 | out | output | To vctrl |
 | ibias | bias | Gate and drain node of the top cell's bias diode. The pump takes 25 uA of mirrored current from it |
@@ -84,7 +86,7 @@ signoff sim signoff/geosyn.toml pump --corner tt
 signoff sim signoff/geosyn.toml divider --corner tt
 ```
 
-The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs six reference cycles: two in phase, one with ref leading by 10 ns, one with fb leading by 10 ns and two more in phase. Each step of out comes 40 ns after the last in-phase pulse of the level before. The currents come from the 10 ns leads, and the charge and the edges come from the last in-phase cycle, five periods after the step, because the inner nodes of the pump take tens of ns to relax after out moves. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. The bench prints one line per level while it runs, and then these figures:
+The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs six reference cycles: two in phase, one with ref leading by 10 ns, one with fb leading by 10 ns and two more in phase. Each step of out comes 40 ns after the last in-phase pulse of the level before. The currents come from the 10 ns leads, and the charge and the edges come from the last in-phase cycle, five periods after the step, because the inner nodes of the pump take tens of ns to relax after out moves. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. A third detector sees one reference source on both inputs, so its own pump runs exactly in phase with out held at VDD/2. The fast input of that pump rises and falls at ref falling edges 16 cycles apart, as in the loop. The gear charge is the charge of the four cycles from 5 ns before the fall of fast, less that of the four in-phase cycles after them. In the loop, 1 fC on vctrl moves the divided period by about 17 ps. The bench prints one line per level while it runs, and then these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -93,22 +95,23 @@ The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges a
 | charge_fc | Worst magnitude of the charge into out over the last in-phase cycle |
 | fast_up_ua, fast_down_ua | Currents in the fast gear at 0.8 V |
 | power_uw | Detector, pump and bias diode in phase |
+| gear_charge_fc | Magnitude of the charge that the fall of fast adds to an in-phase pump at VDD/2 |
 
 The `divider` bench feeds `d2s` from a differential sine source at 155.52 MHz through 50 ohm, swinging from vdd down to 0.6 V below it, and loads clk with a clkbuf_4 and fb with a detector input. run rises through a kit buffer a quarter period after the inputs cross downwards, so clk is low at that moment, then falls during a count and rises again. The bench counts the clk rises from each run rise to the next out rise (first_edge and first_edge_restart, both must be 8) and prints the output period, its ratio to the clk period and the divider power.
 
 ### Results
 
-The pump figures below come from `signoff sim signoff/geosyn.toml pump --corner C --samples 0` on the schematics at each corner, and the divider figures from the same command with the `divider` bench. The largest turn-on skews lie at out = 0.5 V, where nd already sits near its on level between pulses, so the down current starts as soon as dn rises. From 0.7 to 1.0 V the turn-on skew is within 18 ps at tt and at the fast corners, 46 to 55 ps at ss_cold and 4 to 64 ps at ss_hot. At ss_hot and 1.1 V the up current crosses half its value 200 ps before the down current. The turn-off skew is nearly the same at every level (43 to 48 ps at tt, 14 to 24 ps at ss_cold, 61 to 70 ps at ss_hot, 22 to 28 ps at ff_cold and 41 to 50 ps at ff_hot), and most of it is the lag of the up-side detector outputs behind the down-side ones. The in-phase charge spans −0.09 to −0.58 fC at tt, 0.74 to 1.48 fC at ss_cold, −0.77 to 0.28 fC at ss_hot, −0.05 to −0.26 fC at ff_cold and −0.87 to −1.18 fC at ff_hot over the window.
+The pump figures below come from `signoff sim signoff/geosyn.toml pump --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` on the schematics. The divider figures come from the same command with the `divider` bench, and only tt was run again after the pump change, because the detector did not change. The largest turn-on skews lie at out = 0.5 V, where nd already sits near its on level between pulses, so the down current starts as soon as dn rises. From 0.7 to 1.0 V the turn-on skew is within 13 ps at tt, 15 to 17 ps at ff_cold, within 3 ps at ff_hot, 40 to 49 ps at ss_cold and 4 to 60 ps at ss_hot. At ss_hot and 1.1 V the up current crosses half its value 202 ps before the down current. The turn-off skew is nearly the same at every level (39 to 44 ps at tt, 11 to 26 ps at ss_cold, 63 to 72 ps at ss_hot, 21 to 28 ps at ff_cold and 43 to 51 ps at ff_hot), and most of it is the lag of the up-side detector outputs behind the down-side ones. The in-phase charge spans −0.05 to −0.27 fC at tt, 1.19 to 1.53 fC at ss_cold, −0.55 to 0.44 fC at ss_hot, −0.05 to −0.22 fC at ff_cold and −0.99 to −1.35 fC at ff_hot over the window.
 
-| Corner | mismatch_pct | skew_ps | charge_fc | fast up / down (uA) | power_uw |
-|---|---|---|---|---|---|
-| tt | 1.32 | 101 | 0.58 | 73.4 / 73.6 | 142 |
-| ss_cold | 1.85 | 195 | 1.48 | 68.0 / 70.3 | 122 |
-| ss_hot | 1.45 | 277 | 0.77 | 71.1 / 71.7 | 125 |
-| ff_cold | 1.54 | 44 | 0.26 | 78.6 / 77.3 | 160 |
-| ff_hot | 1.04 | 50 | 1.18 | 80.0 / 75.3 | 165 |
+| Corner | mismatch_pct | skew_ps | charge_fc | fast up / down (uA) | power_uw | gear_charge_fc |
+|---|---|---|---|---|---|---|
+| tt | 1.33 | 102 | 0.27 | 74.5 / 74.9 | 142 | 0.36 |
+| ss_cold | 1.85 | 197 | 1.53 | 68.8 / 71.5 | 122 | 0.40 |
+| ss_hot | 1.45 | 277 | 0.55 | 72.1 / 73.0 | 125 | 0.67 |
+| ff_cold | 1.54 | 44 | 0.22 | 79.8 / 76.4 | 160 | 0.27 |
+| ff_hot | 1.05 | 51 | 1.35 | 81.2 / 78.4 | 166 | 0.33 |
 
-A `loop` run at ff_hot on the schematics with this pump (`signoff sim signoff/geosyn.toml loop --corner ff_hot --samples 0`) gave a static phase error of 22.9 ps and a control ripple of 4.0 mV. Before the up switches were changed, the same bench gave 129 ps and 8.7 mV there.
+A `loop` run at ff_hot on the schematics with the pump before its fast-gear change (`signoff sim signoff/geosyn.toml loop --corner ff_hot --samples 0`) gave a static phase error of 22.9 ps and a control ripple of 4.0 mV. Before the up switches were changed, the same bench gave 129 ps and 8.7 mV there.
 
 | Corner | first_edge | first_edge_restart | ratio | period_ns | power_uw |
 |---|---|---|---|---|---|
@@ -148,10 +151,37 @@ The divider also divides by 8 with first_edge = 8 at 1.3 × 155.52 MHz (202 MHz)
 - A W=8 L=0.35 up cascode with a half-size pd kick, meant to cut the cascode channel charge, raised the mismatch at tt to 1.68% because the up current fell 3.0% over the window, and the up tail stayed (1.77 fC against 1.37 fC in a hand run). The run also had the doubled upb inverter of the next note, and the bench gave 142 ps and 1.23 fC at tt. It was reverted.
 - Doubling the upb inverter of the detector and loading dn with a W=6 nfet brought the detector skew at half swing from 35 and 47 ps to 15 and 18 ps at tt. The pump currents did not follow, because the up current edges are set by the kicks on up as much as by upb. The up current then turned on 101 ps after upb, and the bench gave 137 ps and 1.56 fC at tt. It was reverted.
 - Low-threshold pfets for the up kicks, whose kick charge depends less on the threshold at ss_cold, brought the charge from 0.6 to 1.0 V at ss_cold down to 0.33 to 0.86 fC on the bench before its settling fix. The pd kick then pushed enough charge through the cascode at turn-on that the up current crossed half 90 to 145 ps before the down current, and the peak-to-peak charge within the cycle rose from 1.6 fC to 2.3 to 2.7 fC in hand runs. The plain kicks were kept.
+- Hand transients below are `ngspice -b` runs of one detector and the pump under test on the schematics, with the kit's model files for the corner as the bench includes them.
+- The fall of fast added about 2 fC to vctrl (gear_charge_fc 1.96 fC at tt, 2.71 fC at ss_cold, 2.11 fC at ss_hot, 1.81 fC at ff_cold and 1.05 fC at ff_hot on the pump before the change). A hand transient of one detector and one pump in phase at tt showed the extra charge spread over the cycles after the fall (−0.93, −0.56, −0.24 and −0.13 fC). The edge of the gear switch lifted the unit sources, and the inner nodes of the dead units then drifted into out through their cascodes for microseconds. The gated unit switches and the gear switches at out described above bring the figure to 0.27 to 0.67 fC.
+- Holding the unit sources past cut-off (at vbpc and vbnc) in the slow gear gave +0.88 fC at tt, because the gear switch edge lifted the up unit sources before the W=0.42 holding device took them. Moving the gear switch next to vdd, with the node between it and the unit switch held at vbpc, gave −1.6 fC, and the slow-gear in-phase charge at VDD/2 went from −0.43 to −0.67 fC a cycle because the unit switches kept switching. Gating the unit switches alone left the unit nodes floating, and the in-phase charge took microseconds to settle (−1.18, −1.00, −0.92 and −0.88 fC in the cycles after the fall against −0.43 fC). These come from hand transients at tt.
+- A transmission gate at out as the gear switch put −1.47 fC on out as it opened, and a pfet on the up side with an nfet on the down side put −0.8 to −1.0 fC at every corner (hand transients at each corner). The W=0.9 nfet on out takes that back.
+- One W=12 unit switch in place of the two switches in series raised the fast gear to 80.5 uA at tt and 86.7 uA at ff_cold on the bench. A W=7 unit switch on the up side and a W=3.5 one on the down side bring it within 2% of the earlier current at tt and ff_cold.
+
+### Attempts on skew and charge
+
+Each attempt below was run on the bench at every corner (`signoff sim signoff/geosyn.toml pump --corner C`, schematics, with the fast-gear change above except in the first). None met skew_ps or charge_fc at every corner, and the design keeps the source-switched pump with its sized kicks.
+
+| Attempt | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Current steering | skew_ps | 325 | 472 | 500 | 240 | 232 |
+| | charge_fc | 0.41 | 0.46 | 1.61 | 0.62 | 0.51 |
+| | mismatch_pct | 1.52 | 3.70 | 4.73 | 1.25 | 1.17 |
+| Buffered lines of equal load | skew_ps | 54 | 93 | 453 | 214 | 47 |
+| | charge_fc | 1.76 | 0.31 | 1.89 | 1.30 | 3.13 |
+| Buffered lines, smaller up kicks | skew_ps | 106 | 134 | 447 | 222 | 238 |
+| | charge_fc | 0.31 | 1.30 | 0.65 | 1.00 | 2.37 |
+| Down lines loaded like the up lines | skew_ps | 53 | 73 | 218 | 39 | 60 |
+| | charge_fc | 0.35 | 1.89 | 0.69 | 0.50 | 1.19 |
+| Kept design | skew_ps | 102 | 197 | 277 | 44 | 51 |
+| | charge_fc | 0.27 | 1.53 | 0.55 | 0.22 | 1.35 |
+
+- Current steering kept both sources on all the time and steered each current with two transmission gates, to out or to a dump node held at out by two five-transistor followers in parallel (nfet and pfet inputs, so that 0.5 to 1.1 V is covered at 1.62 V). The tails were gone, but every gate at out put its overlap and channel charge on out at each edge, up to about 2 fC a device. The spikes (10 to 80 uA) had the same sign in the up and the down copy, so they moved the half-current crossings apart, and from 0.9 to 1.1 V they crossed half current on their own (a pulse of 4 to 28 ps on the bench). Half-size dummies on out cancel that charge only if the two gate lines of a pair switch within about a picosecond of each other, and the detector's up falls about 15 ps before upb rises. The pfet of each gate also dropped enough at 1.1 V and ss_hot to give 4.7% mismatch, and the followers had a gain of about 30, so dump sat up to 18 mV from out. It was reverted.
+- Buffering all four detector lines through equal inverters, with dummy gates bringing dn, upb and dnb to the 55 fF of the up kicks, brought the turn-off skew at tt from 43 to 18 ps. From 0.6 to 1.1 V the up current then turned on 13 to 44 ps before the down current, and the kicks, sized for the old edges, left −1.6 to −1.8 fC at tt and −3.1 fC at ff_hot. Smaller up kicks (W=12 on ps, W=5 on pd) gave −0.19 to −0.31 fC at tt, but the charge then ran from 1.3 fC at ss_cold to −2.4 fC at ff_hot, because the kick charge scales with vdd and the tails do not. With the fast kick edges the up cascode also drew a −20 uA spike from out at turn-on at the fast corners (hand transient at ff_hot and 0.8 V), which crossed half current and broke the edge measure there (a pulse of 1 to 9 ps).
+- Loading dn and dnb with extra nfet gates (W=2 L=0.6 and W=4 L=1.2) so that they match upb and up took the turn-off skew to −48 to 12 ps and the worst skew to 218 ps, but the charge rose at four corners, so the lighter lines were kept.
 
 ## Open items
 
-- charge_fc is above 0.3 fC at every corner except ff_cold (0.26 fC), with 1.48 fC at ss_cold and 1.18 fC at ff_hot. Each side still carries up to 6 fC of tail that the kicks only balance, and the kick charge scales with vdd while the tails do not. A larger up kick helps ss_cold only if it does not push charge through the up cascode at turn-on.
-- skew_ps is above 20 ps at every corner (44 to 277 ps). The turn-on skew at out = 0.5 V comes from the out-dependent off level of nd. The turn-off skew follows the kick edges on up and dnb, so a detector fix must move up and dnb together with upb and dn.
-- The fast gear gives 68 to 80 uA rather than 80 uA.
+- charge_fc is above 0.3 fC at ss_cold (1.53 fC), ss_hot (0.55 fC) and ff_hot (1.35 fC), and met at tt (0.27 fC) and ff_cold (0.22 fC). Each side still carries up to 6 fC of tail that the kicks only balance, and the kick charge scales with vdd while the tails do not. Kicks driven between vdd and a bias line, so that their swing follows the inner-node swing, are the next step.
+- skew_ps is above 20 ps at every corner (44 to 277 ps). The turn-on skew at the window ends comes from the out-dependent off levels of nd and pd, and the turn-off skew from the heavier up-side detector lines. Matching the line loads fixes the turn-off skew but moves the charge, so the two must be tuned together.
+- The fast gear gives 69 to 81 uA rather than 80 uA.
 - The reset delay is 262 to 275 ps at the slow corners, above the 250 ps aimed for.
