@@ -75,8 +75,8 @@ XMgd6 fdn fdnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 p
 
 * keep the switch line loads
 * These stand in for the gates of the unit switches, which up and dn no longer drive, so the detector edges stay where the kicks were sized.
-XMlpu vdd upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same gate as the up unit switch
-XMldn vss dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same gate as the down unit switch
+XMlpu vdd upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate of the former W=12 up unit switch
+XMldn vss dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate of the former W=6 down unit switch
 
 * add 3 Ip down in the fast gear
 XMnfw nfs fdn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ own switch, so the main switch carries only Ip, sized for the drop of the two W=6 switches it replaces

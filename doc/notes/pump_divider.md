@@ -28,7 +28,7 @@ After a switch opens, the inner nodes of its branch drift towards cut-off for th
 
 While fast is high, a second set of three 20 uA units is added on each side, which gives about 75 uA in all at tt instead of the nominal 80 uA. Each set has one unit switch at its sources, driven by the NAND of up and fast (and of dn and fast on the down side) through a small buffer, so the units switch with their side only in the fast gear. The cascodes of the units reach out through a gear switch, a pfet driven by fastb on the up side and an nfet driven by fast on the down side. In the slow gear the units therefore rest cut off and apart from out, and the charge of their inner nodes, which drift for microseconds after the last fast pulse, stays off vctrl. The two gear switches have the same width, so most of their gate and channel charge cancels near VDD/2 as the gear changes. The nfet still puts about 0.9 fC more on out than the pfet at every corner, and a W=0.9 nfet on out, turned on by fastb, takes that back.
 
-The unit switches are no longer driven by upb and dn, so two dummy gates of the same size stay on those lines. This keeps the detector edges where the kicks were sized. Without them the turn-on skew at tt went from 101 to 136 ps and the in-phase charge from 0.27 to 0.78 fC.
+The unit switches are no longer driven by upb and dn, so two dummy gates of the size of the former unit switches (W=12 and W=6) stay on those lines. This keeps the detector edges where the kicks were sized. Without them the turn-on skew at tt went from 101 to 136 ps and the in-phase charge from 0.27 to 0.78 fC.
 
 | Port | Direction | Function |
 |---|---|---|
