@@ -16,8 +16,8 @@ XMdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd
 XMbp outp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XMbn
 
 * Add node capacitance
-XCn outn vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ about 83 fF, puts code 3 near 155.52 MHz at tt
-XCp outp vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ same as XCn
+XMcn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ about 94 fF of gate cap, inverted over the swing, within 1 % over corners where MIM moves 13 %
+XMcp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=3.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as XMcn
 
 * Add estimated wire loads
 Cwn outn vss 2f
