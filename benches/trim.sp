@@ -123,6 +123,19 @@ let f_code4_mhz = fmid[4]
 let f_code5_mhz = fmid[5]
 let f_code6_mhz = fmid[6]
 let f_code7_mhz = fmid[7]
+
+* Pick the code as the calibration does
+* The nearest frequency at VDD/2 wins and a tie goes to the higher code.
+let code = 0
+let c = 1
+while c < 8
+  if abs(fmid[c] - 155.52) <= abs(fmid[code] - 155.52)
+    let code = c
+  end
+  let c = c + 1
+end
+let code_mhz = fmid[code]
+print code code_mhz
 print f_code0_mhz f_code1_mhz f_code2_mhz f_code3_mhz f_code4_mhz f_code5_mhz f_code6_mhz f_code7_mhz
 .endc
 

@@ -4,7 +4,7 @@
 
 * Mirror ibias
 XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, W=4 per 20 uA with the bias diode
-XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 3.5 uA, the fixed share of the sense current
+XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ about 11 uA, the fixed share of the sense current
 
 * Compare sense node and vcp
 XMinn d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion for slew, inputs sit at 0.8 to 1.7 V
@@ -21,8 +21,8 @@ XMno out out vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * Source the fixed share
 * replica_half has no ibias pin, so the ibias-based part of the sense current is sourced from here.
-XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, long for matching in strong inversion
-XMfo inp fix vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMfd
+XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1:1 mirror, 0.15 V overdrive so XMfo stays saturated at the smallest swing
+XMfo inp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as XMfd
 
 * Add estimated wire loads
 Cwd2 d2 vss 1f
