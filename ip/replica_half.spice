@@ -7,12 +7,31 @@ XRh vdd vref vss sky130_fd_pr__res_high_po w=1 l=300 $ about 100 kohm each, 9 uA
 XRl vref vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRh
 
 * Compare vctrl with the reference
-XMc v2d vctrl v2s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold conducts down to 0.56 V at ss_cold
-XRc v2s vss vss sky130_fd_pr__res_high_po w=1 l=300 $ sets Ko, about 100 kohm
-XMr amp vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMc, cancels its current at VDD/2
+XMc d1m vctrl v2s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold conducts down to 0.56 V at ss_cold
+XRc v2s vss vss sky130_fd_pr__res_high_po w=1 l=300 $ about 100 kohm, linear over the window
+XMr d2m vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMc, balances it at VDD/2
 XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
-XMcd v2d v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 mirror, low overdrive keeps XMco saturated at the smallest swing
-XMco amp v2d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMcd
+
+* Add a pedestal that follows the sense current
+* The pedestal sets how far the control steers the tail of XM3 and XM4. Because it grows with the sense current, the relative tuning stays near 10 % per 0.25 V at every corner.
+XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.15 of the sense current
+XMp2 d2m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same as XMp1
+
+* Mirror both sides up
+XMcd d1m d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, small for a pole above 100 MHz
+XMco d1 d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+XMrd d2m d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+
+* Scale the control by the sense current
+XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=80 $ about 27 kohm, lifts the diodes 0.3 V to leave room for the tail XMg
+XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for weak inversion, so the pair splits its tail as the diodes split theirs
+XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
+XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
+XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
+XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 of the sense current, sets Ko
+XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, low overdrive for the smallest swing
+XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
 
 * Sense the swing
 XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=80 $ about 54 kohm, narrow to keep its own capacitance small
