@@ -3,12 +3,14 @@
 .subckt replica_amp inp inn out ibias vdd vss
 
 * Mirror ibias
-XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, W=4 per 20 uA with the bias diode
-XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=2.18 l=1 ad=0.632 as=0.632 pd=4.94 ps=4.94 $ about 11 uA, the fixed share of the sense current
+XMta s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, so the loads stay 0.9 V from vdd at ss_cold, long so that the tails match within 1.5 %
+XMtb s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMta
+XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=1.91 l=1 ad=0.554 as=0.554 pd=4.4 ps=4.4 $ about 11 uA, the fixed share of the sense current
 
 * Compare sense node and vcp
-XMinn d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ strong inversion for slew, inputs sit at 0.8 to 1.7 V
-XMinp d2 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XMinn
+XMinn d1 inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, so gm is three times 2/R and XRdeg sets the gain
+XMinp d2 inp s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMinn
+XRdeg s1 s2 vss sky130_fd_pr__res_high_po w=1 l=120 $ about 40 kohm, sets the first-stage gain near 2/R at every corner
 XMld d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for gain
 XMlo d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMld
 
@@ -21,8 +23,8 @@ XMno out out vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * Source the fixed share
 * replica_half has no ibias pin, so the ibias-based part of the sense current is sourced from here.
-XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1:1 mirror, 0.15 V overdrive so XMfo stays saturated at the smallest swing
-XMfo inp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as XMfd
+XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 mirror, 0.15 V overdrive so XMfo stays saturated at the smallest swing
+XMfo inp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMfd
 
 * Add estimated wire loads
 Cwd2 d2 vss 1f

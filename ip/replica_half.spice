@@ -14,8 +14,8 @@ XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
 
 * Add a pedestal that follows the sense current
 * The pedestal sets how far the control steers the tail of XM3 and XM4. Because it grows with the sense current, the relative tuning stays near 10 % per 0.25 V at every corner.
-XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about 0.15 of the sense current
-XMp2 d2m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same as XMp1
+XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.07 of the sense current
+XMp2 d2m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XMp1
 
 * Mirror both sides up
 XMcd d1m d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, small for a pole above 100 MHz
@@ -29,13 +29,15 @@ XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 p
 XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
 XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
 XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
-XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.75 of the sense current, sets Ko
+XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.6 of the sense current, sets Ko
 XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, low overdrive for the smallest swing
 XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
 
 * Sense the swing
-XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=80 $ about 54 kohm, narrow to keep its own capacitance small
-XRd amp vss vss sky130_fd_pr__res_high_po w=0.5 l=271 $ about 183 kohm, sinks (VDD - swing)/R, small at ss (low VDD, high R) and large at ff, which offsets the sheet resistance of XRs
+XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=62 $ about 44 kohm, narrow to keep its own capacitance small
+XRd vdd kd vss sky130_fd_pr__res_high_po w=0.5 l=240
+XMkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMko amp kd vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=4 ad=0.789 as=0.789 pd=6.02 ps=6.02
 XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter cell tail
 
 * Copy one half cell
