@@ -5,7 +5,7 @@
 * Mirror ibias
 XMta s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, so the loads stay 0.9 V from vdd at ss_cold, long so that the tails match within 1.5 %
 XMtb s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMta
-XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=1.91 l=1 ad=0.554 as=0.554 pd=4.4 ps=4.4 $ about 11 uA, the fixed share of the sense current
+XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=2 ad=1.233 as=1.233 pd=9.08 ps=9.08 $ about 11 uA, the fixed share of the sense current
 
 * Compare sense node and vcp
 XMinn d1 inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, so gm is three times 2/R and XRdeg sets the gain

@@ -25,20 +25,20 @@ XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 
 * Scale the control by the sense current
 XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=80 $ about 27 kohm, lifts the diodes 0.3 V to leave room for the tail XMg
-XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for weak inversion, so the pair splits its tail as the diodes split theirs
-XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
-XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
-XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMd1
-XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 0.6 of the sense current, sets Ko
+XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for weak inversion, so the pair splits its tail as the diodes split theirs, 16 um2 for matching
+XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
+XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
+XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
+XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ about 0.6 of the sense current, sets Ko
 XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, low overdrive for the smallest swing
 XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
 
 * Sense the swing
-XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=62 $ about 44 kohm, narrow to keep its own capacitance small
+XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=54 $ about 37 kohm, narrow to keep its own capacitance small
 XRd vdd kd vss sky130_fd_pr__res_high_po w=0.5 l=240
 XMkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMko amp kd vss vss sky130_fd_pr__nfet_01v8 w=2.72 l=4 ad=0.789 as=0.789 pd=6.02 ps=6.02
-XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter cell tail
+XMko amp kd vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=4 ad=0.989 as=0.989 pd=7.4 ps=7.4
+XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about a quarter of a cell tail, L=2 for four times the area of a W=2 device
 
 * Copy one half cell
 XMda vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ full cell load, vcp follows its threshold
