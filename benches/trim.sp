@@ -61,13 +61,14 @@ set num_threads=1
 run
 
 * Measure two periods per level
+* The count starts at the second edge after td, because an edge that falls on td itself can be taken early and shorten the first period.
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 let freq = vector(24)
 let k = 0
 while k < 24
   let td = 157e-9 + k*80e-9
-  meas tran ta when v(clk)=$&half rise=1 td=$&td
-  meas tran tb when v(clk)=$&half rise=3 td=$&td
+  meas tran ta when v(clk)=$&half rise=2 td=$&td
+  meas tran tb when v(clk)=$&half rise=4 td=$&td
   let freq[k] = 2e-6/(tb - ta)
   let k = k + 1
 end

@@ -34,10 +34,9 @@ XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
 
 * Sense the swing
-XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=54 $ about 37 kohm, narrow to keep its own capacitance small
-XRd vdd kd vss sky130_fd_pr__res_high_po w=0.5 l=240
-XMkd kd kd vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMko amp kd vss vss sky130_fd_pr__nfet_01v8 w=3.41 l=4 ad=0.989 as=0.989 pd=7.4 ps=7.4
+XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=73.5 $ about 48 kohm, narrow to keep its own capacitance small
+XMk amp vref v2k vss sky130_fd_pr__nfet_01v8_lvt w=10.15 l=1 ad=2.944 as=2.944 pd=20.88 ps=20.88 $ 2.54 times XMr, its (VDD/2 - Vgs)/R sink is small at ss and large at ff, which offsets the sheet resistance of XRs
+XRk v2k vss vss sky130_fd_pr__res_high_po w=1 l=118.2 $ XRr over 2.54, so the sink tracks XMr exactly
 XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about a quarter of a cell tail, L=2 for four times the area of a W=2 device
 
 * Copy one half cell
