@@ -5,10 +5,10 @@
 * Mirror ibias
 XMta s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, so the loads stay 0.9 V from vdd at ss_cold, long so that the tails match within 1.5 %
 XMtb s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMta
-XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=4.79 l=2 ad=1.389 as=1.389 pd=10.16 ps=10.16 $ about 11 uA, the fixed share of the sense current
+XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=4.79 l=2 ad=1.389 as=1.389 pd=10.16 ps=10.16 $ about 16 uA, the fixed share of the sense current
 
 * Compare sense node and vcp
-XMinn d1 inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, so gm is three times 2/R and XRdeg sets the gain
+XMinn d1 inn s1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ near weak inversion, so gm is several times 2/R and XRdeg sets the gain
 XMinp d2 inp s2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as XMinn
 XRdeg s1 s2 vss sky130_fd_pr__res_high_po w=1 l=160 $ about 53 kohm, sets the first-stage gain near 2/R at every corner
 XMld d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1 for gain
@@ -29,5 +29,7 @@ XMfo inp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.
 * Add estimated wire loads
 Cwd2 d2 vss 1f
 Cwout out vss 2f
+Cws1 s1 vss 1f
+Cws2 s2 vss 1f
 
 .ends replica_amp
