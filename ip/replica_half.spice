@@ -13,8 +13,8 @@ XMr d2m vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
 
 * Add a pedestal that follows the sense current
-* The pedestal sets how far the control steers the tail of XM3 and XM4. Because it grows with the sense current, the relative tuning stays near 10 % per 0.25 V at every corner.
-XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.07 of the sense current
+* The pedestal sets how far the control steers the tail of XM3 and XM4. Because it grows with the sense current, the relative tuning stays between 8 and 10 % per 0.25 V at every corner.
+XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ W/L of 0.15 against 2 for XMs, a small share of the sense current
 XMp2 d2m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XMp1
 
 * Mirror both sides up
@@ -24,12 +24,12 @@ XMrd d2m d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
 
 * Scale the control by the sense current
-XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=80 $ about 27 kohm, lifts the diodes 0.3 V to leave room for the tail XMg
+XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=80 $ about 27 kohm, lifts the diodes 0.2 to 0.3 V to leave room for the tail XMg
 XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for weak inversion, so the pair splits its tail as the diodes split theirs, 16 um2 for matching
 XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
 XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
 XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
-XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ about 0.6 of the sense current, sets Ko
+XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ about half the sense current, sets Ko
 XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, low overdrive for the smallest swing
 XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
 

@@ -113,7 +113,7 @@ Each amplifier in `d2s` is an nfet pair whose drain currents are mirrored to one
 
 ## Planted fault
 
-`tests/faults/replica_no_compensation.patch` removes `XCc`. In a copy of the project with the patch applied, the replica bench at tt gives a phase margin of -33.6 degrees (unity gain near 126 MHz), against 52.6 degrees on the clean tree.
+`tests/faults/replica_no_compensation.patch` removes `XCc`. In a copy of the project with the patch applied, the replica bench at tt gives a phase margin of -32.6 degrees (unity gain near 126 MHz), against 52.6 degrees on the clean tree.
 
 ## Running the benches
 
