@@ -37,7 +37,7 @@ XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=73.5 $ about 50 kohm, narrow to keep its own capacitance small
 XMk amp vref v2k vss sky130_fd_pr__nfet_01v8_lvt w=10.15 l=1 ad=2.944 as=2.944 pd=20.88 ps=20.88 $ 2.54 times XMr, its (VDD/2 - Vgs)/R sink is small at ss and large at ff, which offsets the sheet resistance of XRs
 XRk v2k vss vss sky130_fd_pr__res_high_po w=1 l=118.2 $ XRr over 2.54, so the sink tracks XMr exactly
-XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about a quarter of a cell tail, L=2 for four times the area of a W=2 device
+XMs amp vcn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.3 of a cell tail, L=2 for four times the area of a W=2, L=1 device
 
 * Copy one half cell
 XMda vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ full cell load, vcp follows its threshold
