@@ -3,7 +3,7 @@
 .subckt replica_amp inp inn out ibias vdd vss
 
 * Mirror ibias
-XMta s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, so the loads stay 0.9 V from vdd at ss_cold, long so that the tails match within 1.5 %
+XMta s1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, low enough that the 1/1 loads leave the pair in saturation at ss_cold, long for matching
 XMtb s2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMta
 XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=4.79 l=2 ad=1.389 as=1.389 pd=10.16 ps=10.16 $ about 16 uA, the fixed share of the sense current
 
