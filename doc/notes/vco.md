@@ -107,6 +107,21 @@ The `startup` bench ramps the supply and the bias current from 0 in 200 ns with 
 | vco_start_ns | 4.7 | 3.8 | 2.3 | 5.4 | 2.7 |
 | vco_final_mhz | 159.3 | 147.8 | 155.9 | 157.6 | 150.6 |
 
+## In the loop
+
+The whole loop was run with the present VCO and V2I at two corners (`signoff sim signoff/geosyn.toml loop --corner CORNER --samples 0`, after `make cosim`):
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| code | 5 | 3 |
+| lock_time_us | 2.23 | 2.38 |
+| phase_error_ps | 22.8 | 23.4 |
+| ripple_mv | 3.26 | 4.06 |
+| duty_pct | 50.6 | 50.0 |
+| first_error_ns | 4.50 | 1.37 |
+
+The calibration picks code 5 at tt where `trim` gives 4, because codes 4 and 5 lie 3.3 and 3.7 MHz from 155.52 MHz, within one count of each other.
+
 ## Clock buffer
 
 Each amplifier in `d2s` is an nfet pair whose drain currents are mirrored to one output, pfet mirror up and nfet mirror down, so the output swings rail to rail at any input level and its two edges are driven alike. The two amplifiers take the inputs in opposite order, and the weak cross-coupled pair makes both halves switch at the crossing. The tails take their gate from `vdd` (no bias pin), so the current runs from about 40 uA at ss_hot to 115 uA at ff_cold.
