@@ -2,8 +2,8 @@ Geosyn whole loop at the worst calibration residual
 
 * load the ring between two codes
 * The load puts 155.52 MHz halfway between two codes at VDD/2, so the calibration leaves its
-* largest residual. The first value is for tt and the second for ss_cold, told apart by the supply.
-.param residual_load = {vdd > 1.7 ? 4.8f : 1.6f}
+* largest residual. About 0.7 of a trim unit does that at both tt and ss_cold on the drawn core.
+.param residual_load = 7f
 cforced_a xdut.xvco.a 0 {residual_load}
 cforced_ab xdut.xvco.ab 0 {residual_load}
 cforced_b xdut.xvco.b 0 {residual_load}

@@ -16,7 +16,7 @@ XMdp outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd
 XMbp outp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ same as XMbn
 
 * Add node capacitance
-XMcn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 69 fF of gate cap, inverted over the swing, within 1 % over corners where MIM moves 13 %, sized so that the drawn core picks code 3 or 4 at every corner
+XMcn vss outn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 69 fF of gate cap, inverted over the swing, oxide moves 3.7 % over corners where MIM moves 11.5 %, sized so that the drawn core picks code 3 or 4 at every corner
 XMcp vss outp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as XMcn
 
 .ends vco_cell

@@ -3,7 +3,7 @@
 .subckt vco_trim node trim0 trim1 trim2 vss
 
 * Switch one unit on trim0
-XC0 node b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit of about 9 fF, minimum MIM side, code 0 to 1 steps 7.6 % at ss (MIM high)
+XC0 node b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit of about 9 fF, minimum MIM side, moves about +-20 % with the MIM corner through its edge term, code 0 to 1 steps 7.6 % at ss_cold (MIM high)
 XMs0 b0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 40 ps with its unit at 1.62 V
 
 * Switch two units on trim1
