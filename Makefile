@@ -23,7 +23,7 @@ test: cosim layout
 # Run the whole loop at typical and plot its lock transient
 loop: cosim layout
 	signoff sim signoff/geosyn.toml loop --corner tt --samples 0
-	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (schematic)"
+	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (extracted VCO core)"
 
 # Run each block's shortest bench at the crossings of the ranges
 CROSSING_BENCHES := pump divider trim replica startup cal_cosim

@@ -150,3 +150,156 @@ Findings of the second reading
      - The goal ``cal_cosim.first_window_ns`` at least 205.76 ns, at every
        corner, and ``startup.vco_start_ns``.
      - Fixed in ``rtl/geosyn_cal.sv``: the first window opens 4.5 to 5.5 T after rst_n, and calibration takes 24 to 25 T (1.25 us), which the lock times above include. Row ``first_window_after_reset`` holds 238.8 ns at every corner. The ring is running 4.5 ns after the ramp at the latest (``vco_start_ns``), so it is settled long before the first window, though the 1% settling itself is not measured by a bench.
+
+Findings on the first transistor loop
+-------------------------------------
+
+The first whole loop on transistors was read again with its waveforms and
+run at crossings of the ranges. Findings 13 to 18 come from that reading.
+The status column gives the runs of this change, from ``signoff sim`` on the
+drawn and extracted VCO core unless it says otherwise. The CI figures at
+every corner and sample are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 13
+     - The band has no spare code. At VDD/2 code 3 ran from 119.6 MHz at
+       ss_cold to 208.7 MHz at ff_hot, 1.74:1 against a trim range of
+       1.61:1, so every slow run picked code 0 and every fast run code 7,
+       and drawn wiring would push the slow corners off the band.
+     - Serious
+     - Ring node capacitance from inverted lvt nfet gates in place of MIM,
+       a V2I sense current that cancels the sheet resistance of the sense
+       resistor, a 2 um trim unit, and gate capacitors of W = L = 3 um sized
+       on the drawn core, whose wiring adds about 30 fF a node.
+     - ``trim.code`` and ``loop.code`` from 1 to 6 at every corner and
+       sample, ``trim.span_margin_pct`` at least 5% at every corner.
+     - Trim on the drawn core picks codes 4, 3 and 3 at tt, ss_cold and
+       ff_hot (158.0, 156.9 and 155.2 MHz) with span margins of 8.1, 7.9
+       and 9.3%. The band does not hold at two crossings (finding 19).
+   * - 14
+     - The fast gear's first kick leaves the pump's and the V2I's range
+       (case 11 on transistors).
+     - Serious
+     - The gear stays as planned. The loop bench counts the clk rises in
+       every feedback period after closure and prints the vctrl range and
+       the slowest clk period, and a forced-residual bench loads the ring so
+       that 155.52 MHz lies halfway between two codes.
+     - ``loop.divider_miscounts`` at 0 at every corner and sample,
+       ``loop_forced`` at tt and ss_cold.
+     - After closure vctrl ran from 0.46 to 1.03 V at tt and ss_cold, the
+       slowest clk period was 139 to 147 MHz and no feedback period missed
+       a count. The forced runs gave residuals of 3.2% (tt) and 2.0%
+       (ss_cold) and locked in 2.43 and 2.02 us.
+   * - 15
+     - The gear change restarts the lock count: the divided period moved by
+       about 55 ps at the fall of fast.
+     - Serious
+     - Three attempts. Half-size dummies on the loop filter's gear switch
+       (its channel charge fell from 12 fC to 0.1 fC in a hand run). Fast
+       units gated by up or dn and fast, behind gear switches, so the gear
+       change adds under 1 fC. Fast units that see up and dn delayed by
+       1.6 reset pulses, which removed the fast gear's in-phase offset but
+       set up a period-2 cycle near the delay at tt (reverted).
+     - ``loop.gear_step_ps`` within 51 ps at every corner and sample,
+       ``pump.gear_charge_fc`` at most 1 fC.
+     - Open. With the second attempt the step is -58.6 ps at tt and
+       -62.8 ps at ss_cold. The step is the change of the proportional
+       correction, (K fast - K normal) times the phase error at the change,
+       plus the change of the in-phase offset, so it needs a loop that has
+       settled within about 150 ps by the 16th cycle. The lock times stay
+       within 3 us.
+   * - 16
+     - Pump skew and net charge over budget (44 to 277 ps and 0.26 to
+       1.48 fC).
+     - Serious
+     - Four attempts, recorded in the pump notes.
+     - ``pump`` rows at every corner.
+     - Open. Best 44 to 277 ps and 0.22 to 1.53 fC, with the ripple and
+       static phase error rows still met.
+   * - 17
+     - Ko and the V2I pole outside the loop's design range (Ko 96 MHz/V at
+       ff_hot, pole 19 MHz at ss_hot).
+     - Serious
+     - A translinear cell scales the control share with the sense current,
+       so Ko follows the swing. Five attempts on the pole are recorded in
+       the VCO notes.
+     - ``trim`` and ``replica`` rows at every corner.
+     - Ko 54 to 64 MHz/V at tt, ss_cold and ff_hot on the drawn core. The
+       pole stays below 30 MHz at ff_hot (21.9 MHz on the schematic).
+   * - 18
+     - The fast gear's margin is below the normal gear's.
+     - Serious
+     - The normal gear carries the specification's row. The fast gear's
+       margin is printed beside it.
+     - The model bench.
+     - Not built yet. The model comes in a later part.
+
+Findings on the repairs
+-----------------------
+
+A reviewer who had only the specification, the plan and the change above
+read it for faults and ran hand simulations of the blocks at corners and
+crossings. Findings 19 to 23 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 19
+     - The band is too fast with fast transistors at 85 C and 1.62 V: in
+       the reviewer's hand runs code 7 at VDD/2 - 0.25 V gave 161.9 MHz
+       with nominal passives and 175.9 MHz with low ones. The V2I's sink
+       follows the supply, so the cancellation holds only where ff comes
+       with 1.98 V.
+     - Serious
+     - Not fixed in this change. A swing reference that follows neither
+       the supply nor the passives, or a wider trim, is needed.
+     - ``make crossings``, trim at ff_hot_low_supply and
+       ss_cold_low_passives.
+     - Open, listed as ``band_crossings``. On the drawn core the crossing
+       run picks code 7 at 179.6 MHz with a span margin of -4.1% at
+       ff_hot_low_supply, and code 7 with 2.3% at ss_cold_low_passives.
+   * - 20
+     - The V2I pole is 24.8 MHz at ff_hot.
+     - Minor
+     - As finding 17.
+     - ``replica.v2i_pole_mhz``.
+     - Open, row ``v2i_pole`` pending.
+   * - 21
+     - The fast gear's up and down currents differ by 6.4% at ss_cold
+       (69.6 and 74.2 uA), and both fall short of 80 uA.
+     - Minor
+     - Not changed. The mismatch acts only during the 16 fast cycles.
+     - ``pump.fast_up_ua`` and ``pump.fast_down_ua``.
+     - Open. The pump bench gives 68.8 and 71.5 uA at ss_cold.
+   * - 22
+     - The forced-residual bench does not reach the worst first kick: its
+       residual is about 3.5% against a worst of half a step and one count,
+       and the wait for the falling clk edge adds up to a VCO period.
+     - Minor
+     - Not changed. A case with the farther code picked and the longest
+       wait is not built.
+     - ``loop_forced``.
+     - Open, in the reason of ``fast_gear_range``.
+   * - 23
+     - Two comments understated the corner spread: the gate capacitors'
+       oxide moves 3.7%, and the 2 um MIM unit about 20%.
+     - Minor
+     - Comments corrected.
+     - None.
+     - Fixed.

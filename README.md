@@ -59,7 +59,7 @@ Each bench's run time in that CI run is in `doc/bench_times.md`. A loop run take
 
 ## Getting started
 
-You need the machine's SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE, Verilator, and the `signoff` command, which the project needs for its sign-off. The set-up of everything else (Debian and Python packages) is in `.ci/run`.
+You need the machine's SKY130 PDK under `PDK_ROOT`, ngspice 45 with XSPICE, Verilator, Magic, Netgen and KLayout, and the `signoff` command, which the project needs for its sign-off. The set-up of everything else (Debian and Python packages) is in `.ci/run`.
 
 Run the whole loop at typical and plot its lock transient (vctrl, phase error and chosen code) to `doc/lock_tt.png`:
 
@@ -73,6 +73,8 @@ Pass the tests (pytest on the measurements, then `signoff run` on every configur
 python3 -m pip install -r requirements.txt && make test
 ```
 
+`make layout` draws the VCO core into `build/layout/vco.gds` from `layout/vco.tcl`, and every target that simulates builds it first. `make layout-picture` remakes `doc/vco_layout.png`, and `make crossings` runs each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/notes/crossings.md`).
+
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The CI prints that list at the end of every run.
 
 ## Layout of the project
@@ -81,11 +83,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside its device |
 | `rtl/` | Calibration logic in SystemVerilog, co-simulated through d_cosim and Verilator |
-| `benches/` | ngspice testbenches, run by `signoff` at each corner |
+| `benches/` | ngspice testbenches, run by `signoff` at each corner, and the crossing corners |
+| `layout/` | Magic script of the drawn VCO core and the script of its picture |
 | `geosyn/` | Python measurements (`geosyn.measure`), bench post scripts and the lock plot |
-| `signoff/` | Sign-off configuration, the specification's limits and the pending list |
+| `signoff/` | Sign-off configurations of the whole loop and of the drawn VCO, the specification's limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review table, design notes and bench times |
+| `doc/` | Design review table, design notes (one a block, the layout and the crossings), bench times and plots |
 
 ## Reference
 

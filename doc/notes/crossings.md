@@ -1,0 +1,38 @@
+# Crossings of the ranges
+
+The five sign-off corners pair slow transistors with 1.62 V and high resistors and capacitors, and fast transistors with 1.98 V and low ones. The crossings below break those pairings. Each block's shortest bench was run once at each of them with `make crossings`, which runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` for the pump, divider, trim, replica, startup and calibration benches. `benches/crossings.toml` includes `signoff/geosyn.toml` and adds the four corners of the table. The runs are not part of CI. Every figure here is from that run on commit 50e7b8f, with the drawn and extracted VCO core and every other block as a schematic, and ss_cold is repeated beside the crossings for comparison.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_cold_high_supply | ss | 1.98 V | -40 C | high |
+| ff_hot_low_supply | ff | 1.62 V | 85 C | low |
+| ss_cold_low_passives | ss | 1.62 V | -40 C | low |
+| ff_hot_high_passives | ff | 1.98 V | 85 C | high |
+
+## Results
+
+| Figure | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
+|---|---|---|---|---|---|
+| trim code picked | 3 | 1 | **7** | **7** | 3 |
+| its frequency at VDD/2 (MHz) | 156.9 | 160.8 | 179.6 | 166.7 | 154.3 |
+| span_margin_pct (at least 5) | 7.9 | 5.7 | **-4.1** | **2.3** | 6.8 |
+| ko_low / ko_high (MHz/V) | 54.4 / 55.0 | 56.6 / 51.2 | 71.0 / 64.4 | 59.1 / 61.8 | 51.7 / 47.3 |
+| replica phase_margin_deg (at least 45) | 51.5 | 50.7 | 62.8 | 45.7 | 70.9 |
+| v2i_pole_mhz (at least 30) | 94.4 | 51.1 | **29.4** | 106.2 | **20.9** |
+| vco_start_ns (at most 200) | 5.6 | 6.9 | 0.6 | 4.5 | 1.6 |
+| pump mismatch_pct (at most 3) | 1.85 | 1.48 | 2.24 | 2.66 | 1.75 |
+| pump skew_ps (at most 20) | **197** | **51** | **220** | **40** | **111** |
+| pump charge_fc (at most 0.3) | **1.53** | 0.28 | **1.26** | **1.67** | **1.32** |
+| pump gear_charge_fc (at most 1) | 0.40 | 0.40 | 0.17 | 0.42 | 0.33 |
+| fast gear up / down (uA) | 68.8 / 71.5 | 73.8 / 74.8 | 78.1 / 75.6 | 67.6 / 70.9 | 82.4 / 79.1 |
+| divider first_edge, restart, ratio | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 |
+| calibration first_window_ns, code at 8 fref | 238.8, 7 | 238.8, 7 | 238.8, 7 | 238.8, 7 | 238.8, 7 |
+
+Figures in bold miss the project's row of that figure.
+
+## What the crossings show
+
+The band does not hold at two crossings. At fast transistors, 85 C and 1.62 V every code runs too fast, and even code 7 needs vctrl below the window to reach 155.52 MHz, so the loop would start from a residual of about 15%. At slow transistors with low resistors and capacitors the picked code is 7, with 2.3% of span margin and no spare code. The V2I's sense current cancels the sheet resistance of `XRs` with a sink that grows with the supply, which holds at the sign-off corners because ff comes with 1.98 V and low passives there, and ss with 1.62 V and high passives. These cases stay listed as `band_crossings` in `signoff/pending`, because a band that holds them needs a swing reference that follows neither the supply nor the passives, or a wider trim.
+
+The V2I pole is below 30 MHz with fast transistors at 85 C at both supplies (20.9 and 29.4 MHz), as at ff_hot, and stays in the pending row `v2i_pole`. The pump's skew and charge miss at the crossings as they do at the sign-off corners. The pump bias, divider, replica loop, start-up and calibration logic work at every crossing.
