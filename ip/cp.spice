@@ -1,6 +1,6 @@
 * Charge pump, source-switched
 
-.subckt cp up upb dn dnb fast fastb out ibias vdd vss
+.subckt cp up upb dn dnb fast fastb out boost ibias vdd vss
 
 * take the reference from ibias
 XMref vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from ibias, drain near the diode voltage
@@ -78,25 +78,27 @@ XMgd6 fdn fdnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 p
 XMlpu vdd upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gate of the former W=12 up unit switch
 XMldn vss dn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate of the former W=6 down unit switch
 
-* add 3 Ip down in the fast gear
+* add 3 Ip down onto boost in the fast gear
+* The fast units drive the integrating capacitor only, so the fast gear raises the integral gain alone.
+* Its kick on vctrl and its proportional gain stay those of the normal gear, and the fall of fast does not step the divided period.
 XMnfw nfs fdn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ own switch, so the main switch carries only Ip, sized for the drop of the two W=6 switches it replaces
 XMnf1 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnf2 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnf3 nfd vbn nfs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnfc nfo vbnc nfd vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.25 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ three unit cascodes
-XMnog nfo fast out vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the up one so their charges cancel near VDD/2
+XMnog nfo fast boost vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the up one so their charges cancel near VDD/2
 
-* add 3 Ip up in the fast gear
+* add 3 Ip up onto boost in the fast gear
 XMpfw pfs fupb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ own switch, so the main switch carries only Ip, sized for the drop of the two W=12 switches it replaces
 XMpf1 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf2 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpf3 pfd vbp pfs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMpfc pfo vbpc pfd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ three unit cascodes
-XMpog pfo fastb out vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the down one
+XMpog pfo fastb boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the down one
 
 * balance the gear switch charge
-* The nfet gear switch puts about 0.9 fC more on out than the pfet as the gear changes, at every corner. A small nfet on out, turned on by fastb, takes it back.
-XMgdm out fastb out vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized on the gear change at tt
+* The nfet gear switch puts about 0.9 fC more on boost than the pfet as the gear changes, at every corner. A small nfet on boost, turned on by fastb, takes it back.
+XMgdm boost fastb boost vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized on the gear change at tt
 
 * add estimated wire loads
 Cwns ns vss 2f

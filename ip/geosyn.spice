@@ -11,10 +11,10 @@ xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done v
 
 * phase detector and pump
 xpfd ref fb en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb fast fastb vctrl ibias vdd vss cp
+xcp up upb dn dnb fast fastb vctrl vcap ibias vdd vss cp
 
 * loop filter and park
-xfilter vctrl vcap fast fastb vss loop_filter
+xfilter vctrl vcap vss loop_filter
 xpark park parkb vcap vdd vss park
 
 * control to oscillator

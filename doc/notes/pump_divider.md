@@ -26,7 +26,7 @@ Every switch on the up side is a high-threshold pfet (pfet_01v8_hvt), and so are
 
 After a switch opens, the inner nodes of its branch drift towards cut-off for the rest of the reference period, and their charge reaches out as a long tail. Four small devices driven by up and dnb act as charge kicks that move those nodes to their off levels when the switch opens and back when it closes. They are sized to balance the two tails at tt.
 
-While fast is high, a second set of three 20 uA units is added on each side, which gives about 75 uA in all at tt instead of the nominal 80 uA. Each set has one unit switch at its sources, driven by the NAND of up and fast (and of dn and fast on the down side) through a small buffer, so the units switch with their side only in the fast gear. The cascodes of the units reach out through a gear switch, a pfet driven by fastb on the up side and an nfet driven by fast on the down side. In the slow gear the units therefore rest cut off and apart from out, and the charge of their inner nodes, which drift for microseconds after the last fast pulse, stays off vctrl. The two gear switches have the same width, so most of their gate and channel charge cancels near VDD/2 as the gear changes. The nfet still puts about 0.9 fC more on out than the pfet at every corner, and a W=0.9 nfet on out, turned on by fastb, takes that back.
+While fast is high, a second set of three 20 uA units is added on each side, which gives about 75 uA in all at tt instead of the nominal 80 uA. Each set has one unit switch at its sources, driven by the NAND of up and fast (and of dn and fast on the down side) through a small buffer, so the units switch with their side only in the fast gear. The cascodes of the units reach the pump's second output, boost, through a gear switch, a pfet driven by fastb on the up side and an nfet driven by fast on the down side. The top cell ties boost to vcap, so the fast units charge C directly and the fast gear raises the loop's integral gain four times while its proportional gain, and the kick that each pulse puts on CH, stay those of the normal gear. In the slow gear the units rest cut off and apart from boost, and the charge of their inner nodes, which drift for microseconds after the last fast pulse, stays off vctrl. The two gear switches have the same width, so most of their gate and channel charge cancels near VDD/2 as the gear changes. The nfet still puts about 0.9 fC more on boost than the pfet at every corner, and a W=0.9 nfet on boost, turned on by fastb, takes that back.
 
 The unit switches are no longer driven by upb and dn, so two dummy gates of the size of the former unit switches (W=12 and W=6) stay on those lines. This keeps the detector edges where the kicks were sized. Without them the turn-on skew at tt went from 101 to 136 ps and the in-phase charge from 0.27 to 0.78 fC.
 
@@ -35,20 +35,18 @@ The unit switches are no longer driven by upb and dn, so two dummy gates of the 
 | up, upb, dn, dnb | input | From `pfd`. upb switches the up current and dn the down current, up and dnb drive the kick devices, and up and dn also drive the fast unit switches in the fast gear |
 | fast, fastb | input | High adds 3 Ip to both sides |
 | out | output | To vctrl |
+| boost | output | The fast units, to vcap |
 | ibias | bias | Gate and drain node of the top cell's bias diode. The pump takes 25 uA of mirrored current from it |
 | vdd, vss | supply | |
 
 ## Loop filter
 
-The filter (`loop_filter`) places R = 45 kohm between vctrl and vcap as two 22.5 kohm res_high_po in series, C = 15 pF from vcap to vss as nine equal cap_mim_m3_1 units, and CH = 0.25 pF from vctrl to vss. While fast is high, a transmission gate shorts the half next to vcap. Its resistance is 0.25 to 1.2 kohm across the window and corners, so R becomes 22.7 to 23.7 kohm in the fast gear.
-
-The block has no vdd, so the bulk of the gate's pfet is tied to its own vcap-side terminal. The vcap-side junction is then never biased. The junction on the mid side is forward-biased only while current flows from vctrl towards vcap with the switch open, and then by the drop across the open half. That drop cannot exceed Ip × 22.5 kohm = 0.45 V, which needs an up current held for several R·CH time constants (about 11 ns). A 2 ns pulse gives about 50 mV. At 0.45 V the junction of the W=12 device carries about 0.2 uA at 85 C, 1% of Ip, and at 0.3 V it carries 5 nA.
+The filter (`loop_filter`) places R = 45 kohm between vctrl and vcap as two 22.5 kohm res_high_po in series, C = 15 pF from vcap to vss as nine equal cap_mim_m3_1 units, and CH = 0.25 pF from vctrl to vss. R is never switched. The fast gear reaches C through the pump's boost output instead.
 
 | Port | Direction | Function |
 |---|---|---|
 | vctrl | inout | Pump output and VCO control |
-| vcap | inout | Top of C, also driven by `park` |
-| fast, fastb | input | High shorts the vcap half of R |
+| vcap | inout | Top of C, driven by the pump's boost output and by `park` |
 | vss | supply | |
 
 ## Park
@@ -135,6 +133,8 @@ These hand runs were made with the kit's combined model file and nominal resisto
 The divider also divides by 8 with first_edge = 8 at 1.3 × 155.52 MHz (202 MHz) and at 333 MHz at ss_cold, and at 202 and 400 MHz at ss_hot, all at 1.62 V. These hand runs drive clk through a kit clkbuf_4 from a 50 ohm source with 100 ps edges.
 
 ## Design notes
+
+- At the fall of fast the divided period stepped by 55 to 280 ps in the loop and restarted the lock count, which took one mismatch sample at ss_cold to 3.46 us (`signoff run signoff/geosyn.toml`, drawn VCO core). Three causes were found in turn. The gate that shorted half of R emptied about 12 fC into the filter as it opened (hand run of the pump and filter at tt); half-size dummies cut that to 0.1 fC. The fast units gave the fast gear an in-phase offset of +5.4 fC a cycle against -0.2 fC in the normal gear; gating them by up and dn behind gear switches brought it to -2.0 fC. The rest was the change of the proportional gain itself: with 4 Ip and R/2 the correction of each cycle is twice that of the normal gear, so any phase error left after 16 cycles turns into a period step. Fast units that see up and dn delayed by 1.6 reset pulses removed the offset but set up a period-2 cycle near the delay (step -134 ps at tt), and were reverted. The fast units now drive vcap through boost, and R is never switched.
 
 - The first pump mirrored every source straight from ibias with W=4 L=1 nfets at 0.3 V of drain voltage. The diode sits at 0.78 V at tt, and the sources gave 16.7 uA instead of 20 uA. Its pfet cascode bias came from a W=1 L=4 diode that needed 1.6 V of gate drive, which put the up source in triode. The fix is the replica chain described above, low-threshold pfets and resistor-set cascode gates.
 - With short pfet cascodes (L=0.35) the up current fell 5% from out = 0.5 V to 1.1 V at ss_cold, because the up source had only 0.16 V across it. An L=0.5 cascode and a 76 kohm bias drop bring the mismatch to 1.9% there.
