@@ -195,28 +195,28 @@ every corner and sample are in the README.
        that 155.52 MHz lies halfway between two codes.
      - ``loop.divider_miscounts`` at 0 at every corner and sample,
        ``loop_forced`` at tt and ss_cold.
-     - After closure vctrl ran from 0.46 to 1.03 V at tt and ss_cold, the
-       slowest clk period was 139 to 147 MHz and no feedback period missed
-       a count. The forced runs gave residuals of 3.2% (tt) and 2.0%
-       (ss_cold) and locked in 2.43 and 2.02 us.
+     - Fixed with finding 15's fast gear: each pulse now kicks CH with Ip
+       alone, and after closure vctrl stayed within 0.74 to 1.01 V at tt and
+       ss_cold and over the ss_cold samples, inside the window, with no
+       feedback period missing a count. The CI run gives every corner.
    * - 15
      - The gear change restarts the lock count: the divided period moved by
        about 55 ps at the fall of fast.
      - Serious
-     - Three attempts. Half-size dummies on the loop filter's gear switch
-       (its channel charge fell from 12 fC to 0.1 fC in a hand run). Fast
-       units gated by up or dn and fast, behind gear switches, so the gear
-       change adds under 1 fC. Fast units that see up and dn delayed by
-       1.6 reset pulses, which removed the fast gear's in-phase offset but
-       set up a period-2 cycle near the delay at tt (reverted).
+     - Half-size dummies on the loop filter's gear switch (its channel
+       charge fell from 12 fC to 0.1 fC in a hand run). Fast units gated by
+       up or dn and fast, behind gear switches, so the gear change adds
+       under 1 fC. Fast units that see up and dn delayed by 1.6 reset
+       pulses (a period-2 cycle near the delay at tt, reverted). Last, the
+       fast units drive vcap through a second pump output and R is never
+       switched, so the fast gear raises only the integral gain and the
+       proportional correction does not change when fast falls.
      - ``loop.gear_step_ps`` within 51 ps at every corner and sample,
        ``pump.gear_charge_fc`` at most 1 fC.
-     - Open. With the second attempt the step is -58.6 ps at tt and
-       -62.8 ps at ss_cold. The step is the change of the proportional
-       correction, (K fast - K normal) times the phase error at the change,
-       plus the change of the in-phase offset, so it needs a loop that has
-       settled within about 150 ps by the 16th cycle. The lock times stay
-       within 3 us.
+     - With the last fix the step is -47.3 ps at tt, 10.4 ps at ss_cold and
+       -19.5 to 32.7 ps over the ss_cold samples, and the slowest ss_cold
+       sample locks in 2.74 us (it took 3.46 us with the plan's gear). The
+       fast gear's damping is lower (finding 24).
    * - 16
      - Pump skew and net charge over budget (44 to 277 ps and 0.26 to
        1.48 fC).
@@ -303,3 +303,67 @@ crossings. Findings 19 to 23 are that review's.
      - Comments corrected.
      - None.
      - Fixed.
+
+Findings on the integral fast gear
+----------------------------------
+
+The last fix of finding 15 changes the fast gear of the plan, so a second
+reviewer, who had only the specification, the plan and that change, read it
+for faults with a behavioural loop model and DC runs of the pump. Findings
+24 to 27 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 24
+     - With 4 Ip on C and Ip through R the fast gear's damping halves
+       (0.53 at typical, 0.36 at the worst tolerance corner) and its phase
+       margin falls to 32 and 23 degrees. In the reviewer's behavioural
+       model 59 of 144 tolerance cases (Ko 45 to 80 MHz/V, R and C at their
+       extremes, residual of 6% and first error of 6 ns) lock later than
+       3 us, against 9 of 144 with the plan's gear.
+     - Serious
+     - Proposed: one fast unit on vctrl and four on vcap (two units more a
+       side), which the model gives 0 of 144 over 3 us and at worst
+       2.79 us.
+     - ``loop.lock_time_us`` at every corner and sample, the forced
+       residual runs, and the model's lock failures in 1,000 draws.
+     - Open, listed as ``fast_gear_damping``. The transistor loop meets
+       the lock rows at the corners and samples of the CI run, whose
+       residuals reach 3% and first errors 3.9 ns, short of the model's
+       worst.
+   * - 25
+     - The fast units give 2.5 to 2.7 Ip instead of 3 Ip, and their up and
+       down currents differ by 9% at ss_cold (49.3 and 54.3 uA in a DC run
+       with boost swept over the window).
+     - Minor
+     - Widen the fast unit switches so that their drop matches the
+       replica's, and judge the boost output's match in the pump bench.
+     - A DC sweep of the fast units at ss_cold and ff_hot.
+     - Open, as finding 21.
+   * - 26
+     - With a 6 ns first error vctrl still leaves the window by about
+       0.15 V in the behavioural model, because Ip R and the move of vcap
+       add up.
+     - Minor
+     - Judge the fast gear on the lock time with the V2I's real gain, and
+       print vctrl's excursion.
+     - ``loop.vctrl_low_v`` and ``loop.vctrl_high_v``.
+     - The loop prints both. In the transistor runs vctrl stayed inside
+       the window after closure.
+   * - 27
+     - The nfet ``XMgdm`` that cancels the gear switch's extra 0.9 fC was
+       sized for vctrl. On vcap the same charge moves the frequency by
+       about 50 ppm only.
+     - Minor
+     - Remove it or state its purpose.
+     - None.
+     - Kept, because it holds the pump bench's gear-change charge under
+       1 fC at every corner.
