@@ -156,9 +156,8 @@ Findings on the first transistor loop
 
 The first whole loop on transistors was read again with its waveforms and
 run at crossings of the ranges. Findings 13 to 18 come from that reading.
-The status column gives the runs of this change, from ``signoff sim`` on the
-drawn and extracted VCO core unless it says otherwise. The CI figures at
-every corner and sample are in the README.
+The status column gives the CI run of commit bfb6011 on a clean clone, with
+the drawn and extracted VCO core, unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -182,9 +181,10 @@ every corner and sample are in the README.
        on the drawn core, whose wiring adds about 30 fF a node.
      - ``trim.code`` and ``loop.code`` from 1 to 6 at every corner and
        sample, ``trim.span_margin_pct`` at least 5% at every corner.
-     - Trim on the drawn core picks codes 4, 3 and 3 at tt, ss_cold and
-       ff_hot (158.0, 156.9 and 155.2 MHz) with span margins of 8.1, 7.9
-       and 9.3%. The band does not hold at two crossings (finding 19).
+     - The calibration picks code 3 or 4 at the five corners, in the trim
+       bench and in the loop, and codes 2 to 6 over the twenty trim samples.
+       The span margin is 6.8 to 9.3% at the corners and at least 5.29% in
+       every sample. The band does not hold at two crossings (finding 19).
    * - 14
      - The fast gear's first kick leaves the pump's and the V2I's range
        (case 11 on transistors).
@@ -196,9 +196,10 @@ every corner and sample are in the README.
      - ``loop.divider_miscounts`` at 0 at every corner and sample,
        ``loop_forced`` at tt and ss_cold.
      - Fixed with finding 15's fast gear: each pulse now kicks CH with Ip
-       alone, and after closure vctrl stayed within 0.74 to 1.01 V at tt and
-       ss_cold and over the ss_cold samples, inside the window, with no
-       feedback period missing a count. The CI run gives every corner.
+       alone. After closure vctrl stays inside the window at every corner
+       and sample (0.70 to 1.08 V), the slowest clk period after closure is
+       150.0 MHz, and no feedback period misses a count. The forced runs
+       lock in 2.54 us (tt) and 2.33 us (ss_cold).
    * - 15
      - The gear change restarts the lock count: the divided period moved by
        about 55 ps at the fall of fast.
@@ -213,10 +214,12 @@ every corner and sample are in the README.
        proportional correction does not change when fast falls.
      - ``loop.gear_step_ps`` within 51 ps at every corner and sample,
        ``pump.gear_charge_fc`` at most 1 fC.
-     - With the last fix the step is -47.3 ps at tt, 10.4 ps at ss_cold and
-       -19.5 to 32.7 ps over the ss_cold samples, and the slowest ss_cold
-       sample locks in 2.74 us (it took 3.46 us with the plan's gear). The
-       fast gear's damping is lower (finding 24).
+     - Open at one corner. The step is -47.3 ps at tt, 10.4 ps at ss_cold,
+       -47.9 ps at ff_cold, 19.5 ps at ff_hot, -19.5 to 32.7 ps over the
+       four samples, and 59.8 ps at ss_hot, where the phase moves to the
+       normal gear's in-phase offset. The slowest ss_cold sample locks in
+       2.74 us (3.46 us with the plan's gear). The fast gear's damping is
+       lower (finding 24).
    * - 16
      - Pump skew and net charge over budget (44 to 277 ps and 0.26 to
        1.48 fC).
@@ -233,8 +236,8 @@ every corner and sample are in the README.
        so Ko follows the swing. Five attempts on the pole are recorded in
        the VCO notes.
      - ``trim`` and ``replica`` rows at every corner.
-     - Ko 54 to 64 MHz/V at tt, ss_cold and ff_hot on the drawn core. The
-       pole stays below 30 MHz at ff_hot (21.9 MHz on the schematic).
+     - Ko 48.7 to 65.0 MHz/V at the five corners, rows met. The pole is
+       22.0 MHz at ff_hot and 30.2 MHz at ss_hot, row pending.
    * - 18
      - The fast gear's margin is below the normal gear's.
      - Serious

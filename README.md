@@ -19,32 +19,37 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the CI run of commit a082dc5 (`signoff run signoff/geosyn.toml`, the five corners of the specification and two fixed-seed mismatch samples at each slow corner for the loop, ten for the trim bench). The worst case and its corner are given.
+Every figure below comes from the CI run of commit bfb6011 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`, which ends `SIGNOFF OPEN` for `signoff/geosyn.toml` and `SIGNOFF PASS` for `signoff/vco.toml`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench that holds it (loop, trim, replica, startup and the drawn core's own duty bench). Every other block is its schematic with estimated wire loads. The loop runs at the five corners of the specification and in two fixed-seed mismatch samples at each slow corner, and the trim bench in ten samples at each slow corner. The worst case and its corner are given.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Lock time after reset release | at most 3 us | 2.54 us | ff_hot | 1.92 us | met |
-| Lock time over mismatch | at most 3 us | 2.74 us | ss_cold, sample 1 | | met |
-| Static phase error | at most 150 ps | 55.1 ps | ss_cold | 15.5 ps | met (schematic, the row asks for the extracted VCO) |
-| Static phase error over mismatch | at most 150 ps | 100.2 ps | ss_cold, sample 1 | | met |
-| Control ripple | at most 8 mV | 4.56 mV | ss_cold | 2.91 mV | met |
-| Control ripple over mismatch | at most 8 mV | 5.27 mV | ss_cold, sample 1 | | met |
-| Duty cycle of clk_out | 45 to 55% | 50.87% | ss_cold | 50.57% | met (schematic, the row asks for the extracted VCO) |
-| Frequency error at lock | at most 1000 ppm | 32.9 ppm | ss_hot | 3.3 ppm | met |
-| Power | at most 3 mW at tt | | | 0.87 mW | met |
-| Trim span margin, 10 samples | at least 0% | 4.39% | ss_cold, sample 8 | | met |
-| Replica loop phase margin | at least 45 degrees | 53.6 degrees | ff_cold | 63.8 degrees | met |
-| VCO start after the supply ramp | at most 200 ns | 4.5 ns | ss_cold | 4.4 ns | met |
+| Lock time after reset release | at most 3 us | 2.79 us | ff_cold | 2.54 us | met |
+| Lock time over mismatch | at most 3 us | 2.74 us | ss_cold, both samples | | met |
+| Static phase error (extracted VCO) | at most 150 ps | 58.8 ps | ss_cold | 21.1 ps | met |
+| Static phase error over mismatch | at most 150 ps | 61.0 ps | ss_cold, sample 1 | | met |
+| Control ripple | at most 8 mV | 6.27 mV | ff_hot | 3.32 mV | met |
+| Control ripple over mismatch | at most 8 mV | 3.96 mV | ss_cold, sample 1 | | met |
+| Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.66% | ss_cold | 50.41% | met |
+| Duty cycle of the drawn core alone, eight codes | 45 to 55% | 48.65% | ff_hot | 50.71% | met (`signoff/vco.toml`) |
+| Frequency error at lock | at most 1000 ppm | 20.9 ppm | ss_cold | 17.5 ppm | met |
+| Power | at most 3 mW at tt | | | 1.00 mW | met |
+| Trim span margin, 10 samples | at least 0% | 5.29% | ss_hot, sample 10 | | met |
+| Replica loop phase margin | at least 45 degrees | 48.0 degrees | ff_cold | 51.6 degrees | met |
+| VCO start after the supply ramp | at most 200 ns | 6.1 ns | ff_cold | 4.8 ns | met |
 | Loop phase margin (model) | at least 50 degrees | | | | not built yet |
 | Model against transistors | at most 20% | | | | not built yet |
 | Calibration logic bench, reset test and flow | no failure, no unknown, no negative slack, no violation | | | | not built yet |
 | Jitter generation (stretch) | at most 64 ps rms | | | | not built yet |
 
-The design's own rows (pump, divider, V2I and the calibration sequence) are in `signoff/geosyn.toml`. Of these, the pump's skew (44 to 277 ps against 20 ps) and net charge (0.26 to 1.48 fC against 0.3 fC), the VCO gain at ff (up to 96 MHz/V against 80) and the V2I pole at ss_cold, ss_hot and ff_hot (down to 19 MHz against 30) are missed and listed in `signoff/pending`. The lock transient at tt from the same run is below.
+The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and is 66.9 by 88.0 um (5,888 um²). Its picture, made by `layout/picture.py`, is below, and `doc/notes/layout.md` describes it.
+
+![Drawn VCO core](doc/vco_layout.png)
+
+The design's own rows are in `signoff/geosyn.toml`. In the same run the calibration picks code 3 or 4 at every corner and codes 2 to 6 over the twenty trim samples, with a span margin of 6.8 to 9.3% at the five corners. Ko at the picked code is 48.7 to 65.0 MHz/V. After closure vctrl stays inside the window VDD/2 ± 0.25 V at every corner and sample, and no feedback period misses a count. The forced-residual runs lock in 2.54 us (tt) and 2.33 us (ss_cold). Four of the design's own rows are missed and listed in `signoff/pending` with their best figures: the pump's skew (43.9 to 276.9 ps against 20 ps) and net charge (0.22 to 1.53 fC against 0.3 fC), the V2I pole at ff_hot (22.0 MHz against 30 MHz), and the step of the divided period at the fall of fast at ss_hot (59.8 ps against 51 ps). The band also misses at two crossings of the ranges outside the five corners (`doc/notes/crossings.md`). The lock transient at tt from the same run is below.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Each bench's run time in that CI run is in `doc/bench_times.md`. A loop run takes 6 to 8 minutes of one thread.
+Each bench's run time in that CI run is in `doc/bench_times.md`. The run took about 28 minutes on 8 cores, and a loop run took 8 to 10.5 minutes of wall time with eight runs sharing the machine.
 
 ## Ports
 

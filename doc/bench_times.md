@@ -8,10 +8,11 @@ on the one-thread time of that run.
 
 | Bench | Runs | Shortest (s) | Median (s) | Longest (s) |
 |---|---|---|---|---|
-| cal_cosim | 5 | 6 | 7 | 7 |
-| divider | 5 | 65 | 70 | 76 |
-| loop | 9 | 370 | 413 | 460 |
-| pump | 5 | 55 | 57 | 62 |
+| cal_cosim | 5 | 5 | 6 | 8 |
+| divider | 5 | 67 | 86 | 91 |
+| loop | 9 | 481 | 574 | 628 |
+| loop_forced | 2 | 469 | 482 | 495 |
+| pump | 5 | 122 | 123 | 126 |
 | replica | 5 | 1 | 1 | 1 |
-| startup | 5 | 11 | 12 | 27 |
-| trim | 25 | 28 | 35 | 74 |
+| startup | 5 | 13 | 16 | 23 |
+| trim | 25 | 41 | 50 | 88 |
