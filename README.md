@@ -45,7 +45,21 @@ The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no 
 
 ![Drawn VCO core](doc/vco_layout.png)
 
-The design's own rows are in `signoff/geosyn.toml`. In the same run the calibration picks code 3 or 4 at every corner and codes 2 to 6 over the twenty trim samples, with a span margin of 6.8 to 9.3% at the five corners. Ko at the picked code is 48.7 to 65.0 MHz/V. After closure vctrl stays inside the window VDD/2 ± 0.25 V at every corner and sample, and no feedback period misses a count. The forced-residual runs lock in 2.54 us (tt) and 2.33 us (ss_cold). Four of the design's own rows are missed and listed in `signoff/pending` with their best figures: the pump's skew (43.9 to 276.9 ps against 20 ps) and net charge (0.22 to 1.53 fC against 0.3 fC), the V2I pole at ff_hot (22.0 MHz against 30 MHz), and the step of the divided period at the fall of fast at ss_hot (59.8 ps against 51 ps). The band also misses at two crossings of the ranges outside the five corners (`doc/notes/crossings.md`). The lock transient at tt from the same run is below.
+The design's own rows are in `signoff/geosyn.toml`. In the same run the calibration picks code 3 or 4 at every corner and codes 2 to 6 over the twenty trim samples, with a span margin of 6.8 to 9.3% at the five corners. Ko at the picked code is 48.7 to 65.0 MHz/V. After closure vctrl stays inside the window VDD/2 ± 0.25 V at every corner and sample, and no feedback period misses a count. The forced-residual runs lock in 2.54 us (tt) and 2.33 us (ss_cold). Four of the design's own rows are missed and listed in `signoff/pending` with their best figures: the pump's skew (43.9 to 276.9 ps against 20 ps) and net charge (0.22 to 1.53 fC against 0.3 fC), the V2I pole at ff_hot (22.0 MHz against 30 MHz), and the step of the divided period at the fall of fast at ss_hot (59.8 ps against 51 ps). The band also misses at two crossings of the ranges outside the five corners (`doc/notes/crossings.md`). The loop's hand-over figures in the same run, one row for each run (the window is VDD/2 ± 0.25 V, so 0.65 to 1.15 V at tt, 0.56 to 1.06 V at the slow corners and 0.74 to 1.24 V at the fast ones):
+
+| Run | Code | Residual (%) | vctrl after closure (V) | Step at the fall of fast (ps) | Lock time (us) |
+|---|---|---|---|---|---|
+| tt | 4 | 1.74 | 0.79 to 0.93 | -47.3 | 2.54 |
+| ss_cold | 3 | 0.62 | 0.74 to 0.81 | 10.4 | 2.23 |
+| ss_cold, sample 1 | 3 | -3.04 | 0.80 to 1.01 | 32.7 | 2.74 |
+| ss_cold, sample 2 | 2 | -1.08 | 0.81 to 0.95 | -19.5 | 2.74 |
+| ss_hot | 4 | -0.81 | 0.70 to 0.88 | 59.8 | 2.64 |
+| ss_hot, sample 1 | 3 | 1.21 | 0.70 to 0.81 | 5.9 | 2.33 |
+| ss_hot, sample 2 | 3 | -1.02 | 0.82 to 0.90 | 13.2 | 2.38 |
+| ff_cold | 4 | 1.31 | 0.88 to 1.08 | -47.9 | 2.79 |
+| ff_hot | 3 | -0.10 | 0.96 to 1.02 | 19.5 | 2.38 |
+
+The lock transient at tt from the same run is below.
 
 ![Lock transient at tt](doc/lock_tt.png)
 

@@ -84,7 +84,7 @@ signoff sim signoff/geosyn.toml pump --corner tt
 signoff sim signoff/geosyn.toml divider --corner tt
 ```
 
-The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs six reference cycles: two in phase, one with ref leading by 10 ns, one with fb leading by 10 ns and two more in phase. Each step of out comes 40 ns after the last in-phase pulse of the level before. The currents come from the 10 ns leads, and the charge and the edges come from the last in-phase cycle, five periods after the step, because the inner nodes of the pump take tens of ns to relax after out moves. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. A third detector sees one reference source on both inputs, so its own pump runs exactly in phase with out held at VDD/2. The fast input of that pump rises and falls at ref falling edges 16 cycles apart, as in the loop. The gear charge is the charge of the four cycles from 5 ns before the fall of fast, less that of the four in-phase cycles after them. In the loop, 1 fC on vctrl moves the divided period by about 17 ps. The bench prints one line per level while it runs, and then these figures:
+The `pump` bench drives `pfd` from ref and fb through 50 ohm with 200 ps edges and en through a kit buffer. The pump under test has out held by a source that steps from 0.5 to 1.1 V. For each level the bench runs six reference cycles: two in phase, one with ref leading by 10 ns, one with fb leading by 10 ns and two more in phase. Each step of out comes 40 ns after the last in-phase pulse of the level before. The currents come from the 10 ns leads, and the charge and the edges come from the last in-phase cycle, five periods after the step, because the inner nodes of the pump take tens of ns to relax after out moves. A second detector drives two more pump copies, one with its down side held off and one with its up side held off, so the up and down current edges are seen apart while every detector output keeps the load of one pump. The last group repeats the leads at 0.8 V in the fast gear. Every pump on the bench has its boost output tied to out, so the figures are those of both outputs together. A third detector sees one reference source on both inputs, so its own pump runs exactly in phase with out held at VDD/2. The fast input of that pump rises and falls at ref falling edges 16 cycles apart, as in the loop. The gear charge is the charge of the four cycles from 5 ns before the fall of fast, less that of the four in-phase cycles after them. In the loop, 1 fC on vctrl moves the divided period by about 17 ps. The bench prints one line per level while it runs, and then these figures:
 
 | Figure | Meaning |
 |---|---|
