@@ -12,7 +12,7 @@ The first loop run at ss_cold chose code 0 and never locked (frequency error 2,6
 
 ## Fast gear at a large first error
 
-At ff_hot the first compared edge came 7.0 ns early (code 7, and the divider released up to one VCO period after closure). The fast gear's 80 uA for 7 ns on CH pulls vctrl down to 0.16 V, far below the 0.74 V bottom of the window at 1.98 V, where the pump's down source leaves saturation. The loop still locked, in 2.59 us, but the linear lock estimate does not hold there. The fix (a fast gear that keeps vctrl in range at the worst first error) is still open and listed in `signoff/pending`.
+At ff_hot the first compared edge came 7.0 ns early (code 7, and the divider released up to one VCO period after closure). The fast gear's 80 uA for 7 ns on CH pulls vctrl down to 0.16 V, far below the 0.74 V bottom of the window at 1.98 V, where the pump's down source leaves saturation. The loop still locked, in 2.59 us, but the linear lock estimate does not hold there. The fast gear that came later keeps vctrl in range, see the hand-over section below.
 
 ## Lock counted after the gear change
 
