@@ -15,10 +15,8 @@ module cal_logic (
       .en      (outputs[4]),
       .div_run (outputs[3]),
       .fast    (outputs[2]),
-      .cal_done(outputs[1])
+      .cal_done(outputs[1]),
+      .window  (outputs[0])
   );
-
-  // Expose the count window to benches
-  assign outputs[0] = calibration.window;
 
 endmodule

@@ -9,7 +9,8 @@ module geosyn_cal (
     output logic       en,
     output logic       div_run,
     output logic       fast,
-    output logic       cal_done
+    output logic       cal_done,
+    output logic       window
 );
 
   localparam logic [2:0] FIRST_CODE = 3'b100;
@@ -36,7 +37,6 @@ module geosyn_cal (
   logic [6:0] third_sum;
   logic       closed;
 
-  logic       window;
   logic       clear;
   logic [6:0] sum_read;
   logic [3:0] gear_count;
