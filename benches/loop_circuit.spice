@@ -22,15 +22,3 @@ xdut ref ibias rst_n clk_out cal_done vdd 0 geosyn
 * clk_out load
 xload clk_out 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_4
 cload clk_out 0 50f
-
-.save v(ref) v(xdut.fb) v(clk_out) v(rst_n) v(cal_done) v(xdut.en) v(xdut.fast) v(xdut.vctrl)
-+ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) i(vdd)
-
-.tran 40p 5u 0 40p
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt v(ref) v(xdut.fb) v(clk_out) v(rst_n) v(cal_done) v(xdut.en) v(xdut.fast) v(xdut.vctrl) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) i(vdd)
-.endc

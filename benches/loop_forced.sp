@@ -12,5 +12,6 @@ cforced_outp xdut.outp 0 {residual_load}
 cforced_outn xdut.outn 0 {residual_load}
 
 .include benches/loop_circuit.spice
+.include benches/loop_run.spice
 
 .end
