@@ -12,6 +12,7 @@ cforced_outp xdut.outp 0 {residual_load}
 cforced_outn xdut.outn 0 {residual_load}
 
 .include benches/loop_circuit.spice
+.param loop_stop = 5u
 .include benches/loop_run.spice
 
 .end

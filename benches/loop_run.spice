@@ -1,9 +1,9 @@
-* Geosyn whole loop, 5 us run
+* Geosyn whole loop run
 
 .save v(ref) v(xdut.fb) v(clk_out) v(rst_n) v(cal_done) v(xdut.en) v(xdut.fast) v(xdut.vctrl)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) i(vdd)
 
-.tran 40p 5u 0 40p
+.tran 40p {loop_stop} 0 40p
 
 .control
 run
