@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test loop crossings layout layout-picture clean
+.PHONY: all cosim test loop crossings layout layout-picture flow clean
 
 all: cosim layout
 
@@ -39,6 +39,10 @@ crossings: cosim layout
 	@grep -h "^row " build/crossings/*.log
 
 cosim: $(COSIM_DIR)/cal_logic.so
+
+# Place and route the calibration logic, then time it at both corners
+flow:
+	flow/run.sh
 
 # Draw the VCO core from the kit's device generators
 LAYOUT_DIR := build/layout

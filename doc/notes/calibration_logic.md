@@ -133,7 +133,67 @@ At exactly 8 times the reference, every window holds exactly 48 edges, so every 
 
 The code 3, code 5 and late cases were also run under `signoff sim` at ss_cold and ff_hot, with the same codes and counts. In a further hand run at tt, rst_n fell again at 2.5 us. park returned high 0.23 ns later, and trim returned to 3'b100 while en and div_run went low.
 
-Ties and sums exactly at a code boundary were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO here, and the Icarus reset test and the OpenROAD flow have not been run.
+Ties and sums exactly at a code boundary were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO here, and the Icarus reset test has not been run.
+
+## Flow
+
+`make flow` (or `flow/run.sh`) places and routes the logic with the kit's OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) and then times the routed design with OpenSTA. It starts from an empty `build/flow`, which holds the results, logs and reports, and it never writes under `$FLOW_HOME`. The configuration is `flow/config.mk`, the constraints are `flow/constraint.sdc`, and `flow/timing.tcl` is the timing run of one corner. The `cal_flow` bench of `signoff/geosyn.toml` runs the same script.
+
+### Settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | Yosys reads the SystemVerilog through its built-in read_slang |
+| ABC_CLOCK_PERIOD_IN_PS | 4000 | The stock flow would read the first `-period` of the SDC as text, which is a Tcl variable here |
+| CORNERS | slow fast | The stock flow otherwise repairs the typical corner only |
+| SLOW_LIB_FILES | ss_100C_1v60 | Slower than the slowest project corner (1.62 V, 85 C) |
+| FAST_LIB_FILES | ff_n40C_1v95 | The kit's fastest view, next to the fastest project corner (1.98 V, -40 C) |
+| HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns | Margin for the difference between the flow's and the final timing |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | The SDC is sourced again once the tree is built, then timing is repaired |
+| CORE_UTILIZATION, PLACE_DENSITY | 35%, 0.55 | A square core of about 95 um with easy routing |
+| DETAILED_ROUTE_END_ITERATION | 20 | Bounds the router by iterations |
+| NUM_CORES | 2 | Limits OpenROAD to two threads |
+
+The script sets TMPDIR=/tmp and TERM=dumb, because Yosys's abc can hang without them, and it clears MAKEFLAGS so that `make -j` does not reach the flow.
+
+### Constraints
+
+clk is constrained at 250 MHz (4.0 ns) and not at the locked 155.52 MHz, because during calibration the ring runs every trim code at mid-supply and reaches about 210 MHz at code 0 at the fast corners. ref_clk has its own period of 51.44 ns. Both clocks have an uncertainty of 0.1 ns for setup and 0.05 ns for hold, and the SDC sets the 5% derates (1.05 late, 0.95 early, on cells and nets). Inputs are driven by sky130_fd_sc_hd__buf_2 and every output is loaded with 5 fF.
+
+The two clocks are not declared as groups. Every path between them is bounded by one of the exceptions below, so a new crossing added to the RTL is timed as a synchronous path and shows up as a violation. Each bound is a `set_max_delay -ignore_clock_latency` of one destination clock period, with `set_false_path -hold` on the same paths.
+
+| Crossing | Paths | Bound | Reason |
+|---|---|---|---|
+| window | ref_clk to the D of rise_sync[0] and fall_sync[0] | 4.0 ns | Each counter takes the window through its own two-flop synchroniser |
+| clear | ref_clk to RESET_B of the rise_* and fall_* flops | 4.0 ns | Asynchronous clear, released as the window opens. The counters see the window two clk edges later |
+| Count read | clk to the D of sum_read | 51.44 ns | The counts are read 1 T after the window closed and are stable for the whole T |
+| Divider start | ref_clk to the D and RESET_B of div_run | 4.0 ns | A single flop on the falling clk edge. A late resolution starts the divider one VCO period later, which the loop absorbs. The reset of div_run is released while closed is low |
+| Reset input | rst_n to reset_pipe | 51.44 ns | Asynchronous input, released through the two-flop synchroniser on ref |
+
+The reset released by reset_pipe is synchronous to ref_clk and keeps its recovery and removal checks. Output budgets count from the mean clock arrival at the registers (`at_mean_arrival` of the sign-off tool's SDC helpers). Every ref-domain output (trim, park, en, fast, cal_done, window) has an output delay of 0 against both ref edges, so it must settle within half a reference period. This is what trim needs before the window opens, and what en needs before the next comparison of the PFD. div_run has an output delay of 0 against the rising clk edge, at which the divider's first stage toggles, which leaves it half a clk period (2 ns).
+
+### Results
+
+The figures below come from `make flow`, which took 2 min 8 s of wall time on two cores (96 s in ORFS, of which about 30 s is pin access in each of global and detailed routing). Each corner is timed in its own OpenSTA session with only that corner's Liberty loaded and with the parasitics that the flow extracted from the routed layout (OpenRCX, `6_final.spef`). OpenSTA's `check_setup` must be clean at each corner, or the script fails.
+
+| Figure | Slow | Fast | Worst path |
+|---|---|---|---|
+| Setup slack | 0.103 ns | 1.510 ns | fall_count[1] to fall_count[4] (slow), div_run to its port (fast) |
+| Hold slack | 0.519 ns | 0.123 ns | fall_sync[0] to fall_sync[1] at both corners |
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | 0.103 |
+| hold_slack_ns | 0.123 |
+| route_violations | 0 (detailed router's final count) |
+| power_uw | 510 at the fast corner (350 at the slow corner) |
+| Cells | 313 after routing (283 after synthesis), with 60 flops, 13 clock tree cells and 24 repair buffers. The 111 tap cells and the fill are not counted |
+| Cell area | 3810 um2 (3247 um2 after synthesis) |
+| Die | 100 um by 100 um (10063 um2) |
+
+The power is the flow's own report, with its default switching activity and clk at the constrained 250 MHz. Clock power is about half of it. Because the counters count only during the windows and clk runs at 155.52 MHz once locked, this figure is an upper bound.
+
+The only path near its limit is the 6-bit counter on the falling clk edge at the slow corner. The increment is mapped to a ripple of half adders, followed by the saturation and enable logic, and takes 3.4 ns of the 4.0 ns period. It meets the constraint, so the RTL has no timing problem at 250 MHz, but a faster clk or a wider counter would need a different structure. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
 
 ## Problems met
 
