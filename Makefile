@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim test loop crossings layout layout-picture clean
+.PHONY: all cosim cal-bench cal-reset test loop crossings layout layout-picture clean
 
 all: cosim layout
 
@@ -40,6 +40,35 @@ crossings: cosim layout
 
 cosim: $(COSIM_DIR)/cal_logic.so
 
+# Check the calibration logic against its model in Verilator
+CAL_BENCH_DIR := build/cal_bench
+CAL_BENCH_SOURCES := rtl/geosyn_cal.sv benches/cal_bench/cal_bench.cpp
+
+cal-bench: $(CAL_BENCH_DIR)/cal_bench
+	$(CAL_BENCH_DIR)/cal_bench
+
+# Build from an empty folder and keep the compiler's output in a log, so that
+# only the bench's own lines reach the sign-off figures.
+$(CAL_BENCH_DIR)/cal_bench: $(CAL_BENCH_SOURCES) Makefile
+	@echo "Verilating geosyn_cal into $(CAL_BENCH_DIR)"
+	@rm -rf $(CAL_BENCH_DIR)
+	@mkdir -p $(CAL_BENCH_DIR)
+	@verilator --cc --exe --build -j 2 -Wall --x-initial-edge --top-module geosyn_cal --Mdir $(CAL_BENCH_DIR) -o cal_bench $(CAL_BENCH_SOURCES) > $(CAL_BENCH_DIR)/build.log 2>&1 || { cat $(CAL_BENCH_DIR)/build.log >&2; echo "cal_bench did not build" >&2; exit 1; }
+	@test -x $@ || { echo "verilator made no cal_bench" >&2; exit 1; }
+
+# Check the outputs through reset in Icarus, with every flop unknown at start.
+# The test comes first so that its timescale applies to the RTL, which has none.
+CAL_RESET_DIR := build/cal_reset
+CAL_RESET_SOURCES := benches/cal_reset/cal_reset.sv rtl/geosyn_cal.sv
+
+cal-reset: $(CAL_RESET_DIR)/cal_reset.vvp
+	vvp -n $(CAL_RESET_DIR)/cal_reset.vvp
+
+$(CAL_RESET_DIR)/cal_reset.vvp: $(CAL_RESET_SOURCES) Makefile
+	@echo "Compiling the reset test into $(CAL_RESET_DIR)"
+	@mkdir -p $(CAL_RESET_DIR)
+	@iverilog -g2012 -Wall -Wno-timescale -o $@ -s cal_reset $(CAL_RESET_SOURCES) > $(CAL_RESET_DIR)/build.log 2>&1 || { cat $(CAL_RESET_DIR)/build.log >&2; rm -f $@; echo "cal_reset did not compile" >&2; exit 1; }
+
 # Draw the VCO core from the kit's device generators
 LAYOUT_DIR := build/layout
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -68,7 +97,7 @@ doc/vco_layout.png: $(LAYOUT_DIR)/vco.gds layout/picture.py
 # no edge, so --x-initial-edge applies the asynchronous reset at the start.
 $(COSIM_DIR)/cal_logic.so: $(COSIM_RTL) Makefile
 	@echo "Verilating cal_logic into $(COSIM_DIR)"
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) $(CAL_BENCH_DIR) $(CAL_RESET_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice -n vlnggen -- -Wall --x-initial-edge --top-module cal_logic $(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
@@ -76,4 +105,4 @@ $(COSIM_DIR)/cal_logic.so: $(COSIM_RTL) Makefile
 	@echo "Built $@"
 
 clean:
-	rm -rf $(COSIM_DIR)
+	rm -rf $(COSIM_DIR) $(CAL_BENCH_DIR) $(CAL_RESET_DIR)

@@ -15,6 +15,7 @@ The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up.
 | div_run | output | 0 | Releases the feedback divider |
 | fast | output | 0 | Fast gear of the pump and loop filter |
 | cal_done | output | 0 | High once the loop is closed |
+| window | output | 0 | Count window, for probing only |
 
 ## Sequence
 
@@ -133,7 +134,47 @@ At exactly 8 times the reference, every window holds exactly 48 edges, so every 
 
 The code 3, code 5 and late cases were also run under `signoff sim` at ss_cold and ff_hot, with the same codes and counts. In a further hand run at tt, rst_n fell again at 2.5 us. park returned high 0.23 ns later, and trim returned to 3'b100 while en and div_run went low.
 
-Ties and sums exactly at a code boundary were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO here, and the Icarus reset test and the OpenROAD flow have not been run.
+Ties and sums exactly at a code boundary were not run in ngspice, because the bench cannot show the sums. The Verilator testbench below covers them. The logic was not run with the transistor VCO in this bench, and the OpenROAD flow has not been run.
+
+## Verification
+
+### Testbench
+
+`make cal-bench` verilates `rtl/geosyn_cal.sv` with `benches/cal_bench/cal_bench.cpp` into `build/cal_bench` and runs every case. It prints the trial codes and sums of each case as it goes and ends with `failures = N`, the number of failed checks. Sign-off runs the same target as the bench `cal_bench`, at no corner. A testbench that does not build or crashes makes the target exit non-zero without a `failures` line.
+
+Each case gives the sum of each of the eight codes. The testbench drives ref at T = 51.44 ns and a ring whose frequency follows trim, with the edges of a code placed at floor(n 3T/sum) femtoseconds after an anchor. Every 3 T interval then holds exactly that many edges of both polarities, whatever its phase, so a sum can be set exactly on 47, 48 or 49. The anchor moves to the first edge after a change of code. A sum must be at least 13, so that this edge comes before the window opens and the last edges of a window reach both counters before the read. A late ring starts between two counts, 0.25 T before the code of its first whole count is set.
+
+A reference model of the search, written from the sections above and not from the RTL, takes the sums and the number of counts taken before the ring starts. It returns the trial codes, the sums read, the repeats and the final code. From these the testbench builds the time of every change of trim, window, park, cal_done, fast and en, as listed under Sequence, and expects div_run at the first clk fall after closure. These are compared with the changes that the RTL makes, up to 36 T after closure. Each signal whose changes differ in value or time counts as one failed check. A first window outside 4.5 to 5.5 T after rst_n, and any output that leaves its reset value while rst_n is low, count as one more each. The release and the ring phase move from case to case, and nothing is random.
+
+| Group | Cases | Checked |
+|---|---|---|
+| Boundaries | Clocks that ignore trim at sums of 47, 48 and 49. Code 4 at 47, 48 and 49. Codes 2, 3 and 4 at 48, 47 and 46. Code 7 at 48. Code 0 at 47 | A sum of 48 keeps its bit, 47 clears it |
+| Ties | Third and fourth sums of 50 and 46, and of 49 and 47, with the fourth code above and below the third | A tie goes to the higher code |
+| Band ends | Every code too fast (sums 100 to 86, every sum 126, every sum 160), every code too slow (46 to 25) | Codes 7 and 0, counters stopped at 63 |
+| Late and slow rings | Ring stopped for 1, 4, 5 and 6 counts. Sums of 13, 23 and 24 on every code. No ring. Sums of 20 at codes 6 and 7, with and without a ring stopped for 2 counts | Repeats, at most four in the calibration, and later low sums taken as they are |
+| Reset | A second reset in the second window, during the repeats, 0.1 T before closure and in the fast gear | The run up to the reset, the reset values, and a whole second run with four repeats available again |
+| Sweep | 146 linear bands, the sum falling by 1, 2, 3, 4 or 6 a code, from 44 at code 0 upward | Every code and boundary reached by a monotonic band |
+
+The testbench does not reach the depth of the synchronisers, since a single flop gives the same sums in RTL, nor a ring that starts inside a window, whose sum depends on its phase.
+
+### Reset test
+
+`make cal-reset` compiles `benches/cal_reset/cal_reset.sv` with the RTL in Icarus (`iverilog -g2012`) and runs it. Sign-off runs it as the bench `cal_reset`, at no corner. Nothing is initialised, so every flop starts unknown, and every output reads X before the first reset. Four copies of the logic share ref. The ring of the first runs from time zero, those of the second and third are stopped low and high throughout, and the fourth starts 2 T after the release.
+
+rst_n is X until 3 T + 1.7 ns, low for 8 T and then high for 66 T, long enough for a calibration with four repeats and the fast gear. It is then low again for 5 T and high for 66 T. Every output bit (trim[2:0], park, en, div_run, fast, cal_done, window) is sampled 1 ps after each change of rst_n and every 0.5 ns from the first assertion on. The figure `unknown_outputs` counts each bit that is X or Z at any sample, once for each copy and for each of three stages (the first reset, the first calibration, and the second reset with the calibration after it), so it is at most 108.
+
+### Results
+
+| Command | Figure | Wall time |
+|---|---|---|
+| `make cal-bench` | failures = 0, 177 cases, none failed | 5 to 7 s, of which the run takes 0.1 s |
+| `signoff sim signoff/geosyn.toml cal_bench --corner tt --samples 0` | failures = 0 | 7 s |
+| `make cal-reset` | unknown_outputs = 0 | 1 s |
+| `signoff sim signoff/geosyn.toml cal_reset --corner tt --samples 0` | unknown_outputs = 0 | 3 s |
+| `make cal-bench` in a copy of the project with the planted tie fault | failures = 28, 27 of 177 cases failed | 6 s |
+| `signoff run signoff/geosyn.toml --only faults` | the tie fault caught by calibration_bench at 28 | 4 min for both faults |
+
+The planted fault gives a tie to the lower code. Its 28 failed checks fall in 27 cases, every one on trim at closure: the four tie cases, three reset cases whose runs end in a tie (the reset in the fast gear fails in both of its runs), and 20 bands of the sweep. No bug was found in the RTL. In the reset test, the second and third copies end at code 0 without a div_run rise, as they must with no clk.
 
 ## Problems met
 
