@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The five sign-off corners pair slow transistors with 1.62 V and high resistors and capacitors, and fast transistors with 1.98 V and low ones. The crossings below break those pairings. Each block's shortest bench was run once at each of them with `make crossings`, which runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` for the pump, divider, trim, replica, startup and calibration benches. `benches/crossings.toml` includes `signoff/geosyn.toml` and adds the four corners of the table. The runs are not part of CI. Every figure here is from that run on commit 50e7b8f, with the drawn and extracted VCO core and every other block as a schematic, and ss_cold is repeated beside the crossings for comparison.
+The sign-off corners pair slow transistors with 1.62 V and high passives, and fast ones with 1.98 V and low passives. The crossings break those pairings. `make crossings` runs `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0` once at each crossing for the pump, divider, trim, replica, startup and calibration benches. `benches/crossings.toml` includes `signoff/geosyn.toml` and adds the four crossings. These runs are not part of CI. Every figure here is from that run on commit 50e7b8f, with the drawn and extracted VCO core and every other block as a schematic, and ss_cold is repeated for comparison.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -11,6 +11,8 @@ The five sign-off corners pair slow transistors with 1.62 V and high resistors a
 | ff_hot_high_passives | ff | 1.98 V | 85 C | high |
 
 ## Results
+
+Figures in bold miss the project's row of that figure.
 
 | Figure | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_cold_low_passives | ff_hot_high_passives |
 |---|---|---|---|---|---|
@@ -29,10 +31,8 @@ The five sign-off corners pair slow transistors with 1.62 V and high resistors a
 | divider first_edge, restart, ratio | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 | 8, 8, 8.000 |
 | calibration first_window_ns, code at 8 fref | 238.8, 7 | 238.8, 7 | 238.8, 7 | 238.8, 7 | 238.8, 7 |
 
-Figures in bold miss the project's row of that figure.
-
 ## What the crossings show
 
-The band does not hold at two crossings. At fast transistors, 85 C and 1.62 V every code runs too fast, and even code 7 needs vctrl below the window to reach 155.52 MHz, so the loop would start from a residual of about 15%. At slow transistors with low resistors and capacitors the picked code is 7, with 2.3% of span margin and no spare code. The V2I's sense current cancels the sheet resistance of `XRs` with a sink that grows with the supply, which holds at the sign-off corners because ff comes with 1.98 V and low passives there, and ss with 1.62 V and high passives. These cases stay listed as `band_crossings` in `signoff/pending`, because a band that holds them needs a swing reference that follows neither the supply nor the passives, or a wider trim.
+The band does not hold at two crossings. At ff_hot_low_supply even code 7 needs vctrl below the window to reach 155.52 MHz, so the loop would start from a residual of about 15%. At ss_cold_low_passives code 7 is picked with no spare code. The V2I cancels the sheet resistance of `XRs` with a sink that grows with the supply, which holds at the sign-off corners because there ff comes with 1.98 V and low passives, and ss with 1.62 V and high passives. These cases need a swing reference that follows neither the supply nor the passives, or a wider trim, and stay listed as `band_crossings` in `signoff/pending`.
 
-The V2I pole is below 30 MHz with fast transistors at 85 C at both supplies (20.9 and 29.4 MHz), as at ff_hot, and stays in the pending row `v2i_pole`. The pump's skew and charge miss at the crossings as they do at the sign-off corners. The pump bias, divider, replica loop, start-up and calibration logic work at every crossing.
+The V2I pole misses 30 MHz with fast transistors at 85 C at both supplies, as at ff_hot, and stays in the pending row `v2i_pole`. The pump's skew and charge miss as at the sign-off corners. The pump bias, divider, replica loop, start-up and calibration logic work at every crossing.

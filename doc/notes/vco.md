@@ -1,6 +1,6 @@
 # Oscillator, V2I and clock buffer
 
-The clock comes from a three-stage differential ring of delay cells with symmetric loads. The tail of every cell sits on `vcn` and the second half of every load on `vcp`. The V2I turns the control voltage `vctrl` into these two bias voltages, and its replica loop keeps the low level of every cell at `vcp`. Each ring node carries a fixed load of inverted nfet gate capacitance and a trim bank of one, two and four unit MIM capacitors, each group switched to `vss` by an nfet, so a higher code lowers the frequency. The buffer `d2s` turns the ring output into a CMOS clock.
+The clock comes from a three-stage differential ring of delay cells with symmetric loads, biased by the V2I through `vcn` (tails) and `vcp` (loads). A replica loop holds the low level of every cell at `vcp`. Each ring node carries inverted nfet gate capacitance and a trim bank of one, two and four MIM units switched to `vss`, so a higher code lowers the frequency. `d2s` turns the ring output into a CMOS clock.
 
 All sizes and their reasons are beside the devices in `ip/`. Every figure below comes from the schematic, from the command named with its table.
 
@@ -8,34 +8,30 @@ All sizes and their reasons are beside the devices in `ip/`. Every figure below 
 
 | Subcircuit | Ports | Contents |
 |---|---|---|
-| `vco_cell` | inp inn outp outn vcn vcp vdd vss | Delay cell with a gate-capacitance load (about 94 fF) on each output. Outputs follow the inputs (inp high pulls outn low) |
-| `vco_trim` | node trim0 trim1 trim2 vss | Seven unit capacitors of about 9 fF in groups of 1, 2 and 4 |
-| `vco` | trim0 trim1 trim2 vcn vcp outp outn vdd vss | Three `vco_cell`, crossed at the third, six `vco_trim` and the start-up capacitor `XCstart` |
+| `vco_cell` | inp inn outp outn vcn vcp vdd vss | Delay cell with a gate-capacitance load (about 94 fF) on each output. inp high pulls outn low |
+| `vco_trim` | node trim0 trim1 trim2 vss | Seven units of about 9 fF in groups of 1, 2 and 4 |
+| `vco` | trim0 trim1 trim2 vcn vcp outp outn vdd vss | Three `vco_cell`, crossed at the third, six `vco_trim` and `XCstart` |
 | `replica_amp` | inp inn out ibias vdd vss | Error amplifier driving `vcn`, plus the fixed share of the sense current into `inp` |
-| `replica_half` | vctrl vcn vcp amp vdd vss | Control input and its gain cell, sense resistor and corner sink, and the half-cell replica that sets `vcp` |
-| `v2i` | vctrl vcn vcp ibias vdd vss | `replica_amp` and `replica_half`, nothing else |
+| `replica_half` | vctrl vcn vcp amp vdd vss | Control input and gain cell, sense resistor, corner sink and the half-cell replica that sets `vcp` |
+| `v2i` | vctrl vcn vcp ibias vdd vss | `replica_amp` and `replica_half` |
 | `d2s` | inp inn out vdd vss | Two symmetric amplifiers, a cross-coupled pair and the output inverter |
 
-In `v2i` the amplifier reads `amp` on `inp` and `vcp` on `inn`, and its output is `vcn`. The port named `amp` on `replica_half` is therefore the sense node that the amplifier reads, not the amplifier output.
+Note that `amp` on `replica_half` is the sense node, not the amplifier output, which is `vcn`.
 
-## How the bias works
+## Bias
 
-The ring runs at a frequency set by the tail current over the node capacitance and the swing. The node capacitance is gate capacitance, which moves by less than 1 % over the corners, so the frequency holds if the tail current is the swing times a conductance that does not move. The V2I builds that current on the sense node `amp`, which the amplifier holds at `vcp`:
+The node capacitance moves by less than 1 % over the corners, so the frequency holds if the tail current is the swing times a fixed conductance. The V2I builds that current on the sense node `amp`, held at `vcp`:
 
 | Share | Device | Current at tt | Corner behaviour |
 |---|---|---|---|
 | Swing over R | `XRs` from `vdd` (about 50 kohm) | about 12 uA | Falls 8 to 15 % at ss and rises 10 to 15 % at ff with the sheet resistance |
 | Fixed | `XMfo`, mirrored from `ibias` in `replica_amp` | about 16 uA | Constant |
 | Corner sink | `XMk`, 2.54 times the `XMr` branch, (VDD/2 - Vgs)/R | about 8 uA | Small at ss (1.62 V, high threshold, high R), large at ff |
-| Control | `XMo` in, `XM4` out | zero at VDD/2 | Follows the sense current (below) |
+| Control | `XMo` in, `XM4` out | zero at VDD/2 | Follows the sense current |
 
-`XMs` sinks the total, and every cell tail carries about 3.3 times the sense current. The sizes of `XRs`, `XMfix` and `XMk` were fitted to the five corners. The fit leaves the frequency at code 3 within 157.0 to 167.7 MHz over the corners, against 119.6 to 208.7 MHz with MIM node loads and `XRs` alone.
+Every cell tail carries about 3.3 times the sense current. `XRs`, `XMfix` and `XMk` were fitted to the five corners, which leaves code 3 within 157.0 to 167.7 MHz against 119.6 to 208.7 MHz with MIM node loads and `XRs` alone.
 
-The control path compares `vctrl` on `XMc` with the internal VDD/2 on `XMr`. Both are lvt nfets degenerated by 100 kohm, so their difference is (vctrl - VDD/2)/R and zero at the centre of the window. Each branch also carries a pedestal (`XMp1`, `XMp2`) that follows the sense current, and pfet mirrors copy both branches into the weak-inversion diodes `XMd1` and `XMd2`. The pair `XM3` and `XM4` splits its tail `XMg`, which also follows the sense current, in the ratio of the diode currents. The control share is therefore the sense current times a fixed fraction of the control voltage, so Ko follows the swing as the band does. Without the gain cell, Ko ran from 42 MHz/V at ss_cold to 148 MHz/V at ff_hot.
-
-The half-cell replica (`XMda`, `XMdb`, `XMi`, `XMt`) is a full-size copy of one half of a cell with its output tied to `vcp`. A rise in `vctrl` raises the sense current, lowers `vcp` and raises the frequency.
-
-The amplifier has two stages. The first is a wide lvt pair on two 5 uA tails with a 53 kohm resistor between their sources, so its gain is near 2/R and its tails keep about 0.17 V with inputs at 0.8 V. Its dominant pole is on `d2`, set by the compensation capacitor `XCc` (about 250 fF to `vdd`). The second is `XMpo` into the diode `XMno`, which holds `vcn` at low impedance. The replica loop has two paths from `vcn`: through `XMs` onto the sense node (negative feedback) and through `XMt` onto `vcp` (positive). The positive path is weakest against the negative one at ss_cold and strongest at ff_hot, where the swing is smallest.
+The control share is zero at the centre of the window, and the gain cell (`XMd1`, `XMd2`, `XM3`, `XM4`) scales it with the sense current, so Ko follows the swing as the band does. The amplifier's first stage is a wide lvt pair on two 5 uA tails with 53 kohm between their sources, compensated by `XCc` on `d2`. The replica loop feeds back negatively through `XMs` and positively through `XMt` onto `vcp`, and the positive path is strongest at ff_hot, where the swing is smallest.
 
 Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim circuit with the V2I, the ring and `d2s` on separate supplies):
 
@@ -47,9 +43,9 @@ Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim c
 
 ## Trim and tuning
 
-The gate capacitors `XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks code 3 or 4 at every corner (see `doc/notes/layout.md`).
+`XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks code 3 or 4 at every corner (see the drawn VCO core notes, Band centring).
 
-Frequency at VDD/2 for every code, `trim` bench without mismatch (`signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0`):
+Frequency in MHz at VDD/2 for every code (`signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0`):
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -62,7 +58,7 @@ Frequency at VDD/2 for every code, `trim` bench without mismatch (`signoff sim s
 | 6 | 144.9 | 132.0 | 139.9 | 145.5 | 139.5 |
 | 7 | 139.0 | 125.5 | 133.3 | 140.4 | 134.9 |
 
-Frequencies are in MHz. The largest step is the first one, 7.6 % at ss_cold, where the MIM units are 13.6 % above nominal. The range from code 0 to code 7 is 1.42 at tt, 1.55 at ss_cold and 1.33 at ff_hot. It differs by corner because only the units are MIM.
+The largest step is the first, 7.6 % at ss_cold, where the MIM units are 13.6 % above nominal.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -72,9 +68,7 @@ Frequencies are in MHz. The largest step is the first one, 7.6 % at ss_cold, whe
 | ko_low_mhz_v | 60.3 | 55.0 | 51.2 | 64.5 | 64.7 |
 | ko_high_mhz_v | 56.5 | 55.5 | 49.7 | 59.7 | 59.5 |
 
-`code` is the code that the calibration picks, the one whose frequency at VDD/2 is nearest 155.52 MHz, a tie going to the higher code. `span_margin_pct` and Ko are taken at the code with the best margin, which is the picked code at every corner here.
-
-The band is centred about 3 % high at tt, so that the drawn wiring, which lowers every frequency by a few percent, moves the picked codes towards the middle. Taking the codes as equally spaced in capacitance, the table puts 155.52 MHz at code 4.5 at tt, 3.2 at ss_cold, 4.1 at ss_hot, 4.4 at ff_cold and 3.2 at ff_hot. A frequency 3 % lower moves these down by 0.5 codes at ss and 0.7 at ff.
+`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code, and the span margin and Ko are taken at it here. The band is centred about 3 % high at tt, because the drawn wiring lowers every frequency by a few percent.
 
 Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot -j 2`):
 
@@ -88,7 +82,7 @@ Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.t
 
 ## Replica loop
 
-The `replica` bench breaks the loop at the amplifier output. A 1 GH inductor from the amplifier output to the `vcn` pin of `replica_half` closes the loop for the operating point and opens it in the AC run, and a 1 F capacitor injects the test signal on the `replica_half` side. The amplifier output keeps its real load, the oscillator tails and the `vcn` gates of a second `replica_half`. The loop gain is the ratio of the amplifier output to the injected node. A second, closed copy of `v2i` with the oscillator gives the response of `vcn` to `vctrl`. Each figure is the worst of the three control levels VDD/2 - 0.25, VDD/2 and VDD/2 + 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER`).
+The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER`).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -96,13 +90,11 @@ The `replica` bench breaks the loop at the amplifier output. A 1 GH inductor fro
 | ugf_mhz | 27.1 | 38.3 | 16.1 | 36.0 | 15.7 |
 | v2i_pole_mhz | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 |
 
-The response of `vcn` to `vctrl` rolls off with the closed replica loop, so the pole sits at about 1.4 to 2.5 times the unity-gain frequency. The two hot corners have the slowest loop, because the sense path has the least gain there (the swing is smallest at ff_hot) and the positive path through the replica is largest.
+The hot corners have the slowest loop, because the sense path has the least gain there and the positive path is largest.
 
 ## Start-up
 
-A symmetric ring in a noiseless simulator can rest at its balance point after the supply ramp. `XCstart` (about 9 fF on node `a`) makes the two halves of the first cell charge unequally during the ramp, so the ring always leaves that point.
-
-The `startup` bench ramps the supply and the bias current from 0 in 200 ns with every node at 0 V and no initial condition, holds the trim at the reset code 3'b100 and takes `vctrl` from a divider of two 5 kohm resistors. It prints the time after the ramp at which `clk` reaches 90 % of its final frequency. If the clock is already there before the end of the ramp, the first edge after the ramp is reported (`signoff sim signoff/geosyn.toml startup --corner CORNER`).
+`XCstart` (about 9 fF on node `a`) makes the ring leave its balance point in a noiseless simulator. The `startup` bench ramps the supply and bias in 200 ns with no initial condition, at the reset code 3'b100 and `vctrl` from two 5 kohm resistors. It prints when `clk` reaches 90 % of its final frequency after the ramp, or its first edge after the ramp if it is there already (`signoff sim signoff/geosyn.toml startup --corner CORNER`).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -122,15 +114,15 @@ The whole loop was run with the present VCO and V2I at two corners (`signoff sim
 | duty_pct | 50.6 | 50.0 |
 | first_error_ns | 4.50 | 1.37 |
 
-The calibration picks code 5 at tt where `trim` gives 4, because codes 4 and 5 lie 3.3 and 3.7 MHz from 155.52 MHz, within one count of each other.
+The loop picks code 5 at tt where `trim` gives 4, because codes 4 and 5 lie 3.3 and 3.7 MHz from 155.52 MHz, within one count of each other.
 
 ## Clock buffer
 
-Each amplifier in `d2s` is an nfet pair whose drain currents are mirrored to one output, pfet mirror up and nfet mirror down, so the output swings rail to rail at any input level and its two edges are driven alike. The two amplifiers take the inputs in opposite order, and the weak cross-coupled pair makes both halves switch at the crossing. The tails take their gate from `vdd` (no bias pin), so the current runs from about 40 uA at ss_hot to 115 uA at ff_cold.
+The tails of `d2s` take their gate from `vdd`, so its current runs from about 40 uA at ss_hot to 115 uA at ff_cold.
 
 ## Planted fault
 
-`tests/faults/replica_no_compensation.patch` removes `XCc`. In a copy of the project with the patch applied, the replica bench at tt gives a phase margin of -32.6 degrees (unity gain near 126 MHz), against 52.6 degrees on the clean tree.
+`tests/faults/replica_no_compensation.patch` removes `XCc`. With the patch applied, the replica bench at tt gives a phase margin of -32.6 degrees (unity gain near 126 MHz), against 52.6 degrees on the clean tree.
 
 ## Running the benches
 
@@ -140,51 +132,51 @@ Each amplifier in `d2s` is an nfet pair whose drain currents are mirrored to one
 | `replica` | Three operating points and AC runs | phase_margin_deg, ugf_mhz, v2i_pole_mhz | about 2 s |
 | `startup` | 700 ns from the supply ramp | vco_start_ns, vco_final_mhz | about 14 s |
 
-The control levels in `trim` go low, mid, high on even codes and back down on odd ones, so every step is 0.25 V. Each level is measured over two periods, counted from the second rising edge after 45 ns of settling. The mismatch samples of `trim` run in parallel. Use `-j` to limit the cores.
+Each `trim` level is measured over two periods from the second rising edge after 45 ns of settling. The mismatch samples run in parallel, and you can limit the cores with `-j`.
 
-## Design notes
+## Design failures
 
-These are the failures met on the way to the sizes above, each with its cause and fix. Figures marked as hand runs come from ngspice runs of the same circuits outside `signoff`, at the corner named.
+Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner named.
 
-1. With the sense current set by `ibias` alone, the frequency at one code moved from 0.68 (ss_cold) to 1.58 (ff_hot) times its tt value. The low-threshold pfet loads set the swing, and their threshold falls by about 0.35 V from ss_cold to ff_hot. The fix is the swing-referenced resistor `XRs`, with a fixed share from `ibias` to balance cold against hot.
-2. A regular-threshold input pair in the cell left the tail node at 0.16 V at ss_cold, and the ring barely tuned (1 % over the window). The pair is now lvt, which leaves about 0.35 V.
-3. A single-ended V2I added a DC share that followed VDD/2 minus an nfet threshold, which made ff faster and ss slower. The control input now works against an internal VDD/2, so its share is zero at the centre of the window.
-4. A single-stage amplifier could not pull `vcn` below about 1.1 V at ff_hot, where its inputs sit at 1.5 V, and the replica loop lost regulation. The amplifier now has a second stage into the `vcn` diode.
-5. A 1 um wide sense resistor put about 35 fF of its own capacitance on the sense node, and the phase margin fell to 44 degrees. The resistor is 0.5 um wide.
-6. The first stage of the amplifier at 2.5 uA a side slewed the compensation capacitor so slowly that the ring started 160 ns after the ramp at ss_cold. It was moved to 20 uA with a long, narrow pair (see also note 17).
-7. Small low-threshold pfet mirrors in the sense path gave a frequency spread of 12 % (one sigma) over mismatch at ss_cold, and four samples of ten missed the span. Those mirrors were made long devices in strong inversion.
-8. A quarter-size replica load (1.25 um wide) was the largest single mismatch term (10 % for one sigma) and, through the narrow-width threshold shift, set `vcp` 23 mV off the cells. The replica is a full-size half cell.
-9. In `d2s`, simple current-mirror amplifiers could not pull their output below about 1 V at ff_hot, where the ring output sits near 1.9 V, and the duty cycle reached 63 %. The amplifiers now mirror both drain currents to the output.
-10. The `trim` bench first measured 24 ns after each control step. At ff_hot the V2I settles with a time constant of about 15 ns, so the middle level of odd codes read high. The bench now waits 45 ns.
-11. With MIM node loads, the frequency at VDD/2 spread 1.74:1 over the corners against a trim range of 1.61:1, so the slow corners picked code 0 and the fast ones code 7. The sheet resistance of `XRs` and the MIM capacitance move together (both high at ss), and their product set almost all of the spread. The fixed node load is now inverted lvt nfet gate capacitance, which moves by less than 1 % over the corners, and the trim unit shrank to the smallest MIM square (2 um) so that the first step stays under 8 % with MIM high. This left a spread of 1.36:1 at code 0 from `XRs` alone (hand runs).
-12. Sinking the corner share through a resistor from the sense node to `vss` flattened the band (1.06:1 at code 0, hand runs) but lowered the impedance of the sense node, and the replica loop crossed unity at 13 MHz at ff_hot. The sink is now a transistor (`XMk`), whose output impedance is high.
-13. A 4/4 pfet mirror for the fixed share left `XMfix` in triode at ss_cold, and the share fell from 11 uA to 6.7 uA (hand run). The mirror is a wide lvt pair at about 0.15 V of overdrive.
-14. A 2/2 lvt mirror for the control current left saturation at ff_hot, where the swing is 0.37 V. An 8/2 mirror fixed that, but its gate capacitance took the pole of the response to `vctrl` down to 12.4 MHz at ff_hot, so the mirrors are now 4/1.
-15. Once the band was flat, an additive control share gave Ko from 42 MHz/V (ss_cold) to 148 MHz/V (ff_hot), because the relative tuning went as one over the sense current. The gain cell of `XMd1`, `XMd2`, `XM3` and `XM4` now scales the control share with the sense current.
-16. The first gain cell used a pfet pair sourcing into the sense node from a node 0.3 V below `vdd`. At ff_hot the sense node sits only 0.36 V below `vdd`, the pair had no headroom, and the loop collapsed at the top of the window (hand run). The core is now nfet, and only its output is mirrored up.
-17. With the 0.5/2 pair of note 6, the first-stage tail sat at 0.06 V at ss_hot and carried 8 uA instead of 20 uA (hand run), so the loop gain fell at the slow corners. The pair is now wide, on two 5 uA tails with a degeneration resistor, so the tails keep about 0.17 V at ss_cold and the gain is set by the resistor.
-18. A low-pass filter on the amplifier's `vcp` input raised the loop's unity-gain frequency but removed the replica's positive path only above 1 MHz. The response of `vcn` to `vctrl` then dropped by that path's share above the filter, and the pole read 1.9 MHz at ff_hot. The filter was removed.
-19. A cascode on VDD/2 for `XM4`, to hide its drain capacitance from the sense node, starved `XM4` at ss_cold (VDD/2 is 0.81 V there), and the sense current rose from 26 uA to 42 uA (hand run). The cascode was removed.
-20. With 4 um2 gain-cell devices and a 2 um2 `XMs`, the frequency spread over mismatch was 6.4 % (one sigma) at ss_cold. Both now have four times the area, which gives 5.8 %.
-21. In `trim`, a clock edge that fell on the start of a count window was taken early at ff_hot, and code 5 read 138.5 MHz instead of 144.8 MHz. The count now starts at the second edge after the window opens.
+| # | Failing case | Fix |
+|---|---|---|
+| 1 | Sense current from `ibias` alone: one code ran from 0.68 (ss_cold) to 1.58 (ff_hot) times its tt frequency, as the lvt load threshold fell about 0.35 V | `XRs` ties the current to the swing |
+| 2 | Regular-threshold input pair: tail at 0.16 V at ss_cold, 1 % of tuning | lvt pair |
+| 3 | Single-ended V2I: a share that followed VDD/2 minus a threshold | Input against an internal VDD/2 |
+| 4 | Single-stage amplifier could not pull `vcn` below about 1.1 V at ff_hot | Second stage into the `vcn` diode |
+| 5 | 1 um sense resistor: about 35 fF on the sense node, phase margin 44 degrees | 0.5 um wide |
+| 6 | First stage at 2.5 uA a side: ring started 160 ns after the ramp at ss_cold. A 0.5/2 pair on 20 uA then carried 8 uA at ss_hot (hand run) | Wide degenerated pair |
+| 7 | Small lvt mirrors in the sense path: 12 % (one sigma) at ss_cold, four samples of ten missed the span | Long devices in strong inversion |
+| 8 | Quarter-size replica: 10 % (one sigma), `vcp` 23 mV off the cells | Full-size half cell |
+| 9 | Simple mirror amplifiers in `d2s`: 63 % duty at ff_hot | Both drain currents mirrored to the output |
+| 10 | `trim` measured 24 ns after each step, the V2I settles with about 15 ns at ff_hot | Wait of 45 ns |
+| 11 | MIM node loads: band 1.74:1 against a trim range of 1.61:1, because the sheet resistance of `XRs` and the MIM are both high at ss | Gate-capacitance node loads and a 2 um MIM unit, 1.36:1 left at code 0 (hand runs) |
+| 12 | Resistor as corner sink: 1.06:1 at code 0 (hand runs), but the replica loop crossed unity at 13 MHz at ff_hot | Transistor sink `XMk` |
+| 13 | 4/4 pfet mirror: `XMfix` in triode at ss_cold, share 11 to 6.7 uA (hand run) | Wide lvt pair |
+| 14 | 2/2 control mirror out of saturation at ff_hot, an 8/2 mirror put the pole at 12.4 MHz | 4/1 mirrors |
+| 15 | Additive control share: Ko 42 MHz/V (ss_cold) to 148 MHz/V (ff_hot) | Gain cell |
+| 16 | pfet gain cell: no headroom at ff_hot, loop collapsed at the top of the window (hand run) | nfet core |
+| 17 | Cascode on VDD/2 for `XM4`: starved at ss_cold, sense current 26 to 42 uA (hand run) | Removed |
+| 18 | 4 um2 gain-cell devices and 2 um2 `XMs`: 6.4 % (one sigma) at ss_cold | Four times the area, 5.8 % |
+| 19 | `trim` took an edge at the start of a count window early at ff_hot (code 5 read 138.5 MHz instead of 144.8 MHz) | Count from the second edge |
 
 ## Attempts on the V2I pole
 
-The row `v2i_pole` (at least 30 MHz) is met at four corners and missed at ff_hot. Each attempt below is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs:
+The row `v2i_pole` (at least 30 MHz) is met at four corners and missed at ff_hot. Each attempt is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs. Poles are in MHz and margins in degrees.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Lowest phase margin |
 |---|---|---|---|---|---|---|
-| Gain cell, first amplifier stage of note 6 (0.5/2 pair on 20 uA) | 35.9 | 23.2 | 15.7 | 62.3 | 18.0 | 61.5 (ff_cold) |
-| Degenerated first stage on two 10 uA tails | 31.7 | 100.5 | 13.5 | 48.0 | 21.9 | 39.0 (ss_cold) |
-| As above, with `vcp` filtered at the amplifier input | 23.2 | 47.1 | 15.5 | 35.1 | 1.9 | 56.3 (ff_cold) |
-| Wide pair on two 5 uA tails with 40 kohm, corner sink through a mirror | 38.4 | 99.9 | 29.1 | 51.4 | 17.3 | 57.2 (ff_cold) |
-| Sink from `XMk`, `XRs` a third larger, 53 kohm (present) | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 | 49.1 (ff_cold) |
+| 1. Gain cell, 0.5/2 first-stage pair on 20 uA | 35.9 | 23.2 | 15.7 | 62.3 | 18.0 | 61.5 (ff_cold) |
+| 2. Degenerated first stage on two 10 uA tails | 31.7 | 100.5 | 13.5 | 48.0 | 21.9 | 39.0 (ss_cold) |
+| 3. As 2, with `vcp` filtered at the amplifier input | 23.2 | 47.1 | 15.5 | 35.1 | 1.9 | 56.3 (ff_cold) |
+| 4. Wide pair on two 5 uA tails with 40 kohm, corner sink through a mirror | 38.4 | 99.9 | 29.1 | 51.4 | 17.3 | 57.2 (ff_cold) |
+| 5. Sink from `XMk`, `XRs` a third larger, 53 kohm (present) | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 | 49.1 (ff_cold) |
 
-Pole figures are in MHz and margins in degrees. The loop crosses unity more than twice as fast at the cold corners as at the hot ones, and the cold corners set the phase margin, so the hot corners cannot simply be sped up.
+In attempt 3 the filter removed the replica's positive path only above 1 MHz, so the response to `vctrl` dropped by that path's share above it, and it was removed. The loop crosses unity more than twice as fast at the cold corners as at the hot ones, and the cold corners set the phase margin, so the hot corners cannot simply be sped up.
 
 ## Open items
 
-- The V2I pole is 21.9 MHz at ff_hot, against 30 MHz, and 30.2 MHz at ss_hot.
-- The frequency spread over mismatch is 5 to 6 % (one sigma) at the slow corners, so the samples span four codes (2 to 5 at ss_cold, 3 to 6 at ss_hot). Note that the fixed share, about 16 uA of the sense current, is mirrored from the bias diode in `geosyn`, so that diode's mismatch moves the frequency too.
+- The V2I pole is 21.9 MHz at ff_hot against 30 MHz, and 30.2 MHz at ss_hot.
+- The mismatch spread is 5 to 6 % (one sigma) at the slow corners, so the samples span four codes. The fixed share (about 16 uA) is mirrored from the bias diode in `geosyn`, whose mismatch moves the frequency too.
 - The costs of `XCstart` (frequency, duty and phase) and the duty cycle of `d2s` were measured on the MIM-loaded ring and have not been repeated on the present one.
-- `replica_half` has no `ibias` pin, so the fixed share of the sense current is sourced from `replica_amp` into its `inp` pin.
+- `replica_half` has no `ibias` pin, so the fixed share is sourced from `replica_amp` into its `inp` pin.
