@@ -136,7 +136,7 @@ Findings of the second reading
        residuals of +6% and -6%.
      - ``loop`` at every corner (``first_error_ns`` and the vctrl excursion
        after closure), and forced-residual loop runs.
-     - Still open, listed in ``signoff/pending`` as ``fast_gear_range``. The transistor loop shows the case: in the CI run vctrl leaves the window after closure at ff_hot (down to 0.34 V), ff_cold (up to 1.37 V), ss_cold (1.31 V) and one ss_hot sample (1.33 V), and every run still locks within 2.74 us. Before the pump's leakage fix, ff_hot started from -7.0 ns and fell to 0.16 V. The forced-residual runs are not built yet.
+     - Closed by the integral fast gear (findings 24 to 27): in the CI run of commit bfb6011 vctrl stays within 0.70 to 1.08 V after closure at every corner and sample, inside the window. Before it, the transistor loop showed the case: in the CI run vctrl leaves the window after closure at ff_hot (down to 0.34 V), ff_cold (up to 1.37 V), ss_cold (1.31 V) and one ss_hot sample (1.33 V), and every run still locks within 2.74 us. Before the pump's leakage fix, ff_hot started from -7.0 ns and fell to 0.16 V. The forced-residual runs are not built yet.
    * - 12
      - The first count can include the VCO's start-up. With rst_n at 250 ns
        and a ring reaching 90% of its frequency at 400 ns, a first window at
@@ -298,7 +298,7 @@ crossings. Findings 19 to 23 are that review's.
      - Not changed. A case with the farther code picked and the longest
        wait is not built.
      - ``loop_forced``.
-     - Open, in the reason of ``fast_gear_range``.
+     - Open, listed in ``signoff/pending`` as ``fast_gear_worst_kick``.
    * - 23
      - Two comments understated the corner spread: the gate capacitors'
        oxide moves 3.7%, and the 2 um MIM unit about 20%.
