@@ -88,6 +88,9 @@ def _include(target, root, held, seen):
     defined = subcircuits(path.read_text())
     if defined and defined <= held:
         return [f"* {target}: taken from the netlist"]
+    if defined & held:
+        raise SpiceError(f"{target}: defines {', '.join(sorted(defined & held))}, which the netlist "
+                         f"holds, beside {', '.join(sorted(defined - held))}, which it does not")
     return [f"* {target}"] + _inline(path, root, held, seen)
 
 

@@ -4,7 +4,7 @@ Geosyn VCO frequency of every trim code at VDD/2
 .include ip/vco.spice
 .include ip/div8.spice
 
-.param first=124n
+.param first=150n
 .param slot=34n
 
 * Ramp the supply and bias
@@ -45,27 +45,27 @@ Cload clk_out 0 50f
 Cwclk clk 0 10f
 
 .save v(clk) v(outp) v(vdd)
-.tran 100p 362n 0 100p
+.tran 50p 388n 0 50p
 
 .control
 set num_threads=1
 run
 
 * Measure two periods of each code after a 6 ns settle
-* The V2I takes about 100 ns from the supply ramp to bring the frequency within
-* 0.1 % of its final value, so code 0 is counted from 100 ns. The count starts at
-* the second edge after td, so an edge on td itself is never taken.
+* The V2I takes up to 120 ns (ss_hot) from the supply ramp to bring the frequency
+* within 0.05 % of its final value, so code 0 is counted from 126 ns. The count
+* starts at the second edge after td, so an edge on td itself is never taken.
 let supply_v = v(vdd)[length(v(vdd))-1]
 print supply_v
 let half = 0.5*supply_v
 let k = 0
 while k < 8
   if k = 0
-    let td = 100e-9
-    let stop = 124e-9
+    let td = 126e-9
+    let stop = 150e-9
   else
-    let td = 124e-9 + (k - 1)*34e-9 + 6e-9
-    let stop = 124e-9 + k*34e-9
+    let td = 150e-9 + (k - 1)*34e-9 + 6e-9
+    let stop = 150e-9 + k*34e-9
   end
   meas tran start_$&k when v(clk)=$&half rise=2 td=$&td
   meas tran end_$&k when v(clk)=$&half rise=4 td=$&td

@@ -49,19 +49,19 @@ Cloadhigh clk_outhigh 0 50f
 Cwclkhigh clkhigh 0 10f
 
 .save v(clklow) v(clkhigh) v(vdd)
-.tran 100p 145n 0 100p
+.tran 50p 170n 0 50p
 
 .control
 set num_threads=1
 run
 
 * Measure three periods once the V2I has settled
-* The V2I takes about 100 ns from the supply ramp to bring the frequency within 0.1 % of its final value.
+* The V2I takes up to 120 ns (ss_hot) from the supply ramp to bring the frequency within 0.05 % of its final value.
 let half = 0.5*v(vdd)[length(v(vdd))-1]
-meas tran low_start when v(clklow)=$&half rise=2 td=100n
-meas tran low_end when v(clklow)=$&half rise=5 td=100n
-meas tran high_start when v(clkhigh)=$&half rise=2 td=100n
-meas tran high_end when v(clkhigh)=$&half rise=5 td=100n
+meas tran low_start when v(clklow)=$&half rise=2 td=130n
+meas tran low_end when v(clklow)=$&half rise=5 td=130n
+meas tran high_start when v(clkhigh)=$&half rise=2 td=130n
+meas tran high_end when v(clkhigh)=$&half rise=5 td=130n
 let window_low_hz = 3/(low_end - low_start)
 let window_high_hz = 3/(high_end - high_start)
 print window_low_hz window_high_hz

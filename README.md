@@ -102,9 +102,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 |---|---|
 | `ip/` | One SPICE subcircuit a block, with the reason for each size beside its device |
 | `rtl/` | Calibration logic in SystemVerilog, co-simulated through d_cosim and Verilator |
-| `benches/` | ngspice testbenches, run by `signoff` at each corner, and the crossing corners |
+| `benches/` | ngspice testbenches, run by `signoff` at each corner, the crossing corners, and in `benches/model/` the block benches of the loop model |
 | `layout/` | Magic script of the drawn VCO core and the script of its picture |
-| `geosyn/` | Python measurements (`geosyn.measure`), bench post scripts and the lock plot |
+| `geosyn/` | Python measurements (`geosyn.measure`), bench post scripts, the lock plot, and the block runs of the loop model (`geosyn.blocks` through `geosyn.spice`) |
 | `signoff/` | Sign-off configurations of the whole loop and of the drawn VCO, the specification's limits and the pending list |
 | `tests/` | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design review table, design notes (one a block, the layout and the crossings), bench times and plots |

@@ -1,0 +1,79 @@
+# Block figures for the loop model
+
+The phase-domain loop model reads its gains, poles, delays and noise from short block simulations at the corner it models, so that no figure is typed in. `geosyn.blocks` runs the decks in `benches/model/` through `geosyn.spice` and returns one dictionary of figures in SI units. Every deck is a plain ngspice deck with `{vdd}` for the supply, one thread and an explicit TMAX, and each one loads its block with the next stage as the top cell does.
+
+## Running the block benches
+
+`geosyn.spice` composes one runnable deck in the run's folder from a project deck, the corner's header and the cell netlist. It keeps the deck's title line, includes the header and the netlist, inlines every `.include` of a project file recursively, and drops an include whose subcircuits the netlist already holds (the extracted `vco`, the `cp` schematic and the other listed cells). `$ROOT` is replaced by the project root, which `ip/cal_logic.spice` needs for its d_cosim library. The corner's parameters and those of the caller are stated again after the body, so that a deck's own default (`.param vdd=1.8` in `benches/cal_cosim.sp`) never overrides the corner. The run raises on an ngspice error line, a failed measure, a non-zero exit, a missing figure, a figure printed twice with different values and a value that is not a finite number. A deck that prints a figure inside a loop must therefore give each pass its own name (`code_hz_3`).
+
+As a command bench, you run it with `signoff sim CONFIG model --corner tt --samples 0` from a configuration whose bench `model` has `command = "python3 -m geosyn.blocks"` and lists the cells `cp`, `loop_filter`, `park`, `pfd`, `replica_amp`, `replica_half`, `vco`, `d2s`, `tspc` and the kit cells `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__clkbuf_4`. Run `make layout cosim` first. The command prints its progress and each scalar figure with its unit in the name, and writes the whole dictionary to `blocks.json` in the run's folder.
+
+## Figures
+
+| Key | Unit | Deck | Measurement |
+|---|---|---|---|
+| `vdd_v` | V | `vco_codes.sp` | Supply at the end of the run |
+| `codes_hz` | Hz | `vco_codes.sp` | Eight codes at VDD/2, stepped every 34 ns in one transient through kit buffers, two periods of clk after a 6 ns settle |
+| `code`, `code_hz` | none, Hz | `vco_codes.sp` | Code nearest 155.52 MHz at VDD/2, a tie going to the higher code |
+| `window_low_hz`, `window_high_hz` | Hz | `vco_window.sp` | The chosen code at VDD/2 - 0.25 V and VDD/2 + 0.25 V, one oscillator copy at each level, three periods from 130 ns |
+| `ko_low_hz_per_v`, `ko_high_hz_per_v` | Hz/V | | (f(VDD/2) - f(VDD/2 - 0.25)) / 0.25 and (f(VDD/2 + 0.25) - f(VDD/2)) / 0.25 |
+| `v2i_pole_hz` | Hz | `v2i_pole.sp` | -3 dB point of vcn against vctrl, lowest of the three levels, V2I loaded by the extracted VCO |
+| `ip_up_a`, `ip_down_a` | A | `pump_dc.sp` | Pump output current in the normal gear, out held at VDD/2 (DC) |
+| `ip_fast_up_a`, `ip_fast_down_a` | A | `pump_dc.sp` | Extra current into boost with fast high, boost held at VDD/2 |
+| `leak_a` | A | `pump_dc.sp` | Net current into vctrl and vcap held at VDD/2, pump idle, park off, V2I attached (positive raises vctrl) |
+| `r_ohm`, `c_f`, `ch_f` | ohm, F | `filter_ac.sp` | Fit of the admittance at vctrl, see below |
+| `reset_pulse_s` | s | `reset_pulse.sp` | Time both pump currents exceed half their DC value with ref and fb in phase, on the third edge |
+| `divider_delay_s` | s | `divider_delay.sp` | From the 8th clk rise after run to the fb rise, div8 loaded by the detector |
+| `closure_s` | s | `benches/cal_cosim.sp` | From rst_n release to the rise of cal_done, run as it is |
+| `noise_hz` | Hz | `cell_noise.sp` | 31 points, 10 a decade from 10 kHz to 10 MHz |
+| `cell_noise_a2_hz`, `tail_current_a` | A²/Hz, A | `cell_noise.sp` | Output noise current of one vco_cell output held at its balanced level, and the cell's tail current |
+| `swing_v` | V | `vco_codes.sp` | Peak-to-peak swing of outp at the chosen code |
+| `pump_noise_a2_hz` | A²/Hz | `pump_noise.sp` | Output noise current with up and dn on, out held at VDD/2 |
+| `resistor_noise_ratio` | | `resistor_noise.sp` | Noise of the series resistor at 100 kHz over 4kTR |
+
+The balanced level of the delay cell is found on a second cell whose inputs are tied to the outputs they drive, which settles where inputs and outputs are equal without latching. The noise cell is the schematic `vco_cell`, because the extracted VCO is flat. Its tail comes from the V2I at VDD/2, so the V2I's own noise on vcn and vcp is part of `cell_noise_a2_hz`. In the ring that share is common to all six nodes.
+
+The loop filter is fitted as CH on vctrl in parallel with R in series with C. The susceptance over omega at 1 kHz, far below the zero near 240 kHz, gives C + CH. At 10 MHz the conductance gives 1/R and the susceptance gives CH plus a small share of the series branch, and CH is found by bisection so that the series branch left at 10 MHz has the capacitance C + CH - CH. The fit must then reproduce the admittance at 100 kHz and 1 MHz within 3%, or the run fails. CH includes the 100 fF wire estimate, the V2I's input, the idle pump's output and the resistor's own capacitance at the vctrl end. C includes the park and the pump's boost output.
+
+The resistor noise is read on the loop filter alone, with vcap held by a source and vctrl open. Referred to that source, the noise at vctrl is the resistor's voltage noise, whatever its shunt capacitance. The ratio uses the fitted R and the header's temperature. A ratio near 0 would mean that the kit's `res_high_po` is noiseless in ngspice's `.noise`. The ratio is printed as it comes and is not bounded.
+
+## Results
+
+Run with `signoff sim CONFIG model --corner CORNER --samples 0`, drawn VCO core, one corner at a time. The ff_hot run shared the machine with one other simulation.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| code | 4 | 4 | 4 | 3 |
+| code_hz (MHz) | 158.17 | 154.06 | 157.83 | 155.30 |
+| window_low_hz (MHz) | 143.23 | 141.61 | 141.57 | 139.23 |
+| window_high_hz (MHz) | 172.45 | 166.56 | 172.96 | 170.03 |
+| ko_low (MHz/V) | 59.75 | 49.81 | 65.03 | 64.28 |
+| ko_high (MHz/V) | 57.12 | 49.99 | 60.52 | 58.93 |
+| v2i_pole (MHz) | 43.86 | 30.89 | 59.34 | 21.76 |
+| ip_up, ip_down (uA) | 20.63, 20.76 | 20.31, 20.38 | 20.95, 21.15 | 21.46, 21.68 |
+| ip_fast_up, ip_fast_down (uA) | 55.21, 57.20 | 53.13, 55.42 | 60.13, 58.72 | 61.45, 60.20 |
+| leak (pA) | 0.17 | 85.7 | -1.24 | 5435 |
+| r (kohm) | 44.99 | 52.43 | 37.56 | 39.94 |
+| c (pF) | 15.05 | 16.92 | 13.30 | 13.31 |
+| ch (pF) | 0.387 | 0.426 | 0.352 | 0.352 |
+| reset_pulse (ps) | 259.8 | 251.1 | 211.7 | 230.3 |
+| divider_delay (ps) | 296.7 | 435.1 | 214.5 | 228.1 |
+| closure (us) | 1.242 | 1.242 | 1.242 | 1.242 |
+| tail_current (uA) | 66.7 | 71.9 | 60.8 | 35.8 |
+| swing (mV) | 431 | 449 | 421 | 208 |
+| cell noise at 1 MHz (pA/√Hz) | 8.66 | 8.41 | 8.83 | 8.60 |
+| pump noise at 1 MHz (pA/√Hz) | 9.97 | 8.90 | 11.49 | 9.80 |
+| resistor_noise_ratio | 1.0003 | 1.0017 | 1.0004 | 1.0004 |
+| wall time (s) | 44 | 44 | 53 | about 47 |
+
+The kit's `res_high_po` is a noisy resistor in ngspice's `.noise` at all three corners, so the loop model can take the filter's thermal noise as 4kTR. The closure time is the same at every corner because `benches/cal_cosim.sp` clocks the logic at a fixed 155.52 MHz.
+
+## Against the project's benches
+
+The codes agree with the `trim` bench within 0.4% at every corner, and both pick the same code. Ko agrees within 2.6%, the largest difference being `ko_high` at ss_hot (49.99 against 48.72 MHz/V). `trim` steps vctrl by 0.25 V, counts two periods 45 ns later with a TMAX of 100 ps, and scatters by about 0.1% in each frequency. The block decks count from 126 ns (codes) and 130 ns (window ends) after the supply ramp with a TMAX of 50 ps, where the scatter is 0.01%. The V2I needs up to 120 ns after the ramp (ss_hot) before the frequency is within 0.05% of its final value, so an earlier count reads the window ends up to 0.4% off.
+
+At ff_hot the tail current and the swing are about half their tt values (35.8 uA and 208 mV). The replica bias sets the tail current in proportion to the swing so that the frequency holds, so this is the design's own behaviour, but the cell noise and the swing that the loop model reads differ most there.
+
+The V2I pole is 0.9 to 2.2% above that of the `replica` bench at tt, ss_hot and ff_cold (43.86 against 43.47 MHz at tt). The `replica` bench injects its loop-gain test signal in the same AC run, and that signal reaches the closed copy through the shared bias and supply. With its injection source set to zero the same bench reads 43.96 MHz at tt, within 0.3% of the block figure. Its figure is therefore slightly pessimistic.
+
+The pump currents are DC values with the switches held on. At VDD/2 their mismatch is 0.61% at tt, 0.32% at ss_hot and 0.93% at ff_cold, against 0.03 to 0.17% at the nearest held level of the `pump` bench, which averages the current over 10 ns pulses while the inner nodes are still moving. The `pump` bench's `mismatch_pct` (1.33% at tt) is the worst over 0.5 to 1.1 V. Its fast-gear currents (74.5 uA up at tt, 0.8 V) hold out and boost together, so they include the normal gear's 20 uA that `ip_fast_up_a` leaves out. The up pulse width on the third in-phase edge, 300 ps at tt, agrees with the `pump` bench's 309 ps at 0.9 V.
