@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim cal-bench cal-reset flow test loop crossings layout layout-picture clean
+.PHONY: all cosim cal-bench cal-reset flow test loop curves crossings layout layout-picture clean
 
 all: cosim layout
 
@@ -37,6 +37,23 @@ crossings: cosim layout
 	    || echo "$$bench at $$corner failed" ) & \
 	done; wait; done
 	@grep -h "^row " build/crossings/*.log
+
+# Plot the datasheet's curves: tuning at three corners, loop gain and phase noise at tt
+CURVE_CORNERS := tt ss_cold ff_hot
+curves: cosim layout
+	mkdir -p build/curves
+	@for corner in $(CURVE_CORNERS); do \
+	  echo "signoff sim benches/curves.toml tuning --corner $$corner --samples 0"; \
+	  ( signoff sim benches/curves.toml tuning --corner $$corner --samples 0 --out build/curves/$$corner \
+	      > build/curves/tuning.$$corner.log 2>&1 || echo "tuning at $$corner failed" ) & \
+	done; \
+	echo "signoff sim signoff/geosyn.toml model --corner tt --samples 0"; \
+	signoff sim signoff/geosyn.toml model --corner tt --samples 0 --out build/curves/model > build/curves/model.log 2>&1 \
+	  || { cat build/curves/model.log; exit 1; }; \
+	wait
+	python3 -m geosyn.curves tuning doc/tuning.png $(foreach corner,$(CURVE_CORNERS),$(corner)=build/curves/$(corner))
+	python3 -m geosyn.curves gain doc/loop_gain.png build/curves/model/spec/model/tt/model.json
+	python3 -m geosyn.curves noise doc/phase_noise.png build/curves/model/spec/model/tt/model.json
 
 cosim: $(COSIM_DIR)/cal_logic.so
 
@@ -101,7 +118,7 @@ doc/vco_layout.png: $(LAYOUT_DIR)/vco.gds layout/picture.py
 # no edge, so --x-initial-edge applies the asynchronous reset at the start.
 $(COSIM_DIR)/cal_logic.so: $(COSIM_RTL) Makefile
 	@echo "Verilating cal_logic into $(COSIM_DIR)"
-	rm -rf $(COSIM_DIR) $(CAL_BENCH_DIR) $(CAL_RESET_DIR)
+	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice -n vlnggen -- -Wall --x-initial-edge --top-module cal_logic $(addprefix ../../,$(COSIM_RTL)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/.so || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no library"; exit 1; }

@@ -465,7 +465,7 @@ def corner_results(figures, temperature, draws=DRAWS):
 
 
 def main():
-    from geosyn import blocks
+    from geosyn import blocks, spice
 
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -476,12 +476,19 @@ def main():
         sys.exit(f"model: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})")
 
     print("model: running the block benches", flush=True)
-    figures = blocks.corner_figures(header, netlist, folder)
+    runs = blocks.Blocks(header, netlist, folder, report=lambda line: print(line, flush=True))
+    try:
+        figures = runs.run()
+    except (spice.SpiceError, blocks.BlockError, KeyError) as error:
+        sys.exit(f"model: a block run failed: {error}")
+
     print("model: evaluating both gears, the jitter and the lock draws", flush=True)
     results = corner_results(figures, temperature)
     with open(os.path.join(folder, "model.json"), "w") as handle:
         json.dump({"blocks": figures, "results": results, "temperature": temperature},
-                  handle, indent=1, default=float)
+                  handle, indent=1)
+    for name, value in blocks.figures_to_print(figures).items():
+        print(f"block_{name} = {value:.6g}")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

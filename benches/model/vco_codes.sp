@@ -5,7 +5,7 @@ Geosyn VCO frequency of every trim code at VDD/2
 .include ip/div8.spice
 
 .param first=150n
-.param slot=34n
+.param slot=40n
 
 * Ramp the supply and bias
 Vdd vdd 0 pwl(0 0 5n {vdd})
@@ -45,7 +45,7 @@ Cload clk_out 0 50f
 Cwclk clk 0 10f
 
 .save v(clk) v(outp) v(vdd)
-.tran 50p 388n 0 50p
+.tran 50p 430n 0 50p
 
 .control
 set num_threads=1
@@ -64,8 +64,8 @@ while k < 8
     let td = 126e-9
     let stop = 150e-9
   else
-    let td = 150e-9 + (k - 1)*34e-9 + 6e-9
-    let stop = 150e-9 + k*34e-9
+    let td = 150e-9 + (k - 1)*40e-9 + 6e-9
+    let stop = 150e-9 + k*40e-9
   end
   meas tran start_$&k when v(clk)=$&half rise=2 td=$&td
   meas tran end_$&k when v(clk)=$&half rise=4 td=$&td

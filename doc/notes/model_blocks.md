@@ -13,7 +13,7 @@ As a command bench, you run it with `signoff sim CONFIG model --corner tt --samp
 | Key | Unit | Deck | Measurement |
 |---|---|---|---|
 | `vdd_v` | V | `vco_codes.sp` | Supply at the end of the run |
-| `codes_hz` | Hz | `vco_codes.sp` | Eight codes at VDD/2, stepped every 34 ns in one transient through kit buffers, two periods of clk after a 6 ns settle |
+| `codes_hz` | Hz | `vco_codes.sp` | Eight codes at VDD/2, stepped every 40 ns in one transient through kit buffers, two periods of clk after a 6 ns settle |
 | `code`, `code_hz` | none, Hz | `vco_codes.sp` | Code nearest 155.52 MHz at VDD/2, a tie going to the higher code |
 | `window_low_hz`, `window_high_hz` | Hz | `vco_window.sp` | The chosen code at VDD/2 - 0.25 V and VDD/2 + 0.25 V, one oscillator copy at each level, three periods from 130 ns |
 | `ko_low_hz_per_v`, `ko_high_hz_per_v` | Hz/V | | (f(VDD/2) - f(VDD/2 - 0.25)) / 0.25 and (f(VDD/2 + 0.25) - f(VDD/2)) / 0.25 |
