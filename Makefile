@@ -14,9 +14,21 @@ LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 all: cosim layout
 
 # Run the tests and every sign-off configuration
+# The configurations run side by side, so that the short one fills the cores
+# that the long one leaves idle near its end. Each writes its own log, which
+# is printed once both are done.
 test: cosim layout
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config, log in $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
 	python3 -m geosyn.bench_times build/signoff/geosyn/spec doc/bench_times.md || status=1; \
 	exit $$status
 

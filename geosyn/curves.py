@@ -29,10 +29,12 @@ def tuning_curves(path, vdd):
         for level in range(LEVELS):
             start = SWEEP_START_S + (code * LEVELS + level) * LEVEL_S
             inside = rises[(rises > start + SETTLE_S) & (rises < start + LEVEL_S)]
-            if inside.size < 3:
-                raise measure.WaveformError(f"{path}: code {code} level {level} has "
-                                            f"{inside.size} clk rises")
-            frequency[code, level] = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6
+            # Leave a gap where the ring is too slow for one period in the level
+            if inside.size < 2:
+                print(f"{path}: code {code} at level {level} gives fewer than two clk rises")
+                frequency[code, level] = np.nan
+            else:
+                frequency[code, level] = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6
             control[code, level] = np.interp(start + LEVEL_S - 1e-9, waves.time,
                                              waves["v(vctrl)"])
     return control, frequency
@@ -66,7 +68,7 @@ def plot_loop_gain(run, output):
     """Loop gain and phase of both gears from a model run's block figures"""
     data = json.loads(Path(run).read_text())
     loop = model.loop_from_blocks(data["blocks"])
-    frequency = np.logspace(4, 8.5, 600)
+    frequency = np.logspace(4, 7.5, 600)
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=90)
     for fast, label in ((False, "normal gear"), (True, "fast gear")):
         gain = model.open_loop_gain(frequency, loop, fast=fast)
@@ -76,6 +78,7 @@ def plot_loop_gain(run, output):
                          label=f"{label}: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
     axes[0].axhline(0, color="k", lw=0.6)
     axes[1].axhline(-180, color="k", lw=0.6)
+    axes[1].set_ylim(-300, -90)
     axes[0].set_ylabel("|G| (dB)")
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
