@@ -19,6 +19,18 @@ SETTLE_S = 15e-9
 CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
 
 
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+def model_run(run):
+    """Figures of a model bench run and the loop they give"""
+    data = json.loads(Path(run).read_text())
+    return data, model.loop_from_blocks(data["blocks"])
+
+
 def tuning_curves(path, vdd):
     """Frequency of each code at each vctrl level of the tuning bench, in MHz"""
     waves = measure.read_waveforms(path, stop=SWEEP_START_S + 8 * LEVELS * LEVEL_S)
@@ -59,15 +71,12 @@ def plot_tuning(folders, output):
               f"to {frequency[7, LEVELS // 2]:.1f} MHz")
     np.atleast_1d(axes)[0].set_ylabel("clk (MHz)")
     np.atleast_1d(axes)[-1].legend(fontsize=7, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    save(figure, output)
 
 
 def plot_loop_gain(run, output):
     """Loop gain and phase of both gears from a model run's block figures"""
-    data = json.loads(Path(run).read_text())
-    loop = model.loop_from_blocks(data["blocks"])
+    data, loop = model_run(run)
     frequency = np.logspace(4, 7.5, 600)
     figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6, 5), dpi=90)
     for fast, label in ((False, "normal gear"), (True, "fast gear")):
@@ -87,15 +96,12 @@ def plot_loop_gain(run, output):
     for axis in axes:
         axis.grid(alpha=0.3, which="both")
     axes[0].set_title("Loop gain at tt, mean Ko (model from block runs)")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    save(figure, output)
 
 
 def plot_phase_noise(run, output):
     """Output phase noise of each source from a model run's block figures"""
-    data = json.loads(Path(run).read_text())
-    loop = model.loop_from_blocks(data["blocks"])
+    data, loop = model_run(run)
     noise = model.noise_from_blocks(data["blocks"])
     frequency = np.logspace(4, 7, 300)
     sources = {name: np.exp(np.interp(np.log(frequency), np.log(noise["frequency"]),
@@ -117,9 +123,7 @@ def plot_phase_noise(run, output):
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    save(figure, output)
 
 
 def main(argv):
