@@ -30,8 +30,9 @@ Findings on the plan
        worst combination. Ko is taken through the replica loop and the model
        carries the V2I pole.
      - ``model.phase_margin_deg`` at every corner.
-     - Not built yet: the phase-domain model comes in a later part, so the
-       row is pending. The filter values are in ``ip/loop_filter.spice``.
+     - Met: 56.3 (ff_hot) to 60.9 degrees (ss_cold) from block runs at the
+       five corners, in the CI run of commit c460691. The planted fault
+       with R at half its value is caught by this row.
    * - 2
      - Lock budget did not close: counts of 5.5 to 6 T and a lock counted at
        the start of its 10 cycles gave 3.1 to 3.6 us at ff_cold.
@@ -57,8 +58,10 @@ Findings on the plan
        the higher code.
      - The logic's own bench (codes at boundaries and ties), and the loop's
        lock time at the slow corners over mismatch.
-     - Built in ``rtl/geosyn_cal.sv``. The self-checking logic bench comes
-       later and is pending. A tie of sums 47 and 49 was run in Icarus only.
+     - Built in ``rtl/geosyn_cal.sv``. The Verilator testbench
+       (``cal_bench``) runs sums of 47, 48 and 49 and four ties with no
+       failure in the CI run of commit c460691, and the planted fault that
+       sends a tie to the lower code is caught there.
    * - 5
      - Hand-over at closure: the divider's first output came on VCO edge 1 or
        4 instead of 8, and a 25 ns down pulse pulled vctrl towards ground.
@@ -136,7 +139,7 @@ Findings of the second reading
        residuals of +6% and -6%.
      - ``loop`` at every corner (``first_error_ns`` and the vctrl excursion
        after closure), and forced-residual loop runs.
-     - Closed by the integral fast gear (findings 24 to 27): in the CI run of commit bfb6011 vctrl stays within 0.70 to 1.08 V after closure at every corner and sample, inside the window. Before it, the transistor loop showed the case: in the CI run vctrl leaves the window after closure at ff_hot (down to 0.34 V), ff_cold (up to 1.37 V), ss_cold (1.31 V) and one ss_hot sample (1.33 V), and every run still locks within 2.74 us. Before the pump's leakage fix, ff_hot started from -7.0 ns and fell to 0.16 V. The forced-residual runs are not built yet.
+     - Closed by the integral fast gear (findings 24 to 27): in the CI run of commit bfb6011 vctrl stays within 0.70 to 1.08 V after closure at every corner and sample, inside the window. Before it, the transistor loop showed the case: in the CI run vctrl leaves the window after closure at ff_hot (down to 0.34 V), ff_cold (up to 1.37 V), ss_cold (1.31 V) and one ss_hot sample (1.33 V), and every run still locks within 2.74 us. Before the pump's leakage fix, ff_hot started from -7.0 ns and fell to 0.16 V.
    * - 12
      - The first count can include the VCO's start-up. With rst_n at 250 ns
        and a ring reaching 90% of its frequency at 400 ns, a first window at
@@ -244,7 +247,9 @@ the drawn and extracted VCO core, unless it says otherwise.
      - The normal gear carries the specification's row. The fast gear's
        margin is printed beside it.
      - The model bench.
-     - Not built yet. The model comes in a later part.
+     - The model prints 26.8 (ff_hot) to 38.6 degrees (ss_cold, ss_hot)
+       in the fast gear, against 56.3 to 60.9 in the normal gear, in the
+       CI run of commit c460691.
 
 Findings on the repairs
 -----------------------
@@ -341,7 +346,9 @@ for faults with a behavioural loop model and DC runs of the pump. Findings
      - Open, listed as ``fast_gear_damping``. The transistor loop meets
        the lock rows at the corners and samples of the CI run, whose
        residuals reach 3% and first errors 3.9 ns, short of the model's
-       worst.
+       worst. The project's own model (CI run of commit c460691) gives one
+       lock later than 3 us in 1,000 draws at tt, ss_cold and ss_hot each,
+       and a what-if with one fast unit on vctrl none (model notes).
    * - 25
      - The fast units give 2.5 to 2.7 Ip instead of 3 Ip, and their up and
        down currents differ by 9% at ss_cold (49.3 and 54.3 uA in a DC run

@@ -94,7 +94,8 @@ def table(config, values):
         spread = ""
         if samples:
             corners_run = sorted({where.split(" sample ")[0] for where in found if " sample " in where})
-            spread = f"{cell(row, worst(row, samples))} of {len(samples)} ({', '.join(corners_run)})"
+            spread = (f"{cell(row, worst(row, samples))}, worst of {len(samples)} at "
+                      f"{' and '.join(corners_run)}")
         if not found:
             corners = ["not run"] + [""] * (len(CORNERS) - 1)
         name = row.get("about", row["name"])

@@ -17,13 +17,13 @@ Ifast is zero in the normal gear. Ko is taken at each end of the vctrl window of
 
 The lock transient is a time-stepped model of the detector, pump, filter, V2I pole and ring in 40 ps steps, with the filter and pole integrated exactly over each step. The detector sets up at each reference edge and down at each divider edge (one divider delay after the ring's phase reaches a multiple of 8), and resets both one reset pulse after the later one, so up and down mismatch, leakage and the sampling are in the transient itself. The sequence follows the logic: closure at a reference edge with vctrl and vcap at VDD/2, the detector enabled half a period later, and the fast gear ending 16.5 periods after closure. Lock is judged by `geosyn.measure.lock_time`, the same code as the transistor loop's.
 
-The ring's phase noise is an estimate from `.noise` of one delay cell at its balanced operating point: L(Δf) = 2/(3η) · S_i/I_tail² · (f0/Δf)², with η = 0.75. This follows from the rms impulse sensitivity of a ring (Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", IEEE JSSC, 1999) summed over the 2N output nodes of a differential ring, in the 1/f² phase noise of Hajimiri and Lee ("A general theory of phase noise in electrical oscillators", IEEE JSSC, 1998). For thermal noise S_i = 4kT I_tail/V_char it reduces to the closed form for differential rings in the first of these papers, which a test checks. The pump's noise density is counted for the reset pulse of each cycle only. R's noise is 4kTR times the ratio that `.noise` of the kit's res_high_po gives (1.000 to 1.002 at every corner, so the poly resistors make noise in ngspice). The VCO noise is shaped by 1/(1+G), the pump's by N·2π/Ip·G/(1+G) and R's through CH to vctrl and Ko/s, then integrated over 12 kHz to 1.3 MHz. ngspice has no periodic noise analysis, so `jitter_ps_rms` is an estimate.
+The ring's phase noise is an estimate from `.noise` of one delay cell at its balanced operating point: L(Δf) = 2/(3η) · S_i/I_tail² · (f0/Δf)², with η = 0.75. This follows from the rms impulse sensitivity of a ring (Hajimiri, Limotyrakis and Lee, "Jitter and phase noise in ring oscillators", IEEE JSSC, 1999) summed over the 2N output nodes of a differential ring, in the 1/f² phase noise of Hajimiri and Lee ("A general theory of phase noise in electrical oscillators", IEEE JSSC, 1998). For thermal noise S_i = 4kT I_tail/V_char it reduces to the closed form for differential rings in the first of these papers, which a test checks. The pump's noise density is counted for the reset pulse of each cycle only. R's noise is 4kTR times the ratio that `.noise` of the kit's res_high_po gives (1.000 to 1.002 at every corner, so the poly resistors make noise in ngspice). The VCO noise is shaped by 1/(1+G), the pump's by N·2π/Ip·G/(1+G) and R's through CH to vctrl and Ko/s, then integrated over 12 kHz to 1.3 MHz. ngspice has no periodic noise analysis, so `jitter_ps_rms` is an estimate. The formula takes the cell's noise at each offset through Γ_rms, flicker noise included. For flicker noise the DC part of the impulse sensitivity applies, which is small in a symmetric differential ring, so the estimate is high at low offsets, where the loop suppresses the ring's noise anyway.
 
 The 1,000 draws of `lock_failures` spread the block figures with a fixed seed: the residual uniformly within half the largest code step plus one count (the calibration's worst), Ko by ±10% (the trim bench's mismatch samples span about that), Ip and R by ±5%, and the divider's start anywhere within one VCO period. A draw fails when it has not locked 3 us after reset release, counting the calibration's closure time from the co-simulated logic.
 
 ## Figures
 
-From `signoff sim signoff/geosyn.toml model --corner CORNER --samples 0` on the working tree of commit 43ead34 with the code slots of `vco_codes.sp` at 40 ns (VCO extracted, other blocks schematic):
+From `signoff sim signoff/geosyn.toml model --corner CORNER --samples 0` on the working tree of commit 43ead34 with the code slots of `vco_codes.sp` at 40 ns (VCO extracted, other blocks schematic). The CI run of commit c460691 gives the same figures to the digits shown.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ A what-if of the same model (a copy run by hand from the tt, ss_hot, ff_cold and
 
 ## Planted fault
 
-`tests/faults/filter_resistor_half.patch` draws both halves of the loop resistor at half their length, so R is 22.5 kohm. It is a `[[fault]]` that must fail `spec:phase_margin`.
+`tests/faults/filter_resistor_half.patch` draws both halves of the loop resistor at half their length, so R is 22.5 kohm. It is a `[[fault]]` that must fail `spec:phase_margin`. In the CI run of commit c460691 the patched copy gives 37.9 to 50.6 degrees, below 50 at four of the five corners (worst ff_cold), and the fault is caught. By hand on a patched copy, `signoff sim signoff/geosyn.toml model --corner tt` gave 45.4 degrees and 846 lock failures in the 1,000 draws.
 
 ## Failures met
 
