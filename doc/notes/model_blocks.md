@@ -1,12 +1,12 @@
 # Block figures for the loop model
 
-The phase-domain loop model reads its gains, poles, delays and noise from short block simulations at the corner it models, so that no figure is typed in. `geosyn.blocks` runs the decks in `benches/model/` through `geosyn.spice` and returns one dictionary of figures in SI units. Every deck is a plain ngspice deck with `{vdd}` for the supply, one thread and an explicit TMAX, and each one loads its block with the next stage as the top cell does.
+The loop model takes its gains, poles, delays and noise from short block simulations at the corner it models. `geosyn.blocks` runs the decks in `benches/model/`, each with its block loaded as in the top cell, and returns one dictionary of figures in SI units.
 
 ## Running the block benches
 
-`geosyn.spice` composes one runnable deck in the run's folder from a project deck, the corner's header and the cell netlist. It keeps the deck's title line, includes the header and the netlist, inlines every `.include` of a project file recursively, and drops an include whose subcircuits the netlist already holds (the extracted `vco`, the `cp` schematic and the other listed cells). `$ROOT` is replaced by the project root, which `ip/cal_logic.spice` needs for its d_cosim library. The corner's parameters and those of the caller are stated again after the body, so that a deck's own default (`.param vdd=1.8` in `benches/cal_cosim.sp`) never overrides the corner. The run raises on an ngspice error line, a failed measure, a non-zero exit, a missing figure, a figure printed twice with different values and a value that is not a finite number. A deck that prints a figure inside a loop must therefore give each pass its own name (`code_hz_3`).
+Run `make layout cosim` first, then `signoff sim CONFIG model --corner tt --samples 0` from a configuration whose bench `model` has `command = "python3 -m geosyn.blocks"` and lists the cells `cp`, `loop_filter`, `park`, `pfd`, `replica_amp`, `replica_half`, `vco`, `d2s`, `tspc`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__clkbuf_4`. The dictionary is written to `blocks.json` in the run's folder.
 
-As a command bench, you run it with `signoff sim CONFIG model --corner tt --samples 0` from a configuration whose bench `model` has `command = "python3 -m geosyn.blocks"` and lists the cells `cp`, `loop_filter`, `park`, `pfd`, `replica_amp`, `replica_half`, `vco`, `d2s`, `tspc` and the kit cells `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__clkbuf_4`. Run `make layout cosim` first. The command prints its progress and each scalar figure with its unit in the name, and writes the whole dictionary to `blocks.json` in the run's folder.
+The corner's parameters are stated after each deck's body, so a deck's own defaults never override them. A run fails on an ngspice error, a failed measure, or a figure that is missing, not finite or printed twice with different values, so a deck that measures in a loop must name each pass (`code_hz_3`).
 
 ## Figures
 
@@ -31,15 +31,11 @@ As a command bench, you run it with `signoff sim CONFIG model --corner tt --samp
 | `pump_noise_a2_hz` | A²/Hz | `pump_noise.sp` | Output noise current with up and dn on, out held at VDD/2 |
 | `resistor_noise_ratio` | | `resistor_noise.sp` | Noise of the series resistor at 100 kHz over 4kTR |
 
-The balanced level of the delay cell is found on a second cell whose inputs are tied to the outputs they drive, which settles where inputs and outputs are equal without latching. The noise cell is the schematic `vco_cell`, because the extracted VCO is flat. Its tail comes from the V2I at VDD/2, so the V2I's own noise on vcn and vcp is part of `cell_noise_a2_hz`. In the ring that share is common to all six nodes.
-
-The loop filter is fitted as CH on vctrl in parallel with R in series with C. The susceptance over omega at 1 kHz, far below the zero near 240 kHz, gives C + CH. At 10 MHz the conductance gives 1/R and the susceptance gives CH plus a small share of the series branch, and CH is found by bisection so that the series branch left at 10 MHz has the capacitance C + CH - CH. The fit must then reproduce the admittance at 100 kHz and 1 MHz within 3%, or the run fails. CH includes the 100 fF wire estimate, the V2I's input, the idle pump's output and the resistor's own capacitance at the vctrl end. C includes the park and the pump's boost output.
-
-The resistor noise is read on the loop filter alone, with vcap held by a source and vctrl open. Referred to that source, the noise at vctrl is the resistor's voltage noise, whatever its shunt capacitance. The ratio uses the fitted R and the header's temperature. A ratio near 0 would mean that the kit's `res_high_po` is noiseless in ngspice's `.noise`. The ratio is printed as it comes and is not bounded.
+The loop filter is fitted as CH on vctrl in parallel with R in series with C. The susceptance over omega at 1 kHz, far below the zero near 240 kHz, gives C + CH. At 10 MHz the conductance gives 1/R, and CH is found by bisection so that the series branch keeps a capacitance of C. The fit must reproduce the admittance at 100 kHz and 1 MHz within 3%, or the run fails. CH includes the 100 fF wire estimate, the V2I's input, the idle pump's output and the resistor's own capacitance at the vctrl end, and C includes the park and the pump's boost output.
 
 ## Results
 
-Run with `signoff sim CONFIG model --corner CORNER --samples 0`, drawn VCO core, one corner at a time. The ff_hot run shared the machine with one other simulation.
+Each column is one run of `signoff sim CONFIG model --corner CORNER --samples 0` with the drawn VCO core. The ff_hot run shared the machine with one other simulation.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,14 +62,25 @@ Run with `signoff sim CONFIG model --corner CORNER --samples 0`, drawn VCO core,
 | resistor_noise_ratio | 1.0003 | 1.0017 | 1.0004 | 1.0004 |
 | wall time (s) | 44 | 44 | 53 | about 47 |
 
-The kit's `res_high_po` is a noisy resistor in ngspice's `.noise` at all three corners, so the loop model can take the filter's thermal noise as 4kTR. The closure time is the same at every corner because `benches/cal_cosim.sp` clocks the logic at a fixed 155.52 MHz.
+`res_high_po` is noisy in ngspice's `.noise` in every run above, so the loop model can take the filter's thermal noise as 4kTR.
 
 ## Against the project's benches
 
-The codes agree with the `trim` bench within 0.4% at every corner, and both pick the same code. Ko agrees within 2.6%, the largest difference being `ko_high` at ss_hot (49.99 against 48.72 MHz/V). `trim` steps vctrl by 0.25 V, counts two periods 45 ns later with a TMAX of 100 ps, and scatters by about 0.1% in each frequency. The block decks count from 126 ns (codes) and 130 ns (window ends) after the supply ramp with a TMAX of 50 ps, where the scatter is 0.01%. The V2I needs up to 120 ns after the ramp (ss_hot) before the frequency is within 0.05% of its final value, so an earlier count reads the window ends up to 0.4% off.
+| Figure | Bench | Block figure against the bench |
+|---|---|---|
+| Codes | `trim` | Within 0.4%, same code at every corner |
+| Ko | `trim` | Within 2.6%, worst `ko_high` at ss_hot (49.99 against 48.72 MHz/V) |
+| V2I pole | `replica` | 0.9 to 2.2% higher at tt, ss_hot and ff_cold (43.86 against 43.47 MHz at tt) |
+| Pump mismatch at VDD/2 | `pump` | 0.61% (tt), 0.32% (ss_hot) and 0.93% (ff_cold) against 0.03 to 0.17% at the nearest held level |
+| Up pulse on the third in-phase edge | `pump` | 300 against 309 ps at tt (bench at 0.9 V) |
 
-At ff_hot the tail current and the swing are about half their tt values (35.8 uA and 208 mV). The replica bias sets the tail current in proportion to the swing so that the frequency holds, so this is the design's own behaviour, but the cell noise and the swing that the loop model reads differ most there.
+The `trim` bench counts 45 ns after its step with a TMAX of 100 ps and scatters by about 0.1%, against 0.01% for the block decks. The `replica` bench's loop-gain injection reaches its closed copy, and with the injection at zero it reads 43.96 MHz at tt. The `pump` bench averages 10 ns pulses while the inner nodes still move. Its fast-gear currents (74.5 uA up at tt, 0.8 V) include the normal gear's 20 uA, which `ip_fast_up_a` leaves out.
 
-The V2I pole is 0.9 to 2.2% above that of the `replica` bench at tt, ss_hot and ff_cold (43.86 against 43.47 MHz at tt). The `replica` bench injects its loop-gain test signal in the same AC run, and that signal reaches the closed copy through the shared bias and supply. With its injection source set to zero the same bench reads 43.96 MHz at tt, within 0.3% of the block figure. Its figure is therefore slightly pessimistic.
+## Limits
 
-The pump currents are DC values with the switches held on. At VDD/2 their mismatch is 0.61% at tt, 0.32% at ss_hot and 0.93% at ff_cold, against 0.03 to 0.17% at the nearest held level of the `pump` bench, which averages the current over 10 ns pulses while the inner nodes are still moving. The `pump` bench's `mismatch_pct` (1.33% at tt) is the worst over 0.5 to 1.1 V. Its fast-gear currents (74.5 uA up at tt, 0.8 V) hold out and boost together, so they include the normal gear's 20 uA that `ip_fast_up_a` leaves out. The up pulse width on the third in-phase edge, 300 ps at tt, agrees with the `pump` bench's 309 ps at 0.9 V.
+- The pump currents are DC values with the switches held on.
+- The V2I needs up to 120 ns after the ramp (ss_hot) to settle within 0.05%, so the window ends are counted from 130 ns. An earlier count reads them up to 0.4% off.
+- The noise cell is the schematic `vco_cell`, because the extracted VCO is flat. Its tail comes from the V2I, so `cell_noise_a2_hz` includes the V2I's noise, which is common to all six ring nodes.
+- At ff_hot the tail current and swing are about half their tt values. The replica bias scales the tail current with the swing to hold the frequency, so this is the design's behaviour, but the model's cell noise and swing differ most there.
+- `resistor_noise_ratio` is not bounded. It is read on the filter alone with vcap held by a source, from the fitted R and the header's temperature.
+- `closure_s` is the same at every corner, because `benches/cal_cosim.sp` clocks the logic at a fixed 155.52 MHz.
