@@ -38,7 +38,7 @@ loop: cosim layout
 	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (extracted VCO core)"
 
 # Run each block's shortest bench at the crossings of the ranges
-CROSSING_BENCHES := pump divider trim replica startup cal_cosim
+CROSSING_BENCHES := pump divider trim replica startup cal_cosim model
 CROSSING_CORNERS := ss_cold ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
 crossings: cosim layout
 	mkdir -p build/crossings

@@ -40,7 +40,7 @@ Hold rst_n low while the supply ramps. After rst_n rises, the sequence below run
 | Fast gear ends | 16.5 T after closure |
 | Lock (frequency within 0.1% and phase within 1 ns for 10 cycles) | within 3 us, see the table below |
 
-A count whose sum is below 24 (a ring that has not started) is repeated with the same code, at most four times in the whole calibration, and each repeat adds 5 T. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low for at least one reference period.
+A count whose sum is below 24 (a ring that has not started) is repeated with the same code, at most four times in the whole calibration, and each repeat adds 5 T. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low. The logic's testbench does so in the middle of a search, during the repeats, just before closure and in the fast gear.
 
 ## Performance
 
