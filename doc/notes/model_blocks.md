@@ -4,7 +4,7 @@ The loop model takes its gains, poles, delays and noise from short block simulat
 
 ## Running the block benches
 
-Run `make layout cosim` first, then `signoff sim CONFIG model --corner tt --samples 0` from a configuration whose bench `model` has `command = "python3 -m geosyn.blocks"` and lists the cells `cp`, `loop_filter`, `park`, `pfd`, `replica_amp`, `replica_half`, `vco`, `d2s`, `tspc`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__clkbuf_4`. The dictionary is written to `blocks.json` in the run's folder.
+The bench `model` of `signoff/geosyn.toml` runs them through `geosyn.model`. To run them alone, run `make layout cosim` first, then `signoff sim CONFIG model --corner tt --samples 0` from a configuration whose bench `model` has `command = "python3 -m geosyn.blocks"` and lists the cells `cp`, `loop_filter`, `park`, `pfd`, `replica_amp`, `replica_half`, `vco`, `d2s`, `tspc`, `sky130_fd_sc_hd__buf_2`, `sky130_fd_sc_hd__inv_2` and `sky130_fd_sc_hd__clkbuf_4`. The dictionary is written to `blocks.json` in the run's folder.
 
 The corner's parameters are stated after each deck's body, so a deck's own defaults never override them. A run fails on an ngspice error, a failed measure, or a figure that is missing, not finite or printed twice with different values, so a deck that measures in a loop must name each pass (`code_hz_3`).
 
