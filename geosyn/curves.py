@@ -104,9 +104,7 @@ def plot_phase_noise(run, output):
     data, loop = model_run(run)
     noise = model.noise_from_blocks(data["blocks"])
     frequency = np.logspace(4, 7, 300)
-    sources = {name: np.exp(np.interp(np.log(frequency), np.log(noise["frequency"]),
-                                      np.log(noise[name]))) for name in ("cell", "pump")}
-    sources.update(tail=noise["tail"], resistor_ratio=noise["resistor_ratio"])
+    sources = model.noise_on(frequency, noise)
     densities = model.output_phase_noise(frequency, loop, sources, data["temperature"] + 273.15)
     figure, axis = plt.subplots(figsize=(6, 3.8), dpi=90)
     total = sum(densities.values())

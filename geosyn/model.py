@@ -4,7 +4,7 @@ import json
 import math
 import os
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -221,16 +221,18 @@ def band_integral(frequency, density, low=JITTER_LOW_HZ, high=JITTER_HIGH_HZ):
     return float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))
 
 
+def noise_on(grid, noise):
+    """Noise figures with the cell's and pump's densities interpolated onto grid"""
+    sources = {name: np.exp(np.interp(np.log(grid), np.log(noise["frequency"]),
+                                      np.log(noise[name]))) for name in ("cell", "pump")}
+    sources.update(tail=noise["tail"], resistor_ratio=noise["resistor_ratio"])
+    return sources
+
+
 def jitter(loop, noise, temperature):
     """rms jitter of the output clock in seconds, and each source's share"""
     grid = np.logspace(math.log10(JITTER_LOW_HZ), math.log10(JITTER_HIGH_HZ), 400)
-    sources = {}
-    for name, density in noise.items():
-        if name in ("cell", "pump"):
-            sources[name] = np.exp(np.interp(np.log(grid), np.log(noise["frequency"]),
-                                             np.log(density)))
-    sources.update(tail=noise["tail"], resistor_ratio=noise["resistor_ratio"])
-    densities = output_phase_noise(grid, loop, sources, temperature)
+    densities = output_phase_noise(grid, loop, noise_on(grid, noise), temperature)
     variances = {name: band_integral(grid, density) for name, density in densities.items()}
     total = math.sqrt(sum(variances.values())) / (2 * np.pi * OUTPUT_HZ)
     return total, {name: math.sqrt(value) / (2 * np.pi * OUTPUT_HZ)
@@ -397,10 +399,6 @@ def lock_draws(loop, draws=DRAWS, seed=DRAW_SEED, limit=LOCK_LIMIT_S):
 def count_failures(times, limit=LOCK_LIMIT_S):
     return sum(1 for time in times if time is None or time > limit)
 
-
-def with_scaled(loop, **scales):
-    """Loop with some figures scaled, for planted or what-if cases"""
-    return replace(loop, **{name: getattr(loop, name) * scale for name, scale in scales.items()})
 
 
 # Corner figures
