@@ -400,7 +400,6 @@ def count_failures(times, limit=LOCK_LIMIT_S):
     return sum(1 for time in times if time is None or time > limit)
 
 
-
 # Corner figures
 NOISE_FIGURES = ("noise_hz", "cell_noise_a2_hz", "pump_noise_a2_hz")
 
