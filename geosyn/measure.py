@@ -134,21 +134,29 @@ def static_phase_error(reference_edges, feedback_edges, cycles=20, period=1 / RE
 
 def lock_time(reference_edges, feedback_edges, start, period=1 / REFERENCE_HZ,
               cycles=LOCK_CYCLES, frequency_tolerance=LOCK_FREQUENCY_TOLERANCE,
-              phase_tolerance=LOCK_PHASE_TOLERANCE_S):
-    """Time from start to the end of the first run of cycles locked reference cycles.
+              phase_tolerance=LOCK_PHASE_TOLERANCE_S, end=None):
+    """Time from start to the end of the first cycles cycles of the locked run
+    that lasts to the end of the transient.
 
     A cycle ends at a reference edge. It is locked when the feedback period
     ending at the paired feedback edge is within frequency_tolerance of period
     and the paired edge is within phase_tolerance of the reference edge.
-    Returns None when the loop never locks.
+    Returns None when the last cycle is not locked or the last run is shorter
+    than cycles.
+
+    With end given, a reference edge later than half a period before end is
+    not judged, because its feedback edge may still be to come.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     reference_edges = reference_edges[reference_edges > start]
+    if end is not None:
+        reference_edges = reference_edges[reference_edges <= end - period / 2]
     paired = pair_edges(reference_edges, feedback_edges, period)
     feedback_edges = np.sort(np.asarray(feedback_edges, dtype=float))
 
-    run = 0
-    for edge, feedback in zip(reference_edges, paired):
+    # Find where the last locked run begins
+    run_start = None
+    for index, (edge, feedback) in enumerate(zip(reference_edges, paired)):
         locked = False
         if not math.isnan(feedback):
             earlier = feedback_edges[feedback_edges < feedback]
@@ -156,10 +164,14 @@ def lock_time(reference_edges, feedback_edges, start, period=1 / REFERENCE_HZ,
                 divided = feedback - earlier[-1]
                 locked = (abs(divided - period) <= frequency_tolerance * period
                           and abs(feedback - edge) < phase_tolerance)
-        run = run + 1 if locked else 0
-        if run == cycles:
-            return float(edge - start)
-    return None
+        if not locked:
+            run_start = None
+        elif run_start is None:
+            run_start = index
+
+    if run_start is None or reference_edges.size - run_start < cycles:
+        return None
+    return float(reference_edges[run_start + cycles - 1] - start)
 
 
 def ripple(time, value, reference_edges, cycles=10):

@@ -24,7 +24,7 @@ def loop_figures(waves, vdd):
     enable = measure.first_crossing(time, waves["v(xdut.en)"], level)
 
     figures = {}
-    locked = measure.lock_time(reference, feedback, reset)
+    locked = measure.lock_time(reference, feedback, reset, end=time[-1])
     # print an unlocked loop as the whole run, so the row reads as a miss
     figures["lock_time_us"] = (locked if locked is not None else time[-1] - reset) * 1e6
     figures["locked"] = 0 if locked is None else 1

@@ -67,6 +67,26 @@ def test_lock_at_known_cycle():
     assert measure.lock_time(ref, fb, start=0.0, cycles=30) is None
 
 
+def test_lock_that_slips_counts_from_the_last_run():
+    ref, fb = edges("relock_at_cycle_48.txt", "v(ref)"), edges("relock_at_cycle_48.txt", "v(fb)")
+    assert measure.lock_time(ref, fb, start=0.0) == pytest.approx(49 * PERIOD, abs=1e-12)
+    assert measure.lock_time(ref, fb, start=0.0, cycles=31) == pytest.approx(70 * PERIOD, abs=1e-12)
+    assert measure.lock_time(ref, fb, start=0.0, cycles=32) is None
+
+
+def test_lock_lost_at_the_end_is_no_lock():
+    ref, fb = edges("relock_at_cycle_48.txt", "v(ref)"), edges("relock_at_cycle_48.txt", "v(fb)")
+    assert measure.lock_time(ref[:36], fb[:36], start=0.0) is None
+    assert measure.lock_time(ref[:34], fb[:34], start=0.0) == pytest.approx(25 * PERIOD, abs=1e-12)
+
+
+def test_lock_ignores_a_last_edge_whose_feedback_is_still_to_come():
+    ref, fb = edges("relock_at_cycle_48.txt", "v(ref)"), edges("relock_at_cycle_48.txt", "v(fb)")
+    end = ref[59] + 0.1e-9
+    assert measure.lock_time(ref[:60], fb[:59], start=0.0) is None
+    assert measure.lock_time(ref[:60], fb[:59], start=0.0, end=end) == pytest.approx(49 * PERIOD, abs=1e-12)
+
+
 def test_power_from_supply_current():
     time = np.linspace(0, 1e-6, 101)
     current = np.full(101, -1e-3)

@@ -117,6 +117,18 @@ def main():
     write("lock_at_cycle_24.txt", {"v(ref)": clock(ref, PERIOD / 2), "v(fb)": clock(feedback, PERIOD / 2)},
           PERIOD * 41)
 
+    # Write a feedback clock that locks, slips and locks again
+    # Cycle 34 misses in frequency alone and cycles 35 to 37 in phase, so the
+    # lock that holds to the end starts at cycle 39 and its 10th cycle is 48.
+    ref = reference(70)
+    offset = np.full(70, -0.2e-9)
+    offset[:14] = 5e-9
+    offset[14:34] = 0.3e-9
+    offset[34] = 0.5e-9
+    offset[35:38] = 2e-9
+    write("relock_at_cycle_48.txt", {"v(ref)": clock(ref, PERIOD / 2), "v(fb)": clock(ref + offset, PERIOD / 2)},
+          PERIOD * 71)
+
     # Write a file cut in the middle of a row and one with a garbled field
     lines = (HERE / "skew_fb_lags.txt").read_text().splitlines(keepends=True)
     (HERE / "truncated.txt").write_text("".join(lines[:120]) + lines[120][:25])
