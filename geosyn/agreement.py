@@ -11,19 +11,22 @@ LOOP_STOP_S = 3.2e-6
 
 
 def transistor_loop(header, netlist, folder):
-    """Figures of the whole loop on transistors, run to 3.2 us"""
+    """Figures of the whole loop on transistors, run to 3.2 us, and the run's
+    end counted from closure"""
     spice.simulate(LOOP_DECK, header, netlist, folder)
     waves = measure.read_waveforms(folder / "loop.txt", stop=LOOP_STOP_S)
-    return post.loop_figures(waves, float(os.environ["SIGNOFF_VDD"]))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    closure = measure.first_crossing(waves.time, waves["v(cal_done)"], vdd / 2)
+    return post.loop_figures(waves, vdd), waves.stop - closure
 
 
-def model_lock(figures, residual, first_error, closure):
-    """Model lock time after closure from the transistor loop's start"""
+def model_lock(figures, residual, first_error, stop):
+    """Model lock time after closure from the transistor loop's start, judged
+    to the same end of run"""
     loop = model.loop_from_blocks(figures)
     phase = model.start_phase_for(first_error, residual, loop)
-    reference, feedback = model.lock_transient(loop, [residual], [phase],
-                                               LOOP_STOP_S - closure)
-    return model.lock_after_closure(reference, feedback[0])
+    reference, feedback = model.lock_transient(loop, [residual], [phase], stop)
+    return model.lock_after_closure(reference, feedback[0], stop)
 
 
 def main():
@@ -42,7 +45,7 @@ def main():
         sys.exit(f"agreement: a block run failed: {error}")
     print("agreement: running the transistor loop to 3.2 us", flush=True)
     try:
-        loop = transistor_loop(header, netlist, folder / "loop")
+        loop, stop = transistor_loop(header, netlist, folder / "loop")
     except (spice.SpiceError, measure.WaveformError) as error:
         sys.exit(f"agreement: the transistor loop failed: {error}")
     if not loop["locked"]:
@@ -53,7 +56,7 @@ def main():
     residual = loop["residual_pct"] / 100
     first_error = loop["first_error_ns"] * 1e-9
     print("agreement: running the model from the same start", flush=True)
-    predicted = model_lock(figures, residual, first_error, closure)
+    predicted = model_lock(figures, residual, first_error, stop)
     if predicted is None:
         sys.exit("agreement: the model does not lock within 3.2 us")
 

@@ -143,12 +143,21 @@ class Blocks:
         poles = self.simulate("v2i_pole", bits, [f"pole_{k}" for k in range(3)])
         result["v2i_pole_hz"] = min(checked(f"pole_{k}", poles[f"pole_{k}"], 1e5, 1e10) for k in range(3))
 
-        # Read the pump currents and the leakage at VDD/2
-        names = ["ip_up_a", "ip_down_a", "ip_fast_up_a", "ip_fast_down_a"]
-        pump = self.simulate("pump_dc", bits, names + ["leak_a"])
-        for name in names:
+        # Read the pump currents over the window and the leakage at VDD/2
+        names = ["ip_up_a", "ip_down_a", "ip_fast_out_up_a", "ip_fast_out_down_a"]
+        boost = ["ip_fast_boost_up_a", "ip_fast_boost_down_a"]
+        levels = [f"ip_{side}_{end}_a" for end in ("low", "high") for side in ("up", "down")]
+        pump = self.simulate("pump_dc", bits, names + boost + levels + ["leak_a"])
+        for name in names + levels:
             result[name] = checked(name, pump[name], 1e-6, 1e-3)
+
+        # Allow a fast gear that puts nothing onto boost
+        for name in boost:
+            result[name] = checked(name, pump[name], -1e-6, 1e-3)
         result["leak_a"] = checked("leak_a", pump["leak_a"], -1e-6, 1e-6)
+        result["pump_mismatch"] = max(
+            abs(up - down) / ((up + down) / 2)
+            for up, down in [(result[f"ip_up{end}_a"], result[f"ip_down{end}_a"]) for end in ("", "_low", "_high")])
 
         # Fit the loop filter
         frequencies = {"1k": 1e3, "100k": 100e3, "1meg": 1e6, "10meg": 10e6}
@@ -168,9 +177,18 @@ class Blocks:
         divider = self.simulate("divider_delay", figures=["divider_delay_s"])
         result["divider_delay_s"] = checked("divider_delay_s", divider["divider_delay_s"], 1e-12, 1 / TARGET_HZ)
 
-        # Time the calibration in co-simulation
-        cosim = self.simulate("benches/cal_cosim.sp", figures=["rst_release", "closure"])
-        result["closure_s"] = checked("closure_s", cosim["closure"] - cosim["rst_release"], 1e-9, 1e-5)
+        # Time the calibration logic in co-simulation
+        timing = ["closure_s", "enable_delay_s", "gear_end_s", "count_start_s", "count_end_s"]
+        logic = self.simulate("logic_timing", {"fclk": result["code_hz"]}, timing)
+        result["closure_s"] = checked("closure_s", logic["closure_s"], 1e-9, 1e-5)
+        result["enable_delay_s"] = checked("enable_delay_s", logic["enable_delay_s"], 0, 1e-6)
+        result["gear_end_s"] = checked("gear_end_s", logic["gear_end_s"], 0, 1e-5)
+        start = checked("count_start_s", logic["count_start_s"], 0, 1e-5)
+        end = checked("count_end_s", logic["count_end_s"], start + 1e-9, 1e-5)
+
+        # Park the filter from the supply ramp to the first count
+        park = self.simulate("park_offset", {"count_start": start, "count_end": end}, ["park_offset_v"])
+        result["park_offset_v"] = checked("park_offset_v", park["park_offset_v"], -vdd / 2, vdd / 2)
 
         # Read the noise densities
         cell = self.simulate("cell_noise", bits, ["noise_points", "tail_current_a", "common_mode_v"])
@@ -210,8 +228,11 @@ def figures_to_print(result):
         "v2i_pole_mhz": result["v2i_pole_hz"] / 1e6,
         "ip_up_ua": result["ip_up_a"] * 1e6,
         "ip_down_ua": result["ip_down_a"] * 1e6,
-        "ip_fast_up_ua": result["ip_fast_up_a"] * 1e6,
-        "ip_fast_down_ua": result["ip_fast_down_a"] * 1e6,
+        "pump_mismatch_pct": result["pump_mismatch"] * 100,
+        "ip_fast_out_up_ua": result["ip_fast_out_up_a"] * 1e6,
+        "ip_fast_out_down_ua": result["ip_fast_out_down_a"] * 1e6,
+        "ip_fast_boost_up_ua": result["ip_fast_boost_up_a"] * 1e6,
+        "ip_fast_boost_down_ua": result["ip_fast_boost_down_a"] * 1e6,
         "leak_na": result["leak_a"] * 1e9,
         "r_kohm": result["r_ohm"] / 1e3,
         "c_pf": result["c_f"] * 1e12,
@@ -219,6 +240,9 @@ def figures_to_print(result):
         "reset_pulse_ps": result["reset_pulse_s"] * 1e12,
         "divider_delay_ps": result["divider_delay_s"] * 1e12,
         "closure_us": result["closure_s"] * 1e6,
+        "enable_delay_ns": result["enable_delay_s"] * 1e9,
+        "gear_end_ns": result["gear_end_s"] * 1e9,
+        "park_offset_mv": result["park_offset_v"] * 1e3,
         "tail_current_ua": result["tail_current_a"] * 1e6,
         "swing_mv": result["swing_v"] * 1e3,
         "cell_noise_1mhz_pa_rthz": math.sqrt(result["cell_noise_a2_hz"][noise_at]) * 1e12,

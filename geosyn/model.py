@@ -34,17 +34,24 @@ JITTER_LOW_HZ = 12e3
 JITTER_HIGH_HZ = 1.3e6
 
 # Lock draws
-# Spreads about the corner's block figures: Ko by +-10% (the trim bench's
-# mismatch samples span about that), Ip and R by +-5%, a residual within the
-# calibration's worst (half the largest code step plus one count), and the
-# divider's start anywhere in one VCO period.
+# Ko spreads by +-15% because one of the trim bench's mismatch samples reads
+# Ko 14.4% below its corner. Ip and R spread by +-5%, and the pump's up and
+# down currents move apart by up to the worst mismatch the pump block run
+# reads over the vctrl window.
 DRAWS = 1000
 DRAW_SEED = 19440
-KO_SPREAD = 0.10
+KO_SPREAD = 0.15
 IP_SPREAD = 0.05
 R_SPREAD = 0.05
 LOCK_LIMIT_S = 3e-6
 STEP_S = 40e-12
+
+# Draws run as long after reset release as the loop bench, so a lock that
+# slips after the limit is seen
+RUN_AFTER_RESET_S = 4.75e-6
+
+# Resistor noise over 4kTR that the model accepts from .noise
+RESISTOR_NOISE_RANGE = (0.8, 1.25)
 
 FREQUENCIES = np.logspace(3, 9, 3001)
 
@@ -60,8 +67,11 @@ class Loop:
     vdd: float
     ip_up: float
     ip_down: float
-    ip_fast_up: float
-    ip_fast_down: float
+    ip_fast_out_up: float
+    ip_fast_out_down: float
+    ip_fast_boost_up: float
+    ip_fast_boost_down: float
+    pump_mismatch: float
     leak: float
     r: float
     c: float
@@ -72,6 +82,9 @@ class Loop:
     reset_pulse: float
     divider_delay: float
     closure: float
+    enable_delay: float
+    gear_end: float
+    park_offset: float
     code_hz: float
     code_steps: tuple
 
@@ -80,8 +93,12 @@ class Loop:
         return (self.ip_up + self.ip_down) / 2
 
     @property
-    def ip_fast(self):
-        return (self.ip_fast_up + self.ip_fast_down) / 2
+    def ip_fast_out(self):
+        return (self.ip_fast_out_up + self.ip_fast_out_down) / 2
+
+    @property
+    def ip_fast_boost(self):
+        return (self.ip_fast_boost_up + self.ip_fast_boost_down) / 2
 
     @property
     def ko(self):
@@ -90,14 +107,19 @@ class Loop:
 
 LOOP_FIGURES = {
     "vdd_v": "vdd", "ip_up_a": "ip_up", "ip_down_a": "ip_down",
-    "ip_fast_up_a": "ip_fast_up", "ip_fast_down_a": "ip_fast_down", "leak_a": "leak",
+    "ip_fast_out_up_a": "ip_fast_out_up", "ip_fast_out_down_a": "ip_fast_out_down",
+    "ip_fast_boost_up_a": "ip_fast_boost_up", "ip_fast_boost_down_a": "ip_fast_boost_down",
+    "pump_mismatch": "pump_mismatch", "leak_a": "leak",
     "r_ohm": "r", "c_f": "c", "ch_f": "ch", "ko_low_hz_per_v": "ko_low",
     "ko_high_hz_per_v": "ko_high", "v2i_pole_hz": "v2i_pole",
     "reset_pulse_s": "reset_pulse", "divider_delay_s": "divider_delay",
-    "closure_s": "closure", "code_hz": "code_hz",
+    "closure_s": "closure", "enable_delay_s": "enable_delay", "gear_end_s": "gear_end",
+    "park_offset_v": "park_offset", "code_hz": "code_hz",
 }
-POSITIVE = {"vdd", "ip_up", "ip_down", "ip_fast_up", "ip_fast_down", "r", "c", "ch",
-            "ko_low", "ko_high", "v2i_pole", "reset_pulse", "closure", "code_hz"}
+POSITIVE = {"vdd", "ip_up", "ip_down", "ip_fast_out_up", "ip_fast_out_down", "r", "c", "ch",
+            "ko_low", "ko_high", "v2i_pole", "reset_pulse", "closure", "enable_delay",
+            "gear_end", "code_hz"}
+NOT_NEGATIVE = {"ip_fast_boost_up", "ip_fast_boost_down", "pump_mismatch", "divider_delay"}
 
 
 def figure(figures, key):
@@ -120,7 +142,11 @@ def loop_from_blocks(figures):
         value = figure(figures, key)
         if name in POSITIVE and value <= 0:
             raise ModelError(f"block figure {key} must be positive, not {value}")
+        if name in NOT_NEGATIVE and value < 0:
+            raise ModelError(f"block figure {key} must not be negative, not {value}")
         values[name] = value
+    if values["gear_end"] <= values["enable_delay"]:
+        raise ModelError("the fast gear must end after the detector is enabled")
 
     codes = figures.get("codes_hz")
     if codes is None or len(codes) != 8:
@@ -147,7 +173,10 @@ def open_loop_gain(frequency, loop, ko=None, fast=False, delay=True):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     ko = loop.ko if ko is None else ko
     z11, z12 = filter_impedances(s, loop)
-    transimpedance = loop.ip * z11 + (loop.ip_fast * z12 if fast else 0)
+    if fast:
+        transimpedance = loop.ip_fast_out * z11 + loop.ip_fast_boost * z12
+    else:
+        transimpedance = loop.ip * z11
     vco = 2 * np.pi * ko / s / (1 + s / (2 * np.pi * loop.v2i_pole))
     gain = transimpedance / (2 * np.pi) * vco / DIVIDE
     if delay:
@@ -255,21 +284,23 @@ def taylor_exponential(matrix, terms=8):
 
 
 def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0,
-                   r_scale=1.0, step=STEP_S):
+                   r_scale=1.0, mismatch=0.0, step=STEP_S):
     """Reference and feedback edges from closure, for each draw
 
     Time runs from the closing reference edge. At closure vctrl and vcap sit at
     VDD/2 and the ring runs at 155.52 MHz times (1 + residual). The divider's
     phase starts at start_phase VCO cycles, so its first output comes when the
     phase reaches 8 and every 8 cycles after, one divider delay later. The
-    detector is enabled half a reference period after closure and the fast
-    gear ends 16.5 periods after closure, as the logic sequences them.
+    detector is enabled and the fast gear ends at the delays after closure
+    that the co-simulated logic gives. mismatch raises the up currents by half
+    its value and lowers the down currents by the other half.
     """
     residual = np.atleast_1d(np.asarray(residual, dtype=float))
     draws = residual.size
     start_phase = np.broadcast_to(np.asarray(start_phase, dtype=float), (draws,))
     ko_scale = np.broadcast_to(np.asarray(ko_scale, dtype=float), (draws,))
     ip_scale = np.broadcast_to(np.asarray(ip_scale, dtype=float), (draws,))
+    mismatch = np.broadcast_to(np.asarray(mismatch, dtype=float), (draws,))
     r = loop.r * np.broadcast_to(np.asarray(r_scale, dtype=float), (draws,))
 
     # Discretise the filter and the V2I pole
@@ -290,15 +321,18 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
     centre = OUTPUT_HZ * (1 + residual)
     ko_low = loop.ko_low * ko_scale
     ko_high = loop.ko_high * ko_scale
-    up, down = loop.ip_up * ip_scale, loop.ip_down * ip_scale
-    fast_up, fast_down = loop.ip_fast_up * ip_scale, loop.ip_fast_down * ip_scale
+    up_scale = ip_scale * (1 + mismatch / 2)
+    down_scale = ip_scale * (1 - mismatch / 2)
+    up, down = loop.ip_up * up_scale, loop.ip_down * down_scale
+    fast_up, fast_down = loop.ip_fast_out_up * up_scale, loop.ip_fast_out_down * down_scale
+    boost_up, boost_down = loop.ip_fast_boost_up * up_scale, loop.ip_fast_boost_down * down_scale
 
     def frequency(control):
         offset = control - middle
         return centre + np.where(offset < 0, ko_low, ko_high) * offset
 
-    enable = PERIOD / 2
-    gear_end = 16.5 * PERIOD
+    enable = loop.enable_delay
+    gear_end = loop.gear_end
     steps = int(math.ceil(stop / step))
     reference = np.arange(1, int(stop / PERIOD) + 1) * PERIOD
 
@@ -346,11 +380,15 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
         down_time = np.clip(np.minimum(end, reset) - np.maximum(begin, down_set), 0, step)
 
         # Integrate the filter and the V2I
-        current = (up * up_time - down * down_time) / step + loop.leak
+        fast = begin < gear_end
+        if fast:
+            current = (fast_up * up_time - fast_down * down_time) / step + loop.leak
+        else:
+            current = (up * up_time - down * down_time) / step + loop.leak
         state = (np.einsum("dij,dj->di", transition, state)
                  + into_vctrl * current[:, None])
-        if begin < gear_end:
-            boost = (fast_up * up_time - fast_down * down_time) / step
+        if fast:
+            boost = (boost_up * up_time - boost_down * down_time) / step
             state = state + into_vcap * boost[:, None]
 
         done = reset <= end
@@ -360,9 +398,9 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
     return reference, [np.array(edges) for edges in feedback]
 
 
-def lock_after_closure(reference, feedback):
-    """Lock time counted from closure, None where the draw never locks"""
-    return measure.lock_time(reference, feedback, 0.0)
+def lock_after_closure(reference, feedback, stop):
+    """Lock time counted from closure, None where the draw is not locked at stop"""
+    return measure.lock_time(reference, feedback, 0.0, end=stop)
 
 
 def start_phase_for(first_error, residual, loop):
@@ -372,28 +410,39 @@ def start_phase_for(first_error, residual, loop):
     return DIVIDE - frequency * (PERIOD + first_error - loop.divider_delay)
 
 
-def lock_draws(loop, draws=DRAWS, seed=DRAW_SEED, limit=LOCK_LIMIT_S):
-    """Lock times from reset release over seeded draws, None where a draw never locks"""
+def park_residual(loop, ko_scale=1.0):
+    """Frequency offset at closure from the park's error, as a share of 155.52 MHz"""
+    ko = loop.ko_low if loop.park_offset < 0 else loop.ko_high
+    return ko * ko_scale * loop.park_offset / OUTPUT_HZ
+
+
+def lock_draws(loop, draws=DRAWS, seed=DRAW_SEED, run=RUN_AFTER_RESET_S):
+    """Lock times from reset release over seeded draws, None where a draw is not
+    locked at the end of its run"""
     random = np.random.default_rng(seed)
     worst_residual = max(loop.code_steps) / 2 + COUNT_GRAIN
     residual = random.uniform(-worst_residual, worst_residual, draws)
     ko_scale = 1 + random.uniform(-KO_SPREAD, KO_SPREAD, draws)
     ip_scale = 1 + random.uniform(-IP_SPREAD, IP_SPREAD, draws)
     r_scale = 1 + random.uniform(-R_SPREAD, R_SPREAD, draws)
+    mismatch = random.uniform(-loop.pump_mismatch, loop.pump_mismatch, draws)
 
     # The divider starts at the first falling clk edge after closure, and its
     # first output comes on the eighth clk rise after that.
     wait = random.uniform(0, 1, draws)
     start_phase = 0.5 - wait
 
-    stop = limit - loop.closure + 2 * PERIOD
+    # Count the park's error at the first count on top of the calibration's residual
+    residual = residual + park_residual(loop, ko_scale)
+
+    stop = run - loop.closure
     reference, feedback = lock_transient(loop, residual, start_phase, stop,
-                                         ko_scale, ip_scale, r_scale)
+                                         ko_scale, ip_scale, r_scale, mismatch)
     times = []
     for edges in feedback:
-        after = lock_after_closure(reference, edges)
+        after = lock_after_closure(reference, edges, stop)
         times.append(None if after is None else after + loop.closure)
-    return times, worst_residual
+    return times, float(np.max(np.abs(residual)))
 
 
 def count_failures(times, limit=LOCK_LIMIT_S):
@@ -424,9 +473,14 @@ def noise_from_blocks(figures):
     if noise["noise_hz"][0] > JITTER_LOW_HZ or noise["noise_hz"][-1] < JITTER_HIGH_HZ:
         raise ModelError("noise densities do not cover the jitter band")
     tail = figure(figures, "tail_current_a")
+    if tail <= 0:
+        raise ModelError("tail current must be positive")
+
+    # A ratio far from one means .noise lost or invented the resistor's noise
     ratio = figure(figures, "resistor_noise_ratio")
-    if tail <= 0 or ratio <= 0:
-        raise ModelError("tail current and resistor noise ratio must be positive")
+    low, high = RESISTOR_NOISE_RANGE
+    if not low <= ratio <= high:
+        raise ModelError(f"resistor noise ratio {ratio:.4g} lies outside {low} to {high}")
     return {"frequency": noise["noise_hz"], "cell": noise["cell_noise_a2_hz"],
             "pump": noise["pump_noise_a2_hz"], "tail": tail, "resistor_ratio": ratio}
 
@@ -454,6 +508,7 @@ def corner_results(figures, temperature, draws=DRAWS):
     results["lock_failures"] = count_failures(times)
     results["never_locked"] = len(times) - len(locked)
     results["worst_residual_pct"] = worst_residual * 100
+    results["park_residual_pct"] = park_residual(loop) * 100
     if locked:
         results["lock_worst_us"] = max(locked) * 1e6
         results["lock_median_us"] = float(np.median(locked)) * 1e6

@@ -1,4 +1,4 @@
-Geosyn pump currents and control node leakage at VDD/2
+Geosyn pump currents over the vctrl window and control node leakage at VDD/2
 
 .include ip/v2i.spice
 .include ip/vco.spice
@@ -34,6 +34,16 @@ Voutfastdn outfastdn 0 {vdd/2}
 Vboostfastdn boostfastdn 0 {vdd/2}
 Xfastdn 0 vdd vdd 0 vdd 0 outfastdn boostfastdn ibias vdd 0 cp
 
+* Hold up and dn on at both ends of the vctrl window
+Voutuplow outuplow 0 {vdd/2-0.25}
+Voutuphigh outuphigh 0 {vdd/2+0.25}
+Voutdnlow outdnlow 0 {vdd/2-0.25}
+Voutdnhigh outdnhigh 0 {vdd/2+0.25}
+Xuplow vdd 0 0 vdd 0 vdd outuplow boostup ibias vdd 0 cp
+Xuphigh vdd 0 0 vdd 0 vdd outuphigh boostup ibias vdd 0 cp
+Xdnlow 0 vdd vdd 0 0 vdd outdnlow boostdn ibias vdd 0 cp
+Xdnhigh 0 vdd vdd 0 0 vdd outdnhigh boostdn ibias vdd 0 cp
+
 * Hold the control network at VDD/2 with the pump idle and park off
 Vvctrl vctrl 0 {vdd/2}
 Vvcap vcap 0 {vdd/2}
@@ -56,12 +66,20 @@ op
 * Read each current as it enters its held node
 let ip_up_a = i(voutup)
 let ip_down_a = -i(voutdn)
-let ip_fast_up_a = i(vboostfastup)
-let ip_fast_down_a = -i(vboostfastdn)
+let ip_up_low_a = i(voutuplow)
+let ip_down_low_a = -i(voutdnlow)
+let ip_up_high_a = i(voutuphigh)
+let ip_down_high_a = -i(voutdnhigh)
+let ip_fast_out_up_a = i(voutfastup)
+let ip_fast_out_down_a = -i(voutfastdn)
+let ip_fast_boost_up_a = i(vboostfastup)
+let ip_fast_boost_down_a = -i(vboostfastdn)
 let leak_a = i(vvctrl) + i(vvcap)
 let leak_vctrl_a = i(vvctrl)
 let leak_vcap_a = i(vvcap)
-print ip_up_a ip_down_a ip_fast_up_a ip_fast_down_a leak_a leak_vctrl_a leak_vcap_a
+print ip_up_a ip_down_a ip_up_low_a ip_down_low_a ip_up_high_a ip_down_high_a
+print ip_fast_out_up_a ip_fast_out_down_a ip_fast_boost_up_a ip_fast_boost_down_a
+print leak_a leak_vctrl_a leak_vcap_a
 .endc
 
 .end
