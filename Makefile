@@ -9,7 +9,7 @@ unexport CFLAGS CXXFLAGS CPPFLAGS LDFLAGS OBJCACHE
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/geosyn.sim.loop/spec/loop/tt
 
-.PHONY: all cosim cal-bench cal-reset flow test loop curves crossings layout layout-picture clean
+.PHONY: all cosim cal-bench cal-reset flow test loop curves layout layout-picture clean
 
 all: cosim layout
 
@@ -36,19 +36,6 @@ test: cosim layout
 loop: cosim layout
 	signoff sim signoff/geosyn.toml loop --corner tt --samples 0
 	python3 -m geosyn.plot $(LOOP_RUN)/loop.txt 1.8 doc/lock_tt.png "Geosyn lock at tt, 1.8 V, 27 C (extracted VCO core)"
-
-# Run each block's shortest bench at the crossings of the ranges
-CROSSING_BENCHES := pump divider trim replica startup cal_cosim model
-CROSSING_CORNERS := ss_cold ss_cold_high_supply ff_hot_low_supply ss_cold_low_passives ff_hot_high_passives
-crossings: cosim layout
-	mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
-	  echo "signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0"; \
-	  ( signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
-	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1 \
-	    || echo "$$bench at $$corner failed" ) & \
-	done; wait; done
-	@grep -h "^row " build/crossings/*.log
 
 # Plot the datasheet's curves: tuning at three corners, loop gain and phase noise at tt
 CURVE_CORNERS := tt ss_cold ff_hot

@@ -33,5 +33,12 @@ cw_vctrl vctrl vss 100f
 cw_clk clk vss 10f
 cw_fb fb vss 5f
 cw_ref ref vss 5f
+cw_outp outp vss 5f
+cw_outn outn vss 5f
+cw_vcn vcn vss 10f
+cw_vcp vcp vss 10f
+cw_trim0 trim0 vss 5f
+cw_trim1 trim1 vss 5f
+cw_trim2 trim2 vss 5f
 
 .ends geosyn

@@ -20,14 +20,25 @@ The pump (`cp`) switches each current source at its source, so no switch touches
 
 The up sources are low-threshold pfets, because a plain pfet needs about 1.2 V of gate drive at 20 uA and L=1, which leaves the reference too little drain voltage at 1.62 V. The down cascode is low-threshold for headroom at out = 0.5 V. Every up switch and its replica copies are pfet_01v8_hvt. At ff_hot and 0.5 V a plain L=0.15 pfet held off leaks 2.6 nA/um against 6 pA/um, for an on-resistance only 15 to 20% higher. The kicks are sized to balance the inner-node tails at tt.
 
-The fast gear adds three 20 uA units a side (about 75 uA in all at tt) onto boost, which the top cell ties to vcap, so only the integral gain rises. The W=12 and W=6 dummy gates on upb and dn keep the detector edges where the kicks were sized. Without them the turn-on skew at tt went from 101 to 136 ps and the in-phase charge from 0.27 to 0.78 fC.
+The fast gear adds one 20 uA unit a side onto out and three onto boost, which the top cell ties to vcap. The proportional gain doubles and the integral gain rises five times, so the fast gear keeps a damping near the normal gear's while its crossover doubles. Each group has its own unit switches, gated by up or dn and fast, and its own gear switches, so the drift of the boost units' inner nodes stays off vctrl. The W=12 and W=6 dummy gates on upb and dn keep the detector edges where the kicks were sized.
+
+The up sources are W/L 32 at L=0.35 and the up cascodes W/L 60 at L=0.5, and the cascode bias drop is 81 kohm, so the up stack keeps its sources and cascodes in saturation at the top of the window (VDD/2 + 0.25 V) at 1.62 V. The short source keeps the charge of the inner nodes near that of the earlier W=8 L=0.5 source.
+
+| Device (out = VDD/2 + 0.25 V, both switches on, fast high) | vds − vdsat at ff, 1.62 V, 85 C, low passives (V) | at ss, 1.62 V, -40 C, low passives (V) |
+|---|---|---|
+| `XMpm` up source | 0.116 | 0.049 |
+| `XMpc` up cascode | 0.055 | 0.270 |
+| `XMpf1` fast up source | 0.087 | 0.040 |
+| `XMpfc` fast up cascode | −0.089 | 0.027 |
+
+These come from an operating point of `cp` alone with up, dn and fast held on and out and boost held at the top of the window (a hand deck run through `signoff sim --schematic` at the two crossings, not a project bench). The fast cascode loses the drop of its W=3 gear switch, 0.14 V at ff, 1.62 V, 85 C. Before the change the up source had 2 mV there and −35 mV at the cold crossing, and the fast cascode −104 mV.
 
 | Port | Direction | Function |
 |---|---|---|
 | up, upb, dn, dnb | input | From `pfd`. upb and dn switch the main currents, up and dnb drive the kicks, up and dn also switch the fast units |
-| fast, fastb | input | High adds 3 Ip to both sides |
+| fast, fastb | input | High adds Ip onto out and 3 Ip onto boost, on both sides |
 | out | output | To vctrl |
-| boost | output | The fast units, to vcap |
+| boost | output | The three boost units, to vcap |
 | ibias | bias | Gate and drain of the top cell's bias diode. The pump takes 25 uA of mirrored current from it |
 | vdd, vss | supply | |
 
@@ -179,6 +190,22 @@ Trials before the settling fix:
 - A W=8 L=0.35 up cascode with a half-size pd kick raised the mismatch at tt to 1.68%, and the up tail stayed (1.77 fC against 1.37 fC in a hand run). With the doubled upb inverter below also in, the bench gave 142 ps and 1.23 fC at tt (old bench). Reverted.
 - A doubled upb inverter with a W=6 nfet on dn cut the detector skew at tt to 15 and 18 ps, but the up current, set by the kicks as much as by upb, gave 137 ps and 1.56 fC at tt (old bench). Reverted.
 - Low-threshold up kicks brought the charge at ss_cold from 0.6 to 1.0 V to 0.33 to 0.86 fC (old bench), but the up current crossed half 90 to 145 ps early and the peak-to-peak charge within the cycle rose from 1.6 fC to 2.3 to 2.7 fC in hand runs.
+
+### Attempts on the headroom
+
+Each attempt changed the up stack or the gear switches and was run on the pump bench (`signoff sim signoff/geosyn.toml pump --corner C` on a copy of the tree, schematics) and the operating-point deck above. Charge and skew are the rows of the same name. The fast cascode's figure is vds − vdsat at ff, 1.62 V, 85 C.
+
+| Attempt | tt skew, charge, gear charge | Other corners | Fast cascode (V) |
+|---|---|---|---|
+| 1. Up sources W=16 L=0.5, cascodes W=18, gear switches W=16 | 190 ps, 0.54 fC, −1.20 fC | | +0.024 |
+| 2. As 1 with cascodes W=30 and larger up kicks | 165 ps, 1.76 fC, −0.44 fC | | |
+| 3. As 1 with gear switches W=8 and a smaller up_source kick (W=6) | 249 ps, 0.21 fC, −0.23 fC | ff_hot_low_supply charge 1.27 fC | −0.007 |
+| 4. As 3 with gear switches W=12 | 249 ps, 0.21 fC, 0.15 fC | gear charge 2.50 fC at ff_hot, 1.24 fC at ff_hot_low_supply | +0.014 |
+| 5. As 4 with gear switches W=10 and the unit on out | | gear charge 2.06 fC at ff_hot | |
+| 6. Up sources W=11.2 L=0.35, cascodes W=21 L=0.35, gear switches W=3 | 108 ps, 0.69 fC, −0.17 fC | mismatch 3.01% at ss_cold_low_passives | −0.089 |
+| 7. As 6 with cascodes W=30 L=0.5 (kept) | 159 ps, 0.67 fC, 0.02 fC | mismatch 2.39% at ss_cold_low_passives | −0.089 |
+
+Wide gear switches give the fast cascode its headroom, but their channel charge moves with the corner by about 2 fC, which breaks the gear-change row at the fast corners. Wide sources at L=0.5 load the inner nodes and double the turn-on skew, which raised the ripple of a tt loop run to 7.2 mV. The kept design trades the fast cascode's headroom at that crossing for the gear-change charge. The fast units act only in the 16 cycles after closure, where a shortfall at the top of the window slows the pull towards that end.
 
 ## Open items
 
