@@ -18,8 +18,8 @@ module geosyn_cal (
   localparam logic [6:0] RUNNING_SUM = 7'd24;
   localparam logic [1:0] LAST_WAIT = 2'd2;
   localparam logic [2:0] READ_STEP = 3'd4;
-  localparam logic [2:0] MAX_REPEATS = 3'd4;
   localparam logic [3:0] LAST_GEAR_CYCLE = 4'd15;
+  localparam logic [4:0] LONGEST_REF_GAP = 5'd31;
 
   typedef enum logic [1:0] {
     WAITING,
@@ -32,7 +32,6 @@ module geosyn_cal (
   logic [2:0] step;
   logic [1:0] trial;
   logic [2:0] code;
-  logic [2:0] repeats;
   logic [2:0] third_code;
   logic [6:0] third_sum;
   logic       closed;
@@ -47,12 +46,45 @@ module geosyn_cal (
   logic [5:0] rise_count;
   logic [5:0] fall_count;
 
+  // Watch ref from the clk domain
+  // A ref-domain toggle crosses into clk through two flops. Once 32 clk rises
+  // pass with no toggle seen, ref is taken as lost, which holds the ref domain
+  // in reset until a toggle is seen again. This reset comes from rst_n alone.
+  logic       ref_toggle;
+  logic [2:0] ref_sync;
+  logic [4:0] ref_gap;
+  logic       ref_lost;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) ref_toggle <= 1'b0;
+    else ref_toggle <= !ref_toggle;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_sync <= 3'b000;
+      ref_gap  <= 5'd0;
+      ref_lost <= 1'b0;
+    end else begin
+      ref_sync <= {ref_sync[1:0], ref_toggle};
+      if (ref_sync[2] != ref_sync[1]) begin
+        ref_gap  <= 5'd0;
+        ref_lost <= 1'b0;
+      end else if (ref_gap != LONGEST_REF_GAP) ref_gap <= ref_gap + 5'd1;
+      else ref_lost <= 1'b1;
+    end
+
   // Synchronise the reset release
+  // The pipe is also cleared while ref is lost, and for one ref period when
+  // the ring has stopped after closure, so both restart the calibration.
+  logic       restart;
+  logic       pipe_rst_n;
   logic [1:0] reset_pipe;
   logic       core_rst_n;
 
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) reset_pipe <= 2'b00;
+  assign pipe_rst_n = rst_n && !ref_lost && !restart;
+
+  always_ff @(posedge ref_clk or negedge pipe_rst_n)
+    if (!pipe_rst_n) reset_pipe <= 2'b00;
     else reset_pipe <= {reset_pipe[0], 1'b1};
 
   assign core_rst_n = reset_pipe[1];
@@ -67,7 +99,7 @@ module geosyn_cal (
   logic [6:0] low_sum;
   logic [2:0] chosen_code;
 
-  assign stopped = sum_read < RUNNING_SUM && repeats != MAX_REPEATS;
+  assign stopped = sum_read < RUNNING_SUM;
   assign slow = sum_read < TARGET_SUM;
 
   assign fourth_higher = code > third_code;
@@ -93,7 +125,6 @@ module geosyn_cal (
       step       <= 3'd0;
       trial      <= 2'd0;
       code       <= FIRST_CODE;
-      repeats    <= 3'd0;
       third_code <= 3'd0;
       third_sum  <= 7'd0;
       closed     <= 1'b0;
@@ -107,8 +138,7 @@ module geosyn_cal (
           if (step != READ_STEP) step <= step + 3'd1;
           else begin
             step <= 3'd0;
-            if (stopped) repeats <= repeats + 3'd1;
-            else begin
+            if (!stopped) begin
               trial <= trial + 2'd1;
               case (trial)
                 2'd0: code <= {!slow, 2'b10};
@@ -128,20 +158,33 @@ module geosyn_cal (
             end
           end
 
-        default: ;
+        default: step <= step == READ_STEP ? 3'd0 : step + 3'd1;
       endcase
     end
 
+  // Restart once a count after closure finds the ring stopped
+  // The flop is cleared by rst_n alone, so that the restart it causes lasts
+  // until the next ref rise.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) restart <= 1'b0;
+    else restart <= phase == CLOSED && step == READ_STEP && stopped;
+
   // Open, close, read and clear on ref falling edges
+  // The counts go on after closure with the final code, to see a ring that
+  // stops.
+  logic counting;
+
+  assign counting = phase != WAITING;
+
   always_ff @(negedge ref_clk or negedge core_rst_n)
     if (!core_rst_n) begin
       window   <= 1'b0;
       clear    <= 1'b1;
       sum_read <= 7'd0;
     end else begin
-      window <= phase == COUNTING && step < 3'd3;
-      clear  <= !(phase == COUNTING && step < READ_STEP);
-      if (phase == COUNTING && step == READ_STEP) sum_read <= {1'b0, rise_count} + {1'b0, fall_count};
+      window <= counting && step < 3'd3;
+      clear  <= !(counting && step < READ_STEP);
+      if (counting && step == READ_STEP) sum_read <= {1'b0, rise_count} + {1'b0, fall_count};
     end
 
   // Count clk edges of both polarities
