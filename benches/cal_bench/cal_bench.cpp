@@ -8,6 +8,7 @@
 #include <cstdint>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <memory>
 #include <string>
 #include <vector>
@@ -25,10 +26,13 @@ constexpr Time NEVER = UINT64_MAX;
 constexpr int FIRST_CODE = 4;
 constexpr int TARGET_SUM = 48;
 constexpr int RUNNING_SUM = 24;
-constexpr int MAX_REPEATS = 4;
 constexpr int COUNTER_TOP = 63;
 constexpr int MIN_SUM = 13;
 constexpr int NEVER_STARTS = 1000;
+constexpr int DEAD_RUN_COUNTS = 20;
+constexpr int MOST_COUNTS = 200;
+constexpr int REF_LOST_CLK_RISES = 35;
+constexpr int REF_FOUND_CLK_RISES = 3;
 
 // Reference model of the search
 
@@ -39,21 +43,25 @@ struct Count {
 
 struct Search {
   std::vector<Count> counts;
+  bool closes;
   int code;
   int repeats;
 };
 
-// Counts taken before the ring starts read 0. Each counter stops at 63 and a
-// window's edges split between them within one, so a sum above 126 reads 126.
-Search expected_search(const std::array<int, 8>& sums, int stopped_counts) {
-  Search search{{}, 0, 0};
+// A count taken while the ring is stopped reads 0, and every count below 24
+// is repeated with the same code, so a search whose ring never runs at the
+// code it needs never closes. Each counter stops at 63 and a window's edges
+// split between them within one, so a sum above 126 reads 126.
+Search expected_search(const std::array<int, 8>& sums, const std::function<bool(int)>& dead, int most_counts) {
+  Search search{{}, false, 0, 0};
 
   auto measure = [&](int code) {
     for (;;) {
       const int index = static_cast<int>(search.counts.size());
-      const int sum = index < stopped_counts ? 0 : std::min(sums[code], 2 * COUNTER_TOP);
+      if (index == most_counts) return -1;
+      const int sum = dead(index) ? 0 : std::min(sums[code], 2 * COUNTER_TOP);
       search.counts.push_back({code, sum});
-      if (sum >= RUNNING_SUM || search.repeats == MAX_REPEATS) return sum;
+      if (sum >= RUNNING_SUM) return sum;
       ++search.repeats;
     }
   };
@@ -62,14 +70,18 @@ Search expected_search(const std::array<int, 8>& sums, int stopped_counts) {
   int kept = 0;
   for (int bit = 2; bit >= 1; --bit) {
     const int trial = kept | (1 << bit);
-    if (measure(trial) >= TARGET_SUM) kept = trial;
+    const int sum = measure(trial);
+    if (sum < 0) return search;
+    if (sum >= TARGET_SUM) kept = trial;
   }
 
   // Try the third code and its neighbour
   const int third = kept | 1;
   const int third_sum = measure(third);
+  if (third_sum < 0) return search;
   const int fourth = third_sum >= TARGET_SUM ? std::min(third + 1, 7) : third - 1;
   const int fourth_sum = measure(fourth);
+  if (fourth_sum < 0) return search;
 
   // Choose between them
   const bool fourth_is_higher = fourth > third;
@@ -86,6 +98,7 @@ Search expected_search(const std::array<int, 8>& sums, int stopped_counts) {
     const int lower_distance = std::abs(lower_sum - TARGET_SUM);
     search.code = lower_distance < higher_distance ? lower : higher;
   }
+  search.closes = true;
   return search;
 }
 
@@ -110,6 +123,8 @@ class Ring {
     index_ = 0;
     next_ = time;
   }
+
+  void stop() { running_ = false; }
 
   Time next() const { return running_ ? next_ : NEVER; }
   bool level() const { return level_; }
@@ -138,18 +153,41 @@ class Ring {
 
 // Cases
 
+enum Disturbance { UNDISTURBED, RESET, RING_STOP, REF_LOSS };
+
 struct Case {
   std::string name;
   std::array<int, 8> sums;
-  int stopped_counts = 0;     // counts of the last run before the ring starts
-  double reset_at = 0;        // second reset, in T after the first release edge
-  double reset_length = 0;    // in T
+  int stopped_counts = 0;  // counts of the last run before the ring runs
+  Disturbance disturbance = UNDISTURBED;
+  double at = 0;      // second reset or ref stop, in T after the first release edge
+  double length = 0;  // in T
+  int stop_count = -1;   // count of the run before which the ring stops, or for RING_STOP the count after closure
+  int stop_counts = 0;   // counts that the ring stays stopped inside the run
 };
 
 struct Event {
   Time time;
   int signal;
   int value;
+};
+
+// A run from one release of the sequence to its end or interruption
+struct Run {
+  Time release;
+  Time edge;
+  Time end;
+  Search search;
+  bool after_rst_n;
+};
+
+// Outputs held at their reset values from reset_at up to the next release,
+// and no change from quiet_from up to reset_at
+struct Interruption {
+  Time quiet_from;
+  Time reset_at;
+  Time release;
+  std::string cause;
 };
 
 enum Signal { TRIM, PARK, EN, DIV_RUN, FAST, CAL_DONE, WINDOW_SIGNAL, SIGNALS };
@@ -170,6 +208,13 @@ Time release_edge(Time release) {
   return REF_PHASE + (index + 1) * REF_PERIOD;
 }
 
+// Times of count k of a run: its code is set at the ref rise, its window opens
+// half a period later, and it is read 4 T after the opening. A ring starts or
+// stops a quarter period before the code is set.
+Time count_start(Time edge, int count) { return edge + 3 * REF_PERIOD + static_cast<Time>(count) * 5 * REF_PERIOD; }
+Time count_read(Time edge, int count) { return count_start(edge, count) + HALF_REF + 4 * REF_PERIOD; }
+Time ring_change(Time edge, int count) { return count_start(edge, count) - REF_PERIOD / 4; }
+
 class Bench {
  public:
   explicit Bench(const Case& test) : test_(test), ring_(test.sums) {}
@@ -177,22 +222,48 @@ class Bench {
   int run(int index);
 
  private:
+  bool ring_runs(Time time) const;
+  Search search_from(Time edge, int most_counts) const;
+  Time end_of(Time edge, const Search& search) const;
+  void simulate(const std::vector<std::pair<Time, int>>& resets, Time ref_stop, Time ref_return, Time end);
   void read_outputs(std::array<int, SIGNALS>& values) const;
   void settle(Time time);
   void fail(const std::string& message);
-  void check_run(Time release, Time edge, Time end, const Search& search, bool last);
+  void check_run(const Run& run, bool last);
+  void check_interruption(const Interruption& interruption);
 
   const Case& test_;
   Ring ring_;
+  std::vector<std::pair<Time, Time>> ring_on_;
   std::unique_ptr<VerilatedContext> context_;
   std::unique_ptr<Vgeosyn_cal> dut_;
   std::array<int, SIGNALS> values_{};
   std::vector<Event> events_;
+  std::vector<Time> clk_rises_;
   std::vector<Time> clk_falls_;
+  std::vector<Time> ref_rises_;
   bool reset_held_ = true;
   int reset_faults_ = 0;
   int failures_ = 0;
 };
+
+bool Bench::ring_runs(Time time) const {
+  for (const auto& [on, off] : ring_on_)
+    if (time >= on && time < off) return true;
+  return false;
+}
+
+// Model the search of a run, a count reading 0 when the ring is stopped at its read
+Search Bench::search_from(Time edge, int most_counts) const {
+  return expected_search(
+      test_.sums, [&](int count) { return !ring_runs(count_read(edge, count)); }, most_counts);
+}
+
+// End a run 36 T after closure, or after 20 counts when it never closes
+Time Bench::end_of(Time edge, const Search& search) const {
+  if (!search.closes) return count_start(edge, DEAD_RUN_COUNTS);
+  return count_start(edge, static_cast<int>(search.counts.size())) + 36 * REF_PERIOD;
+}
 
 void Bench::read_outputs(std::array<int, SIGNALS>& values) const {
   values[TRIM] = dut_->trim;
@@ -221,57 +292,73 @@ void Bench::fail(const std::string& message) {
 }
 
 // Compare one run's output changes with the sequence expected from the model
-void Bench::check_run(Time release, Time edge, Time end, const Search& search, bool last) {
+void Bench::check_run(const Run& run, bool last) {
+  const Search& search = run.search;
   const int counts = static_cast<int>(search.counts.size());
-  const Time closure = edge + 3 * REF_PERIOD + static_cast<Time>(counts) * 5 * REF_PERIOD;
+  const Time closure = count_start(run.edge, counts);
   std::vector<Event> expected;
 
-  // Build the expected changes
+  // Build the expected changes of the search
   for (int k = 0; k < counts; ++k) {
-    const Time set = edge + 3 * REF_PERIOD + static_cast<Time>(k) * 5 * REF_PERIOD;
+    const Time set = count_start(run.edge, k);
     const int previous = k == 0 ? FIRST_CODE : search.counts[k - 1].code;
     if (search.counts[k].code != previous) expected.push_back({set, TRIM, search.counts[k].code});
     expected.push_back({set + HALF_REF, WINDOW_SIGNAL, 1});
     expected.push_back({set + HALF_REF + WINDOW, WINDOW_SIGNAL, 0});
   }
-  if (search.code != search.counts.back().code) expected.push_back({closure, TRIM, search.code});
-  expected.push_back({closure, PARK, 0});
-  expected.push_back({closure, CAL_DONE, 1});
-  expected.push_back({closure, FAST, 1});
-  expected.push_back({closure + HALF_REF, EN, 1});
-  expected.push_back({closure + HALF_REF + 16 * REF_PERIOD, FAST, 0});
-  const auto fall = std::upper_bound(clk_falls_.begin(), clk_falls_.end(), closure);
-  if (fall != clk_falls_.end()) expected.push_back({*fall, DIV_RUN, 1});
 
-  // Report the trial codes seen at each window opening
-  std::string seen;
-  Time opened = 0;
-  for (const Event& event : events_) {
-    if (event.time <= release || event.time >= end) continue;
-    if (event.signal == WINDOW_SIGNAL && event.value == 1) {
-      if (opened == 0) opened = event.time;
-      int code = FIRST_CODE;
-      for (const Event& change : events_)
-        if (change.signal == TRIM && change.time > release && change.time <= event.time) code = change.value;
-      seen += " " + code_text(code);
+  // Add the closure and the counts that follow it
+  if (search.closes) {
+    if (search.code != search.counts.back().code) expected.push_back({closure, TRIM, search.code});
+    expected.push_back({closure, PARK, 0});
+    expected.push_back({closure, CAL_DONE, 1});
+    expected.push_back({closure, FAST, 1});
+    expected.push_back({closure + HALF_REF, EN, 1});
+    expected.push_back({closure + HALF_REF + 16 * REF_PERIOD, FAST, 0});
+    const auto fall = std::upper_bound(clk_falls_.begin(), clk_falls_.end(), closure);
+    if (fall != clk_falls_.end()) expected.push_back({*fall, DIV_RUN, 1});
+    for (Time open = closure + HALF_REF; open < run.end; open += 5 * REF_PERIOD) {
+      expected.push_back({open, WINDOW_SIGNAL, 1});
+      expected.push_back({open + WINDOW, WINDOW_SIGNAL, 0});
     }
   }
-  if (last) {
-    std::string sums;
-    for (const Count& count : search.counts) sums += " " + std::to_string(count.sum);
+
+  // Report the trial codes seen at each window opening before closure
+  std::string seen;
+  int windows = 0;
+  Time opened = 0;
+  for (const Event& event : events_) {
+    if (event.time <= run.release || event.time >= run.end) continue;
+    if (event.signal == WINDOW_SIGNAL && event.value == 1) {
+      if (opened == 0) opened = event.time;
+      if (search.closes && event.time > closure) continue;
+      int code = FIRST_CODE;
+      for (const Event& change : events_)
+        if (change.signal == TRIM && change.time > run.release && change.time <= event.time) code = change.value;
+      if (++windows <= 12) seen += " " + code_text(code);
+    }
+  }
+  if (windows > 12) seen += " and " + std::to_string(windows - 12) + " more";
+  std::string sums;
+  for (int k = 0; k < counts && k < 12; ++k) sums += " " + std::to_string(search.counts[k].sum);
+  if (counts > 12) sums += " ...";
+  if (!last)
+    std::printf("  interrupted run, trial codes%s\n", seen.empty() ? " none" : seen.c_str());
+  else if (search.closes)
     std::printf("  trial codes%s, model sums%s, %d repeats, code %s (model %s)\n", seen.c_str(), sums.c_str(),
                 search.repeats, code_text(values_[TRIM]).c_str(), code_text(search.code).c_str());
-  } else {
-    std::printf("  interrupted run, trial codes%s\n", seen.empty() ? " none" : seen.c_str());
-  }
+  else
+    std::printf("  trial codes%s, model sums%s, no closure expected, cal_done %d, park %d\n", seen.c_str(),
+                sums.c_str(), values_[CAL_DONE], values_[PARK]);
 
   // Compare signal by signal
   for (int signal = 0; signal < SIGNALS; ++signal) {
     std::vector<std::pair<Time, int>> want, got;
     for (const Event& event : expected)
-      if (event.signal == signal && event.time < end) want.emplace_back(event.time, event.value);
+      if (event.signal == signal && event.time < run.end) want.emplace_back(event.time, event.value);
     for (const Event& event : events_)
-      if (event.signal == signal && event.time > release && event.time < end) got.emplace_back(event.time, event.value);
+      if (event.signal == signal && event.time > run.release && event.time < run.end)
+        got.emplace_back(event.time, event.value);
     std::sort(want.begin(), want.end());
     if (want == got) continue;
     size_t at = 0;
@@ -280,23 +367,100 @@ void Bench::check_run(Time release, Time edge, Time end, const Search& search, b
     char text[200];
     if (at < want.size() && at < got.size())
       std::snprintf(text, sizeof text, "%s change %zu: %s at %.3f T, expected %s at %.3f T after the release edge",
-                    SIGNAL_NAMES[signal], at + 1, value_text(got[at].second).c_str(), in_periods(got[at].first - edge),
-                    value_text(want[at].second).c_str(), in_periods(want[at].first - edge));
+                    SIGNAL_NAMES[signal], at + 1, value_text(got[at].second).c_str(),
+                    in_periods(got[at].first - run.edge), value_text(want[at].second).c_str(),
+                    in_periods(want[at].first - run.edge));
     else if (at < want.size())
       std::snprintf(text, sizeof text, "%s: missing change to %s at %.3f T after the release edge",
-                    SIGNAL_NAMES[signal], value_text(want[at].second).c_str(), in_periods(want[at].first - edge));
+                    SIGNAL_NAMES[signal], value_text(want[at].second).c_str(), in_periods(want[at].first - run.edge));
     else
       std::snprintf(text, sizeof text, "%s: extra change to %s at %.3f T after the release edge", SIGNAL_NAMES[signal],
-                    value_text(got[at].second).c_str(), in_periods(got[at].first - edge));
+                    value_text(got[at].second).c_str(), in_periods(got[at].first - run.edge));
     fail(text);
   }
 
-  // Check the first window against the release
-  if (opened != 0 && (opened - release < 9 * HALF_REF || opened - release > 11 * HALF_REF)) {
+  // Check the first window against a release of rst_n
+  if (run.after_rst_n && opened != 0 &&
+      (opened - run.release < 9 * HALF_REF || opened - run.release > 11 * HALF_REF)) {
     char text[120];
     std::snprintf(text, sizeof text, "first window opened %.3f T after rst_n, outside 4.5 to 5.5 T",
-                  in_periods(opened - release));
+                  in_periods(opened - run.release));
     fail(text);
+  }
+}
+
+// Check that an interruption parks the logic at once and holds it parked
+void Bench::check_interruption(const Interruption& interruption) {
+  std::array<int, SIGNALS> state = RESET_VALUES;
+  int early = 0;
+  int held = 0;
+  for (const Event& event : events_) {
+    if (event.time <= interruption.reset_at) state[event.signal] = event.value;
+    if (event.time >= interruption.quiet_from && event.time < interruption.reset_at) ++early;
+    if (event.time > interruption.reset_at && event.time <= interruption.release) ++held;
+  }
+  std::printf("  %s: parked at %.3f T and released at %.3f T from the start\n", interruption.cause.c_str(),
+              in_periods(interruption.reset_at), in_periods(interruption.release));
+  if (early > 0) fail(std::to_string(early) + " output changes after " + interruption.cause + " and before parking");
+  for (int signal = 0; signal < SIGNALS; ++signal)
+    if (state[signal] != RESET_VALUES[signal])
+      fail(std::string(SIGNAL_NAMES[signal]) + " not at its reset value after " + interruption.cause);
+  if (held > 0) fail(std::to_string(held) + " output changes while parked after " + interruption.cause);
+}
+
+// Step the logic from event to event
+// ref stops after its last edge before ref_stop and comes back on its own
+// grid at ref_return, with the level that it left.
+void Bench::simulate(const std::vector<std::pair<Time, int>>& resets, Time ref_stop, Time ref_return, Time end) {
+  size_t next_reset = 0;
+  size_t next_ring = 0;
+  bool ring_running = false;
+  Time next_ref = REF_PHASE;
+
+  dut_->rst_n = 0;
+  dut_->ref_clk = 0;
+  dut_->clk = 0;
+  read_outputs(values_);
+  settle(0);
+
+  for (;;) {
+    Time ring_next = NEVER;
+    if (ring_running)
+      ring_next = std::min(ring_.next(), ring_on_[next_ring].second);
+    else if (next_ring < ring_on_.size())
+      ring_next = ring_on_[next_ring].first;
+    const Time reset_next = next_reset < resets.size() ? resets[next_reset].first : NEVER;
+    const Time now = std::min({next_ref, ring_next, reset_next, end});
+    if (now == end) break;
+
+    if (now == next_ref) {
+      dut_->ref_clk = !dut_->ref_clk;
+      if (dut_->ref_clk) ref_rises_.push_back(now);
+      next_ref += HALF_REF;
+      if (next_ref >= ref_stop && next_ref < ref_return)
+        while (next_ref < ref_return) next_ref += REF_PERIOD;
+    }
+    if (now == ring_next) {
+      if (ring_running && now == ring_on_[next_ring].second) {
+        ring_.stop();
+        ring_running = false;
+        ++next_ring;
+      } else {
+        if (!ring_running) {
+          ring_.start(now, dut_->trim);
+          ring_running = true;
+        }
+        ring_.step(dut_->trim);
+        dut_->clk = ring_.level();
+        (ring_.level() ? clk_rises_ : clk_falls_).push_back(now);
+      }
+    }
+    if (now == reset_next) {
+      dut_->rst_n = resets[next_reset].second;
+      reset_held_ = resets[next_reset].second == 0;
+      ++next_reset;
+    }
+    settle(now);
   }
 }
 
@@ -315,82 +479,112 @@ int Bench::run(int index) {
   // Place the releases and the ring phase apart from the ref edges
   const Time first_release = 4 * REF_PERIOD + 1300000 + (static_cast<Time>(index) * 7919000) % REF_PERIOD;
   const Time ring_phase = 900000 + (static_cast<Time>(index) * 1237000) % 6000000;
-  const bool second_reset = test_.reset_length > 0;
   const Time first_edge = release_edge(first_release);
-  const Time reset_start = second_reset ? first_edge + static_cast<Time>(test_.reset_at * REF_PERIOD) : NEVER;
-  const Time last_release =
-      second_reset ? reset_start + static_cast<Time>(test_.reset_length * REF_PERIOD) : first_release;
-  const Time last_edge = release_edge(last_release);
+  const Time disturbed_at = first_edge + static_cast<Time>(test_.at * REF_PERIOD);
+  const Time disturbed_for = static_cast<Time>(test_.length * REF_PERIOD);
 
-  // Start a late ring between the read of a count and the next code
-  Time ring_start = ring_phase;
-  if (test_.stopped_counts >= NEVER_STARTS)
-    ring_start = NEVER;
-  else if (test_.stopped_counts > 0)
-    ring_start = last_edge + 3 * REF_PERIOD + HALF_REF + static_cast<Time>(test_.stopped_counts) * 5 * REF_PERIOD -
-                 3 * REF_PERIOD / 4;
-
-  // Find the model's sequence of each run
-  auto stopped_before = [&](Time edge) {
-    int stopped = 0;
-    while (stopped < NEVER_STARTS &&
-           edge + 7 * REF_PERIOD + HALF_REF + static_cast<Time>(stopped) * 5 * REF_PERIOD <= ring_start)
-      ++stopped;
-    return stopped;
-  };
-  const Search last_search = expected_search(test_.sums, stopped_before(last_edge));
-  const Search first_search = expected_search(test_.sums, stopped_before(first_edge));
-  const Time closure = last_edge + 3 * REF_PERIOD + last_search.counts.size() * 5 * REF_PERIOD;
-  const Time end = closure + 36 * REF_PERIOD;
-
-  // Script rst_n
+  std::vector<Run> runs;
+  std::vector<Interruption> interruptions;
   std::vector<std::pair<Time, int>> resets = {{first_release, 1}};
-  if (second_reset) {
-    resets.emplace_back(reset_start, 0);
-    resets.emplace_back(last_release, 1);
+  Time ref_stop = NEVER;
+  Time ref_return = NEVER;
+  Time end = 0;
+
+  // Start a late ring in the last run, and stop it inside the run if asked
+  auto schedule_ring = [&](Time edge) {
+    const Time on = test_.stopped_counts >= NEVER_STARTS ? NEVER
+                    : test_.stopped_counts > 0           ? ring_change(edge, test_.stopped_counts)
+                                                         : ring_phase;
+    if (test_.stop_count < 0 || on == NEVER) {
+      if (on != NEVER) ring_on_.push_back({on, NEVER});
+      return;
+    }
+    ring_on_.push_back({on, ring_change(edge, test_.stop_count)});
+    if (test_.stop_counts < NEVER_STARTS)
+      ring_on_.push_back({ring_change(edge, test_.stop_count + test_.stop_counts), NEVER});
+  };
+
+  switch (test_.disturbance) {
+    case UNDISTURBED: {
+      schedule_ring(first_edge);
+      const Search search = search_from(first_edge, MOST_COUNTS);
+      end = end_of(first_edge, search);
+      runs.push_back({first_release, first_edge, end, search, true});
+      break;
+    }
+
+    case RESET: {
+      const Time release = disturbed_at + disturbed_for;
+      const Time edge = release_edge(release);
+      schedule_ring(edge);
+      resets.emplace_back(disturbed_at, 0);
+      resets.emplace_back(release, 1);
+      runs.push_back({first_release, first_edge, disturbed_at, search_from(first_edge, MOST_COUNTS), true});
+      interruptions.push_back({disturbed_at, disturbed_at, release, "second reset"});
+      const Search search = search_from(edge, MOST_COUNTS);
+      end = end_of(edge, search);
+      runs.push_back({release, edge, end, search, true});
+      break;
+    }
+
+    // Stop the ring before a count after closure, so that the next rise restarts
+    // the sequence, and start it again after stopped_counts of the new run
+    case RING_STOP: {
+      ring_on_.push_back({ring_phase, NEVER});
+      const Search first = search_from(first_edge, MOST_COUNTS);
+      const int stop = static_cast<int>(first.counts.size()) + test_.stop_count;
+      ring_on_.back().second = ring_change(first_edge, stop);
+      const Time restart = count_start(first_edge, stop + 1);
+      const Time release = restart + REF_PERIOD + 1;
+      const Time edge = release_edge(release);
+      if (test_.stopped_counts < NEVER_STARTS) ring_on_.push_back({ring_change(edge, test_.stopped_counts), NEVER});
+      runs.push_back({first_release, first_edge, restart, first, true});
+      interruptions.push_back({restart, restart, release, "ring stop after closure"});
+      const Search search = search_from(edge, MOST_COUNTS);
+      end = end_of(edge, search);
+      runs.push_back({release, edge, end, search, false});
+      break;
+    }
+
+    // Let everything after the loss of ref follow from the recorded edges
+    case REF_LOSS:
+      ring_on_.push_back({ring_phase, NEVER});
+      ref_stop = disturbed_at;
+      ref_return = disturbed_at + disturbed_for;
+      end = ref_return + 80 * REF_PERIOD;
+      break;
   }
-  size_t next_reset = 0;
 
-  // Hold reset from time zero
-  dut_->rst_n = 0;
-  dut_->ref_clk = 0;
-  dut_->clk = 0;
-  read_outputs(values_);
-  settle(0);
+  simulate(resets, ref_stop, ref_return, end);
 
-  // Step from event to event
-  Time next_ref = REF_PHASE;
-  bool ring_started = false;
-  for (;;) {
-    const Time ring_next = ring_started ? ring_.next() : ring_start;
-    const Time reset_next = next_reset < resets.size() ? resets[next_reset].first : NEVER;
-    const Time now = std::min({next_ref, ring_next, reset_next, end});
-    if (now == end) break;
-
-    if (now == next_ref) {
-      dut_->ref_clk = !dut_->ref_clk;
-      next_ref += HALF_REF;
+  // Find the parking and the release after a loss of ref
+  // ref is taken as lost at the 35th clk rise after its last rise, and found
+  // again at the third clk rise after its first rise on return.
+  if (test_.disturbance == REF_LOSS) {
+    const auto last_rise = std::lower_bound(ref_rises_.begin(), ref_rises_.end(), ref_stop);
+    const auto back = std::lower_bound(ref_rises_.begin(), ref_rises_.end(), ref_return);
+    const auto lost = std::upper_bound(clk_rises_.begin(), clk_rises_.end(), *(last_rise - 1));
+    const auto found = back == ref_rises_.end() ? clk_rises_.end()
+                                                : std::upper_bound(clk_rises_.begin(), clk_rises_.end(), *back);
+    if (clk_rises_.end() - lost < REF_LOST_CLK_RISES || clk_rises_.end() - found < REF_FOUND_CLK_RISES) {
+      fail("the bench's ring or ref stopped before the loss of ref could be judged");
+      return failures_;
     }
-    if (now == ring_next) {
-      if (!ring_started) {
-        ring_.start(now, dut_->trim);
-        ring_started = true;
-      }
-      ring_.step(dut_->trim);
-      dut_->clk = ring_.level();
-      if (!ring_.level()) clk_falls_.push_back(now);
-    }
-    if (now == reset_next) {
-      dut_->rst_n = resets[next_reset].second;
-      reset_held_ = resets[next_reset].second == 0;
-      ++next_reset;
-    }
-    settle(now);
+    const Time parked = *(lost + (REF_LOST_CLK_RISES - 1));
+    const Time released = *(found + (REF_FOUND_CLK_RISES - 1));
+    const Time missing = ref_stop + (HALF_REF - (ref_stop - REF_PHASE) % HALF_REF) % HALF_REF;
+    const Time edge = release_edge(released);
+    runs.push_back({first_release, first_edge, missing, search_from(first_edge, MOST_COUNTS), true});
+    interruptions.push_back({missing, parked, released, "loss of ref"});
+    const Search search = search_from(edge, MOST_COUNTS);
+    runs.push_back({released, edge, end_of(edge, search), search, false});
   }
 
-  // Check each run
-  if (second_reset) check_run(first_release, first_edge, reset_start, first_search, false);
-  check_run(last_release, last_edge, end, last_search, true);
+  // Check each run and each interruption
+  for (size_t run = 0; run < runs.size(); ++run) {
+    check_run(runs[run], run + 1 == runs.size());
+    if (run < interruptions.size()) check_interruption(interruptions[run]);
+  }
   if (reset_faults_ > 0)
     fail("outputs left their reset values while rst_n was low, in " + std::to_string(reset_faults_) +
          " evaluations");
@@ -410,6 +604,38 @@ std::array<int, 8> band(int base, int step) {
 }
 
 std::array<int, 8> fixed(int sum) { return band(sum, 0); }
+
+Case late(const std::string& name, const std::array<int, 8>& sums, int stopped_counts) {
+  Case test{name, sums};
+  test.stopped_counts = stopped_counts;
+  return test;
+}
+
+Case paused(const std::string& name, const std::array<int, 8>& sums, int stop_count, int stop_counts) {
+  Case test{name, sums};
+  test.stop_count = stop_count;
+  test.stop_counts = stop_counts;
+  return test;
+}
+
+Case disturbed(const std::string& name, const std::array<int, 8>& sums, Disturbance disturbance, double at,
+               double length, int stopped_counts = 0) {
+  Case test{name, sums};
+  test.disturbance = disturbance;
+  test.at = at;
+  test.length = length;
+  test.stopped_counts = stopped_counts;
+  return test;
+}
+
+Case ring_stop(const std::string& name, const std::array<int, 8>& sums, int count_after_closure,
+               int stopped_counts) {
+  Case test{name, sums};
+  test.disturbance = RING_STOP;
+  test.stop_count = count_after_closure;
+  test.stopped_counts = stopped_counts;
+  return test;
+}
 
 std::vector<Case> cases() {
   std::vector<Case> list = {
@@ -439,22 +665,43 @@ std::vector<Case> cases() {
       {"every code beyond the counters", fixed(160)},
 
       // Ring not running yet
-      {"late ring, one repeat", band(56, 3), 1},
-      {"late ring, four repeats", band(56, 3), 4},
-      {"late ring, fifth low count taken", band(56, 3), 5},
-      {"late ring, two low counts taken, both last sums 48 or more", band(74, 3), 6},
-      {"slow ring at 23", fixed(23)},
+      late("late ring, one repeat", band(56, 3), 1),
+      late("late ring, four repeats", band(56, 3), 4),
+      late("late ring, five repeats", band(56, 3), 5),
+      late("late ring, six repeats", band(74, 3), 6),
+      late("late ring, 30 repeats", band(62, 4), 30),
       {"slow ring at 24", fixed(24)},
+
+      // Ring that never runs fast enough, held parked
+      late("no ring", fixed(48), NEVER_STARTS),
+      {"slow ring at 23", fixed(23)},
       {"slow ring at 13", fixed(13)},
-      {"no ring", fixed(48), NEVER_STARTS},
-      {"repeats spread over two codes", {60, 58, 56, 54, 52, 50, 20, 20}, 2},
       {"low sums at the high codes", {60, 58, 56, 54, 52, 50, 20, 20}},
+      late("low sums at the high codes, ring stopped for 2 counts", {60, 58, 56, 54, 52, 50, 20, 20}, 2),
+
+      // Ring that stops during the search
+      paused("ring stopped at the second count for 3 counts", band(62, 4), 1, 3),
+      paused("ring stopped at the fourth count for 1 count", band(57, 2), 3, 1),
+      paused("ring stopped at the third count for good", band(57, 2), 2, NEVER_STARTS),
+
+      // Ring that stops after closure
+      ring_stop("ring stopped after closure, starting again at once", band(62, 4), 1, 0),
+      ring_stop("ring stopped after closure, starting again after 3 repeats", band(66, 4), 2, 3),
+      ring_stop("ring stopped in the normal gear for good", band(55, 2), 5, NEVER_STARTS),
 
       // Reset in the middle
-      {"reset in the second window", band(62, 4), 0, 9.7, 2.3},
-      {"reset during repeats", band(56, 3), 4, 14.5, 1.3},
-      {"reset just before closure", band(57, 2), 0, 22.9, 3.0},
-      {"reset in the fast gear", band(66, 4), 0, 28.2, 0.6},
+      disturbed("reset in the second window", band(62, 4), RESET, 9.7, 2.3),
+      disturbed("reset during repeats", band(56, 3), RESET, 14.5, 1.3, 4),
+      disturbed("reset just before closure", band(57, 2), RESET, 22.9, 3.0),
+      disturbed("reset in the fast gear", band(66, 4), RESET, 28.2, 0.6),
+      disturbed("reset with no ring", fixed(48), RESET, 40.2, 1.1, NEVER_STARTS),
+
+      // ref lost and found again
+      disturbed("ref lost high in the normal gear", band(62, 4), REF_LOSS, 45.3, 10.0),
+      disturbed("ref lost low in the normal gear", band(57, 2), REF_LOSS, 50.0, 4.0),
+      disturbed("ref lost in the fast gear", band(66, 4), REF_LOSS, 30.5, 20.0),
+      disturbed("ref lost in the third count", band(55, 2), REF_LOSS, 14.2, 7.0),
+      disturbed("ref lost before the first count", fixed(48), REF_LOSS, 1.6, 6.5),
   };
 
   // Sweep linear bands across the target
