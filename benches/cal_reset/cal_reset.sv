@@ -8,7 +8,7 @@ module cal_reset;
   localparam int REF_PERIOD = 2 * REF_HALF;
   localparam int CLK_HALF = 3215;
   localparam int SAMPLE_STEP = 500;
-  localparam int UNITS = 4;
+  localparam int UNITS = 6;
   localparam int STAGES = 3;
 
   // Sampling stages
@@ -20,13 +20,16 @@ module cal_reset;
   logic ref_clk = 1'b0;
   always #REF_HALF ref_clk = !ref_clk;
 
-  // Give each unit its own ring
+  // Give each unit its own ring and its own gate on ref
   //   0: ring running from time zero
   //   1: ring stopped low throughout
   //   2: ring stopped high throughout
   //   3: ring stopped until 2 T after the first release
+  //   4: ring running, ref lost from 40 T to 48 T after the first release
+  //   5: ring running, stopped from 30 T to 45 T after the first release
   logic [UNITS-1:0] clk;
   logic [UNITS-1:0] ring_on;
+  logic [UNITS-1:0] ref_on;
   logic             rst_n;
 
   logic [2:0] trim[UNITS];
@@ -43,7 +46,7 @@ module cal_reset;
 
     geosyn_cal calibration (
         .rst_n   (rst_n),
-        .ref_clk (ref_clk),
+        .ref_clk (ref_clk && ref_on[unit]),
         .clk     (clk[unit]),
         .trim    (trim[unit]),
         .park    (park[unit]),
@@ -55,9 +58,17 @@ module cal_reset;
     );
   end
 
+  // Count the falls of cal_done after the first release
+  int stage = -1;
+  int cal_done_falls[UNITS];
+
+  for (genvar unit = 0; unit < UNITS; unit++) begin : falls
+    initial cal_done_falls[unit] = 0;
+    always @(negedge cal_done[unit]) if (stage == RUNNING) cal_done_falls[unit]++;
+  end
+
   // Sample every output bit while sampling is on
   logic [8:0] unknown[UNITS][STAGES];
-  int         stage = -1;
 
   function automatic logic [8:0] unknown_bits(int unit);
     logic [8:0] bits;
@@ -84,7 +95,8 @@ module cal_reset;
   initial begin
     for (int unit = 0; unit < UNITS; unit++)
       for (int index = 0; index < STAGES; index++) unknown[unit][index] = '0;
-    ring_on = 4'b0001;
+    ring_on = 6'b110001;
+    ref_on = '1;
     rst_n = 1'bx;
 
     // Assert reset from an unknown level, every flop still unknown
@@ -102,7 +114,11 @@ module cal_reset;
     stage = RUNNING;
     sample_now();
     #(2 * REF_PERIOD) ring_on[3] = 1'b1;
-    #(64 * REF_PERIOD);
+    #(28 * REF_PERIOD) ring_on[5] = 1'b0;
+    #(10 * REF_PERIOD) ref_on[4] = 1'b0;
+    #(5 * REF_PERIOD) ring_on[5] = 1'b1;
+    #(3 * REF_PERIOD) ref_on[4] = 1'b1;
+    #(32 * REF_PERIOD);
 
     // Assert reset again in every state reached, then run once more
     $display("asserting rst_n again at %0d ps", $time);
@@ -112,17 +128,20 @@ module cal_reset;
     #(5 * REF_PERIOD + 900);
     rst_n = 1'b1;
     sample_now();
-    #(66 * REF_PERIOD);
+    #(80 * REF_PERIOD);
     stage = -1;
 
     // Report each unit
     unknown_outputs = 0;
     for (int unit = 0; unit < UNITS; unit++) begin
-      $display("unit %0d: unknown bits %b while held, %b while calibrating, %b through the second reset, final code %b, cal_done %b, div_run %b",
+      $display("unit %0d: unknown bits %b while held, %b while calibrating, %b through the second reset, final code %b, cal_done %b, div_run %b, %0d falls of cal_done after the first release",
                unit, unknown[unit][HELD], unknown[unit][RUNNING], unknown[unit][HELD_AGAIN], trim[unit],
-               cal_done[unit], div_run[unit]);
+               cal_done[unit], div_run[unit], cal_done_falls[unit]);
       for (int index = 0; index < STAGES; index++) unknown_outputs += $countones(unknown[unit][index]);
-      if (cal_done[unit] !== 1'b1) $display("unit %0d did not finish its calibration", unit);
+      if (unit == 1 || unit == 2) begin
+        if (cal_done[unit] === 1'b0 && park[unit] === 1'b1) $display("unit %0d has no ring and stays parked", unit);
+        else $display("unit %0d has no ring and did not stay parked", unit);
+      end else if (cal_done[unit] !== 1'b1) $display("unit %0d did not finish its calibration", unit);
     end
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
