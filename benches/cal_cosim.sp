@@ -59,11 +59,13 @@ ccal_done cal_done 0 20f
 * Measure timing from reset release
 .meas tran rst_release when v(rst_n)={vdd/2} rise=1
 .meas tran first_open when v(xcal.window)={vdd/2} rise=1
-.meas tran last_open when v(xcal.window)={vdd/2} rise=last
 .meas tran closure when v(cal_done)={vdd/2} rise=1
 .meas tran first_window_ns param={(first_open - rst_release)*1e9}
 .meas tran cal_end_us param={(closure - rst_release)*1e6}
-.meas tran counts param={1 + floor((last_open - first_open)*fref/5 + 0.5)}
+
+* Count from the first window to closure, 5 T a count less half a period,
+* because the windows go on after closure
+.meas tran counts param={floor((closure - first_open)*fref/5 + 0.5)}
 
 * Measure the hand-over after closure
 .meas tran en_rise when v(en)={vdd/2} rise=1

@@ -82,3 +82,15 @@ set_false_path -hold -from [get_clocks clk] -to $sum_inputs
 set div_run_inputs [get_pins {div_run*/D div_run*/RESET_B}]
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to $div_run_inputs $clk_period
 set_false_path -hold -from [get_clocks ref_clk] -to $div_run_inputs
+
+# Bound the ref watchdog
+# ref_toggle enters the clk domain through its own two-flop synchroniser, and
+# ref_lost clears the reset pipe asynchronously. Its release passes the pipe's
+# two flops on ref, like rst_n, so it is bounded to one ref period.
+set ref_syncs [get_pins {ref_sync[0]*/D}]
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to $ref_syncs $clk_period
+set_false_path -hold -from [get_clocks ref_clk] -to $ref_syncs
+
+set pipe_resets [get_pins {reset_pipe*/RESET_B}]
+set_max_delay -ignore_clock_latency -from [get_clocks clk] -to $pipe_resets $ref_period
+set_false_path -hold -from [get_clocks clk] -to $pipe_resets
