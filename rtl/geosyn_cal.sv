@@ -124,7 +124,6 @@ module geosyn_cal (
       wait_count <= 2'd0;
       step       <= 3'd0;
       trial      <= 2'd0;
-      code       <= FIRST_CODE;
       third_code <= 3'd0;
       third_sum  <= 7'd0;
       closed     <= 1'b0;
@@ -141,19 +140,15 @@ module geosyn_cal (
             if (!stopped) begin
               trial <= trial + 2'd1;
               case (trial)
-                2'd0: code <= {!slow, 2'b10};
-                2'd1: code <= {code[2], !slow, 1'b1};
                 2'd2: begin
                   third_code <= code;
                   third_sum  <= sum_read;
-                  if (slow) code <= code - 3'd1;
-                  else if (code != 3'd7) code <= code + 3'd1;
                 end
-                default: begin
-                  code   <= chosen_code;
+                2'd3: begin
                   closed <= 1'b1;
                   phase  <= CLOSED;
                 end
+                default: ;
               endcase
             end
           end
@@ -161,6 +156,23 @@ module geosyn_cal (
         default: step <= step == READ_STEP ? 3'd0 : step + 3'd1;
       endcase
     end
+
+  // Set the trial and final codes
+  // code is cleared by rst_n alone, so that the ring keeps its last code while
+  // ref is lost or the sequence restarts. The first trial code is loaded as
+  // the counts begin.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) code <= FIRST_CODE;
+    else if (phase == WAITING && wait_count == LAST_WAIT) code <= FIRST_CODE;
+    else if (phase == COUNTING && step == READ_STEP && !stopped)
+      case (trial)
+        2'd0: code <= {!slow, 2'b10};
+        2'd1: code <= {code[2], !slow, 1'b1};
+        2'd2:
+          if (slow) code <= code - 3'd1;
+          else if (code != 3'd7) code <= code + 3'd1;
+        default: code <= chosen_code;
+      endcase
 
   // Restart once a count after closure finds the ring stopped
   // The flop is cleared by rst_n alone, so that the restart it causes lasts

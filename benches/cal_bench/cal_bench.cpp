@@ -179,14 +179,17 @@ struct Run {
   Time end;
   Search search;
   bool after_rst_n;
+  int entry_code;
 };
 
 // Outputs held at their reset values from reset_at up to the next release,
-// and no change from quiet_from up to reset_at
+// and no change from quiet_from up to reset_at. Only rst_n resets trim, which
+// otherwise holds its code until the next run's first count.
 struct Interruption {
   Time quiet_from;
   Time reset_at;
   Time release;
+  int trim;
   std::string cause;
 };
 
@@ -214,6 +217,15 @@ Time release_edge(Time release) {
 Time count_start(Time edge, int count) { return edge + 3 * REF_PERIOD + static_cast<Time>(count) * 5 * REF_PERIOD; }
 Time count_read(Time edge, int count) { return count_start(edge, count) + HALF_REF + 4 * REF_PERIOD; }
 Time ring_change(Time edge, int count) { return count_start(edge, count) - REF_PERIOD / 4; }
+
+// Code that a run drives at a time
+int code_at(const Run& run, Time time) {
+  const int counts = static_cast<int>(run.search.counts.size());
+  if (run.search.closes && time >= count_start(run.edge, counts)) return run.search.code;
+  int code = run.entry_code;
+  for (int k = 0; k < counts && count_start(run.edge, k) <= time; ++k) code = run.search.counts[k].code;
+  return code;
+}
 
 class Bench {
  public:
@@ -301,7 +313,7 @@ void Bench::check_run(const Run& run, bool last) {
   // Build the expected changes of the search
   for (int k = 0; k < counts; ++k) {
     const Time set = count_start(run.edge, k);
-    const int previous = k == 0 ? FIRST_CODE : search.counts[k - 1].code;
+    const int previous = k == 0 ? run.entry_code : search.counts[k - 1].code;
     if (search.counts[k].code != previous) expected.push_back({set, TRIM, search.counts[k].code});
     expected.push_back({set + HALF_REF, WINDOW_SIGNAL, 1});
     expected.push_back({set + HALF_REF + WINDOW, WINDOW_SIGNAL, 0});
@@ -332,7 +344,7 @@ void Bench::check_run(const Run& run, bool last) {
     if (event.signal == WINDOW_SIGNAL && event.value == 1) {
       if (opened == 0) opened = event.time;
       if (search.closes && event.time > closure) continue;
-      int code = FIRST_CODE;
+      int code = run.entry_code;
       for (const Event& change : events_)
         if (change.signal == TRIM && change.time > run.release && change.time <= event.time) code = change.value;
       if (++windows <= 12) seen += " " + code_text(code);
@@ -392,6 +404,8 @@ void Bench::check_run(const Run& run, bool last) {
 // Check that an interruption parks the logic at once and holds it parked
 void Bench::check_interruption(const Interruption& interruption) {
   std::array<int, SIGNALS> state = RESET_VALUES;
+  std::array<int, SIGNALS> parked = RESET_VALUES;
+  parked[TRIM] = interruption.trim;
   int early = 0;
   int held = 0;
   for (const Event& event : events_) {
@@ -403,8 +417,8 @@ void Bench::check_interruption(const Interruption& interruption) {
               in_periods(interruption.reset_at), in_periods(interruption.release));
   if (early > 0) fail(std::to_string(early) + " output changes after " + interruption.cause + " and before parking");
   for (int signal = 0; signal < SIGNALS; ++signal)
-    if (state[signal] != RESET_VALUES[signal])
-      fail(std::string(SIGNAL_NAMES[signal]) + " not at its reset value after " + interruption.cause);
+    if (state[signal] != parked[signal])
+      fail(std::string(SIGNAL_NAMES[signal]) + " not at its parked value after " + interruption.cause);
   if (held > 0) fail(std::to_string(held) + " output changes while parked after " + interruption.cause);
 }
 
@@ -509,7 +523,7 @@ int Bench::run(int index) {
       schedule_ring(first_edge);
       const Search search = search_from(first_edge, MOST_COUNTS);
       end = end_of(first_edge, search);
-      runs.push_back({first_release, first_edge, end, search, true});
+      runs.push_back({first_release, first_edge, end, search, true, FIRST_CODE});
       break;
     }
 
@@ -519,11 +533,11 @@ int Bench::run(int index) {
       schedule_ring(edge);
       resets.emplace_back(disturbed_at, 0);
       resets.emplace_back(release, 1);
-      runs.push_back({first_release, first_edge, disturbed_at, search_from(first_edge, MOST_COUNTS), true});
-      interruptions.push_back({disturbed_at, disturbed_at, release, "second reset"});
+      runs.push_back({first_release, first_edge, disturbed_at, search_from(first_edge, MOST_COUNTS), true, FIRST_CODE});
+      interruptions.push_back({disturbed_at, disturbed_at, release, FIRST_CODE, "second reset"});
       const Search search = search_from(edge, MOST_COUNTS);
       end = end_of(edge, search);
-      runs.push_back({release, edge, end, search, true});
+      runs.push_back({release, edge, end, search, true, FIRST_CODE});
       break;
     }
 
@@ -538,11 +552,11 @@ int Bench::run(int index) {
       const Time release = restart + REF_PERIOD + 1;
       const Time edge = release_edge(release);
       if (test_.stopped_counts < NEVER_STARTS) ring_on_.push_back({ring_change(edge, test_.stopped_counts), NEVER});
-      runs.push_back({first_release, first_edge, restart, first, true});
-      interruptions.push_back({restart, restart, release, "ring stop after closure"});
+      runs.push_back({first_release, first_edge, restart, first, true, FIRST_CODE});
+      interruptions.push_back({restart, restart, release, first.code, "ring stop after closure"});
       const Search search = search_from(edge, MOST_COUNTS);
       end = end_of(edge, search);
-      runs.push_back({release, edge, end, search, false});
+      runs.push_back({release, edge, end, search, false, first.code});
       break;
     }
 
@@ -574,10 +588,11 @@ int Bench::run(int index) {
     const Time released = *(found + (REF_FOUND_CLK_RISES - 1));
     const Time missing = ref_stop + (HALF_REF - (ref_stop - REF_PHASE) % HALF_REF) % HALF_REF;
     const Time edge = release_edge(released);
-    runs.push_back({first_release, first_edge, missing, search_from(first_edge, MOST_COUNTS), true});
-    interruptions.push_back({missing, parked, released, "loss of ref"});
+    runs.push_back({first_release, first_edge, missing, search_from(first_edge, MOST_COUNTS), true, FIRST_CODE});
+    const int held = code_at(runs.back(), missing);
+    interruptions.push_back({missing, parked, released, held, "loss of ref"});
     const Search search = search_from(edge, MOST_COUNTS);
-    runs.push_back({released, edge, end_of(edge, search), search, false});
+    runs.push_back({released, edge, end_of(edge, search), search, false, held});
   }
 
   // Check each run and each interruption
