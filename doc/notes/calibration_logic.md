@@ -1,6 +1,6 @@
 # Calibration logic
 
-The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
+The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It closes only on a running ring, and it keeps watching both clocks once the loop is closed, so cal_done is low whenever the ring or the reference has stopped. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
 
 ## Ports
 
@@ -14,8 +14,8 @@ The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up.
 | en | output | 0 | Enables the PFD |
 | div_run | output | 0 | Releases the feedback divider |
 | fast | output | 0 | Fast gear of the pump and loop filter |
-| cal_done | output | 0 | High once the loop is closed |
-| window | output | 0 | Count window, for probing only |
+| cal_done | output | 0 | High once the loop is closed on a running ring. It stays low while the ring does not run and falls when ref is lost or the ring stops |
+| window | output | 0 | Count window, for probing only. It keeps opening every 5 T after closure |
 
 ## Sequence
 
@@ -32,8 +32,9 @@ The release of rst_n passes a two-flop synchroniser on ref. The sequence then wa
 | div_run rises | clk fall | first one after closure | |
 | en rises | ref fall | 23.5 T | |
 | fast falls | ref fall | 39.5 T (16.5 T after closure) | |
+| Window of check m after closure | ref fall | 23.5 T + 5m T | |
 
-Each repeated count adds 5 T, so four repeats end calibration 44 to 45 T (2.26 to 2.31 us) after rst_n.
+Each repeated count adds 5 T, and there is no limit on the repeats, so a ring that starts n counts late closes (24 + 5n) to (25 + 5n) T after rst_n.
 
 ## Search
 
@@ -45,11 +46,37 @@ Counts 1 to 3 are a successive search, MSB first, from 3'b100. A sum of 48 or mo
 | Both below 48 | The lower code |
 | One on each side | The one nearer 48, a tie going to the higher code |
 
-A sum below 24 means that the ring is not running yet, and the count is repeated with the same code. After four repeats in the whole calibration, a low sum is taken as it is.
+A sum below 24 means that the ring is not running (it is below 77.8 MHz, half the target, which no code of a working band reaches), and the count is repeated with the same code until the ring runs. The search itself only ever sees sums of 24 or more.
+
+## Failures
+
+The logic closes only once the four counts of the search have read 24 or more, so a ring that never runs leaves the loop parked with cal_done low, however long it waits. After closure the counts go on with the final code, one every 5 T, to check that the ring still runs, and a watchdog on clk checks that ref still runs. Either failure parks the loop and starts the calibration again. Only rst_n returns trim to 3'b100 at once. After a failure the code is held until the first count of the new calibration, so a ring that still runs stays near its calibrated frequency while the loop is parked.
+
+| State | Entered on | park | cal_done | en, fast, div_run | trim | Left on |
+|---|---|---|---|---|---|---|
+| Reset | rst_n low | 1 | 0 | 0 | 3'b100 | rst_n high, through the two-flop pipe |
+| Waiting | Release edge of the pipe | 1 | 0 | 0 | Held | 3 T later |
+| Counting | End of the wait | 1 | 0 | 0 | Trial code | Fourth count of 24 or more |
+| Retrying | A count below 24 | 1 | 0 | 0 | Same code | A count of 24 or more |
+| Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, div_run on the next clk fall | Final code | A check below 24, or ref lost |
+| Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | One T later, then Waiting |
+| Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | The third clk rise after ref's next rise, then Waiting |
+
+### Lost reference
+
+ref_toggle changes at every ref rise and reaches the clk domain through two flops. The counter ref_gap counts clk rises since the last change seen, and ref_lost is set when it has passed 31. That happens at the 35th clk rise after the last ref rise, 225 ns (4.4 T) at 155.52 MHz. A ring faster than about 600 MHz would be needed to set it falsely. ref_lost clears the reset pipe asynchronously, so every ref-domain flop except the code, ref_toggle and restart is reset at once. div_run falls with them. The PFD is disabled by en low, park returns vctrl to VDD/2, and clk runs at the held code.
+
+The watchdog counts clk edges, so it relies on the ring running while the pump drives vctrl towards a rail. With vctrl at ground the schematic ring still runs at 133.4 MHz at code 7 and 209.7 MHz at code 0 at tt, and at 149.7 MHz at code 7 at ss_cold (hand runs of the VCO and V2I schematics with ngspice, run folder `/work/runs/cal/rail`). A ring that stops together with ref is not seen.
+
+When ref comes back, ref_lost clears at the third clk rise after its first rise, and the pipe releases the sequence two ref rises later. The first window opens 5.5 T after that first ref rise, and a calibration without repeats closes 25 T (1.29 us) after it.
+
+### Stopped ring
+
+Each check after closure is read like a count. A sum below 24 sets the flop restart at the next ref rise, which clears the reset pipe for one T, so the new calibration's first window opens 6.5 T after that rise. A ring that stops between a read and the next window is seen 5 T after it stopped, and one that stops inside a window is seen at most 10 T (0.51 us) after. A ring that slows below 77.8 MHz over a whole window counts as stopped. The new calibration then retries until the ring runs again.
 
 ## Counters
 
-Two 6-bit counters, one on each clk edge, take the window through their own synchronisers (see Constraints). The sum is 48 at 155.52 MHz, moves in steps of one count (2.1%) and saturates at 63. A ref-domain flop clears the counters from each read until the next window opens, during reset and after closure, because the ring may be stopped.
+Two 6-bit counters, one on each clk edge, take the window through their own synchronisers (see Constraints). The sum is 48 at 155.52 MHz, moves in steps of one count (2.1%) and saturates at 63. A ref-domain flop clears the counters from each read until the next window opens and during reset, because the ring may be stopped.
 
 Note that a ring slower than about 40 MHz may still be counting at the read. Its sum is below 12 and normally repeated, but a counter read during an increment can give a wrong value.
 
@@ -72,12 +99,12 @@ Probe the count window as `v(xcal.window)`. Use one instance per circuit and one
 | code | Trim code when en rises |
 | cal_end_us | cal_done rise after rst_n rise |
 | first_window_ns | First window opening after rst_n rise |
-| counts | Counts taken, 4 plus the repeats |
+| counts | Counts taken up to closure, 4 plus the repeats |
 | en_delay_ns | en rise after cal_done rise, expected 0.5 T (25.7 ns) |
 | div_run_delay_ns | div_run rise after cal_done rise, at most one clk period |
 | fast_ns | fast high time, expected 16.5 T (848.8 ns) |
 
-The runs below are of the RTL in d_cosim with the kit buffers as schematics. The default deck was run with `signoff sim` through a test configuration holding only this bench. At exactly 8 times the reference every window holds 48 edges, so every bit is kept and the code is 7.
+The runs below are of the RTL in d_cosim with the kit buffers as schematics, from `signoff sim signoff/geosyn.toml cal_cosim --corner CORNER --samples 0`. At exactly 8 times the reference every window holds 48 edges, so every bit is kept and the code is 7.
 
 | Corner | code | cal_end_us | first_window_ns | counts | en_delay_ns | div_run_delay_ns | fast_ns |
 |---|---|---|---|---|---|---|---|
@@ -87,21 +114,47 @@ The runs below are of the RTL in d_cosim with the kit buffers as schematics. The
 | ff_cold | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
 | ff_hot | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
 
-These cases were run by hand at tt with plain ngspice. The expected sum of code k is 6 f(k)/fref, within one count.
+These cases were run at tt with `signoff sim signoff/geosyn.toml cal_cosim --corner tt --samples 0 --at NAME=VALUE`, one `--at` for each parameter. The expected sum of code k is 6 f(k)/fref, within one count.
 
 | Case | Parameters | Expected | code | counts | cal_end_us | first_window_ns |
 |---|---|---|---|---|---|---|
-| Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.242 | 238.8 |
-| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.242 | 238.8 |
-| Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.242 | 238.8 |
-| Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.242 | 238.8 |
-| Late clock | as code 3, clk_delay = 600 ns | 3, one repeat | 3 | 5 | 1.499 | 238.8 |
-| Later clock | as code 3, clk_delay = 1.45 us | 3, four repeats | 3 | 8 | 2.271 | 238.8 |
-| No clock | clk_delay = 5 us | 0, four repeats | 0 | 8 | 2.271 | 238.8 |
-| Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.8 |
-| Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.286 | 282.9 |
+| Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.2421 | 238.85 |
+| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.2421 | 238.85 |
+| Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.2421 | 238.81 |
+| Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.2421 | 238.81 |
+| Late clock | as code 3, clk_delay = 600 ns | 3, one repeat | 3 | 5 | 1.4993 | 238.85 |
+| Later clock | as code 3, clk_delay = 1.45 us | 3, four repeats | 3 | 8 | 2.2709 | 238.85 |
+| Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.81 |
+| Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.2861 | 282.86 |
 
-The code 3, code 5 and late cases gave the same codes and counts under `signoff sim` at ss_cold and ff_hot. A second reset at 2.5 us (hand run, tt) returned park high 0.23 ns later and trim to 3'b100, with en and div_run low. Ties and exact boundary sums were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO in this bench.
+In the later-clock case fast falls after the 3 us run, so `signoff sim` voids the run, and its figures were read from the run's log. A clock that never runs is the bench below. Ties and exact boundary sums were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO in this bench.
+
+## Dead-ring bench
+
+`benches/cal_dead_ring.sp` is the same circuit with clk held still through 50 ohm at `clk_level` (0 V unless set) for 6 us, rst_n rising at 250 ns. The inputs carry the routed logic's loads at typical (ref 18 fF, clk 16 fF, rst_n 3 fF, from `make flow`). The bench `cal_dead_ring` of `signoff/geosyn.toml` runs it at every corner, and its rows hold cal_done_high, park_low and loop_enabled at 0 and windows at 21 or more.
+
+| Figure | Meaning |
+|---|---|
+| windows | Windows opened, every one a retry of code 3'b100 |
+| window_period_ns | Mean spacing of the windows, expected 5 T (257.2 ns) |
+| first_window_ns | First window opening after rst_n rise |
+| cal_done_max_v, park_min_v | Extremes of cal_done and park from rst_n rise to the end |
+| parkb_max_v, en_max_v, div_run_max_v, fast_max_v | Highest level of the other outputs over the same span |
+| cal_done_high, park_low | 1 if cal_done crossed above or park below VDD/2 |
+| loop_enabled | How many of en, div_run and fast crossed above VDD/2 |
+| code | Trim code at the end |
+
+Runs from `signoff sim signoff/geosyn.toml cal_dead_ring --corner CORNER --samples 0`, with the RTL in d_cosim and the kit buffers as schematics:
+
+| Corner | windows | window_period_ns | first_window_ns | cal_done_max_v | park_min_v | cal_done_high | park_low | loop_enabled | code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 257.2 | 238.86 | 4.7e-9 | 1.80 | 0 | 0 | 0 | 4 |
+| ss_cold | 22 | 257.2 | 238.86 | 2.8e-9 | 1.62 | 0 | 0 | 0 | 4 |
+| ss_hot | 22 | 257.2 | 238.83 | 4.4e-9 | 1.62 | 0 | 0 | 0 | 4 |
+| ff_cold | 22 | 257.2 | 238.88 | 7.1e-9 | 1.98 | 0 | 0 | 0 | 4 |
+| ff_hot | 22 | 257.2 | 238.90 | 9.7e-8 | 1.98 | 0 | 0 | 0 | 4 |
+
+With `--at clk_level=1.8` (clk held high) at tt the figures are the same. With the library built from the previous logic, which took a fifth low count as it was, the tt run gave windows = 8, code 0, cal_done_high = 1, park_low = 1 and loop_enabled = 2, and every row missed.
 
 ## Flow
 
@@ -135,29 +188,31 @@ The clocks are not grouped. Each crossing is bounded by a `set_max_delay -ignore
 | Count read | clk to the D of sum_read | 51.44 ns | The counts are read 1 T after the window closed and are stable for the whole T |
 | Divider start | ref_clk to the D and RESET_B of div_run | 4.0 ns | A single flop on the falling clk edge. A late resolution starts the divider one VCO period later, which the loop absorbs. The reset of div_run is released while closed is low |
 | Reset input | rst_n to reset_pipe | 51.44 ns | Asynchronous input, released through the two-flop synchroniser on ref |
+| ref watchdog | ref_clk to the D of ref_sync[0] | 4.0 ns | ref_toggle enters the clk domain through its own two-flop synchroniser |
+| Lost ref | clk to RESET_B of reset_pipe | 51.44 ns | ref_lost clears the pipe asynchronously and is released through its two flops, like rst_n |
 
-Counted from the mean clock arrival (`at_mean_arrival`), ref-domain outputs must settle within half a reference period and div_run within half a clk period (2 ns). The synchronised reset keeps its recovery and removal checks.
+Counted from the mean clock arrival (`at_mean_arrival`), ref-domain outputs must settle within half a reference period and div_run within half a clk period (2 ns). The synchronised reset keeps its recovery and removal checks. restart clears the pipe from the same ref rise that clocks it, so its removal check must hold for the pipe to stay cleared at that edge. It is timed as an ordinary same-clock check and is the worst hold path.
 
 ### Results
 
-These come from `make flow`, which took 2 min 8 s of wall time on two cores. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
+These come from `make flow`, which took 1 min 52 s of wall time on two cores. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
 
 | Figure | Slow | Fast | Worst path |
 |---|---|---|---|
-| Setup slack | 0.103 ns | 1.510 ns | fall_count[1] to fall_count[4] (slow), div_run to its port (fast) |
-| Hold slack | 0.519 ns | 0.123 ns | fall_sync[0] to fall_sync[1] at both corners |
+| Setup slack | 0.080 ns | 1.504 ns | fall_count[1] to fall_count[5] (slow), div_run to its port (fast) |
+| Hold slack | 0.326 ns | 0.108 ns | Removal check from restart to reset_pipe at both corners |
 
-The bench figures `setup_slack_ns` (0.103) and `hold_slack_ns` (0.123) are the worst of the two corners.
+The bench figures `setup_slack_ns` (0.080) and `hold_slack_ns` (0.108) are the worst of the two corners. An earlier run of the same logic with the code still reset by the pipe gave 0.105 ns for both.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 (detailed router's final count) |
-| power_uw | 510 at the fast corner (350 at the slow corner) |
-| Cells | 313 after routing (283 after synthesis), with 60 flops, 13 clock tree cells and 24 repair buffers. The 111 tap cells and the fill are not counted |
-| Cell area | 3810 um2 (3247 um2 after synthesis) |
-| Die | 100 um by 100 um (10063 um2) |
+| power_uw | 736 at the fast corner (505 at the slow corner) |
+| Cells | 331 after routing (296 after synthesis), with 68 flops and 12 clock tree cells. The 133 tap cells and the fill are not counted |
+| Cell area | 4184 um2 (3547 um2 after synthesis) |
+| Die | 104.7 um by 104.7 um (10956 um2) |
 
-The power uses the flow's default activity with clk at 250 MHz, so it is an upper bound. The slow-corner setup path is the falling-edge counter, whose ripple increment and saturation logic take 3.4 ns of the 4.0 ns period, so a faster clk or a wider counter would need a different structure. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
+The power uses the flow's default activity with clk at 250 MHz, so it is an upper bound. The counters now run after closure too, so their share is spent for as long as the loop runs. The slow-corner setup path is the falling-edge counter, whose ripple increment and saturation logic take 3.4 ns of the 4.0 ns period, so a faster clk or a wider counter would need a different structure. Its slack moves by a few tens of picoseconds from one placement to the next. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
 
 ## Verification
 
@@ -167,35 +222,48 @@ The power uses the flow's default activity with clk at 250 MHz, so it is an uppe
 
 Each case sets the sum of each code. The ring places the edges of a code at floor(n 3T/sum) femtoseconds after an anchor at its first edge, so every 3 T interval holds exactly that many edges and a sum can be set on 47, 48 or 49. Sums are at least 13, so that the last edges of a window reach both counters before the read.
 
-A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats and final code. From it the testbench predicts every change of trim, window, park, cal_done, fast, en and div_run up to 36 T after closure. Each signal that differs from the RTL counts as one failed check, as do a first window outside 4.5 to 5.5 T and an output that leaves its reset value while rst_n is low. Nothing is random.
+A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats and final code, or no closure when a needed count never reads 24. A count reads 0 when the bench's ring is stopped at its read. From the model the testbench predicts every change of trim, window, park, cal_done, fast, en and div_run up to 36 T after closure, the checks after closure included, or over 20 counts of a run that never closes. A run can be cut short by a second reset, a ring that stops after closure, or a loss of ref. The bench then requires that no output changes between the disturbance and the parking instant, that every output is at its parked value from then until the next release, and that the next run matches the model from its own release. The parking instant is the disturbance itself for a reset, the restart rise for a stopped ring, and the 35th recorded clk rise after ref's last rise for a loss of ref. The release after a loss of ref is the third clk rise after ref's first rise on return. Each signal that differs counts as one failed check, as do a first window outside 4.5 to 5.5 T after an rst_n release and an output that leaves its reset value while rst_n is low. Nothing is random.
 
 | Group | Cases | Checked |
 |---|---|---|
 | Boundaries | Clocks that ignore trim at sums of 47, 48 and 49. Code 4 at 47, 48 and 49. Codes 2, 3 and 4 at 48, 47 and 46. Code 7 at 48. Code 0 at 47 | A sum of 48 keeps its bit, 47 clears it |
 | Ties | Third and fourth sums of 50 and 46, and of 49 and 47, with the fourth code above and below the third | A tie goes to the higher code |
 | Band ends | Every code too fast (sums 100 to 86, every sum 126, every sum 160), every code too slow (46 to 25) | Codes 7 and 0, counters stopped at 63 |
-| Late and slow rings | Ring stopped for 1, 4, 5 and 6 counts. Sums of 13, 23 and 24 on every code. No ring. Sums of 20 at codes 6 and 7, with and without a ring stopped for 2 counts | Repeats, at most four in the calibration, and later low sums taken as they are |
-| Reset | A second reset in the second window, during the repeats, 0.1 T before closure and in the fast gear | The run up to the reset, the reset values, and a whole second run with four repeats available again |
+| Late rings | Ring stopped for 1, 4, 5, 6 and 30 counts. Sums of 24 on every code | Repeats without limit, then the normal search |
+| Dead and slow rings | No ring. Sums of 13 and 23 on every code. Sums of 20 at codes 6 and 7, with and without a ring stopped for 2 counts | No closure over 20 counts, park high and the same code retried |
+| Ring stopping during the search | Stopped at the second count for 3 counts, at the fourth count for 1, at the third count for good | The stopped counts repeated with their code, or no closure |
+| Ring stopping after closure | Before the second check, running again at once. Before the third check, running again after 3 counts. Before the sixth check (normal gear), for good | Parking at the restart rise with the code held, then a new calibration from 3'b100 |
+| Reset | A second reset in the second window, during the repeats, 0.1 T before closure, in the fast gear, and with no ring | The run up to the reset, the reset values, and a whole second run |
+| Lost ref | Lost high for 10 T and low for 4 T in the normal gear, for 20 T in the fast gear, in the third count, and before the first count | Parking at the 35th clk rise with the code held, nothing before it, and a whole new calibration once ref is back |
 | Sweep | 146 linear bands, the sum falling by 1, 2, 3, 4 or 6 a code, from 44 at code 0 upward | Every code and boundary reached by a monotonic band |
 
-The testbench does not reach the depth of the synchronisers, nor a ring that starts inside a window.
+The testbench does not reach the depth of the window synchronisers, a ring that starts or stops inside a window, a lost ref with a stopped ring, nor a gap in ref too short to be seen.
 
 ### Reset test
 
-`make cal-reset` runs `benches/cal_reset/cal_reset.sv` with the RTL in Icarus (`iverilog -g2012`), and sign-off runs it as the bench `cal_reset`. Nothing is initialised. Four copies share ref, with a ring running, stopped low, stopped high, and starting 2 T after the release. rst_n is X until 3 T + 1.7 ns, then low for 8 T, high for 66 T, low for 5 T and high for 66 T. Every output bit is sampled every 0.5 ns from the first assertion, and `unknown_outputs` counts each bit found X or Z, once per copy and per stage, so it is at most 108.
+`make cal-reset` runs `benches/cal_reset/cal_reset.sv` with the RTL in Icarus (`iverilog -g2012`), and sign-off runs it as the bench `cal_reset`. Nothing is initialised. Six copies share ref, each through its own gate, with a ring running, stopped low, stopped high, starting 2 T after the release, running with ref gated off from 40 T to 48 T after the release, and running but stopped from 30 T to 45 T after the release. rst_n is X until 3 T + 1.7 ns, then low for 8 T, high for 80 T, low for 5 T and high for 80 T. Every output bit is sampled every 0.5 ns from the first assertion, and `unknown_outputs` counts each bit found X or Z, once per copy and per stage, so it is at most 162. The test also prints how often cal_done fell after the first release (once for the copies with the lost ref and the stopped ring) and whether the copies without a ring stayed parked.
 
 ### Results
 
 | Command | Figure | Wall time |
 |---|---|---|
-| `make cal-bench` | failures = 0, 177 cases, none failed | 5 to 7 s, of which the run takes 0.1 s |
+| `make cal-bench` | failures = 0, 190 cases, none failed | 6 s, of which the run takes 0.2 s |
 | `signoff sim signoff/geosyn.toml cal_bench --corner tt --samples 0` | failures = 0 | 7 s |
-| `make cal-reset` | unknown_outputs = 0 | 1 s |
+| `make cal-reset` | unknown_outputs = 0 | 2 s |
 | `signoff sim signoff/geosyn.toml cal_reset --corner tt --samples 0` | unknown_outputs = 0 | 3 s |
-| `make cal-bench` in a copy of the project with the planted tie fault | failures = 28, 27 of 177 cases failed | 6 s |
-| `signoff run signoff/geosyn.toml --only faults` | the tie fault caught by calibration_bench at 28 | 4 min for both faults |
+| `make cal-bench` in a copy of the project with the planted tie fault | failures = 50, 37 of 190 cases failed | 6 s |
+| `make cal-bench` in a copy with the previous logic, which took a fifth low count as it was | failures = 329, 190 cases failed | 6 s |
 
-The planted fault sends a tie to the lower code. Its 28 failed checks fall in 27 cases, all on trim at closure. No bug was found in the RTL. In the reset test the copies with a stopped ring end at code 0 without a div_run rise.
+The planted fault sends a tie to the lower code. Its 50 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low, and the other four end closed at code 7.
+
+## Design failures
+
+| Failing case | Cause | Fix |
+|---|---|---|
+| Dead ring: `cal_dead_ring` at tt with the previous logic gave cal_done_high = 1, park_low = 1, en and fast high, code 0 after 8 windows. The bench's no-ring cases closed the same way | After four repeats a low sum was taken as it was, so sums of 0 cleared every bit and the search closed at code 0 | A count below 24 is repeated without limit, so closure needs four counts of 24 or more |
+| Lost ref after closure: every lost-ref case of the bench kept cal_done high with the previous logic | Nothing clocked by clk watched ref, and the ref domain cannot act without ref | A watchdog on clk clears the reset pipe after 32 clk rises with no ref rise |
+| Ring stopped after closure left cal_done high | Nothing counted after closure | The counts go on after closure, and a sum below 24 restarts the sequence |
+| First cut of the two fixes above returned trim to 3'b100 at a loss of ref, so a ring still running jumped to code 4 while parked | code was reset by the pipe with the rest of the sequence | code is reset by rst_n alone, holds through a restart and is set to 3'b100 at the first count |
 
 ## Problems met
 
@@ -205,3 +273,4 @@ The planted fault sends a tie to the lower code. Its 28 failed checks fall in 27
 - Verilator's two-state model saw no edge on a reset low from time zero, so trim read 3'b000 until the first ref edge. `--x-initial-edge` fixed it.
 - `signoff sim` does not replace `$ROOT` in a cell listed in `[library] cells`, so listing cal_logic there failed with "d_cosim failed to load simulation binary $ROOT/build/cosim/cal_logic.so". The deck now includes it.
 - ngspice has no `round()` in measure expressions. The bench uses `floor(x + 0.5)`.
+- The first `cal_dead_ring` run after the RTL change used the library built before it, because `make cosim` had not been run, and it showed the old behaviour. Run `make cosim` after every change of rtl/.
