@@ -60,13 +60,13 @@ The logic closes only once the four counts of the search have read 24 or more, s
 | Retrying | A count below 24 | 1 | 0 | 0 | Same code | A count of 24 or more |
 | Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, div_run on the next clk fall | Final code | A check below 24, or ref lost |
 | Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | One T later, then Waiting |
-| Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | The third clk rise after ref's next rise, then Waiting |
+| Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | The third clk rise after ref's next rise, then the pipe and Waiting |
 
 ### Lost reference
 
 ref_toggle changes at every ref rise and reaches the clk domain through two flops. The counter ref_gap counts clk rises since the last change seen, and ref_lost is set when it has passed 31. That happens at the 35th clk rise after the last ref rise, 225 ns (4.4 T) at 155.52 MHz. A ring faster than about 600 MHz would be needed to set it falsely. ref_lost clears the reset pipe asynchronously, so every ref-domain flop except the code, ref_toggle and restart is reset at once. div_run falls with them. The PFD is disabled by en low, park returns vctrl to VDD/2, and clk runs at the held code.
 
-The watchdog counts clk edges, so it relies on the ring running while the pump drives vctrl towards a rail. With vctrl at ground the schematic ring still runs at 133.4 MHz at code 7 and 209.7 MHz at code 0 at tt, and at 149.7 MHz at code 7 at ss_cold (hand runs of the VCO and V2I schematics with ngspice, run folder `/work/runs/cal/rail`). A ring that stops together with ref is not seen.
+The watchdog counts clk edges, so it relies on the ring running while the pump drives vctrl towards a rail. With vctrl at ground the ring still runs at 81% of its VDD/2 frequency at codes 0 and 7 at tt, and at 89% at code 7 at ss_cold. These are hand runs with plain ngspice of the V2I, VCO and d2s schematics without the drawn core's wiring (deck `rail.sp` in the run folder `/work/runs/cal/rail`, 20 uA bias as in the tuning bench), so only the ratios are quoted. A ring that stops together with ref is not seen.
 
 When ref comes back, ref_lost clears at the third clk rise after its first rise, and the pipe releases the sequence two ref rises later. The first window opens 5.5 T after that first ref rise, and a calibration without repeats closes 25 T (1.29 us) after it.
 
