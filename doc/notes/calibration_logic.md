@@ -256,6 +256,8 @@ The testbench does not reach the depth of the window synchronisers, a ring that 
 
 The planted fault sends a tie to the lower code. Its 50 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low, and the other four end closed at code 7.
 
+The whole loop was run once at tt with this logic (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0`, extracted VCO core, the rest schematics). It picks code 4, closes 1.252 us after rst_n and locks at 2.538 us, and cal_done stays high from closure to the end of the 5 us run, so no check after closure and no watchdog fired in a locked loop. The other corners were not run.
+
 ## Design failures
 
 | Failing case | Cause | Fix |
