@@ -2,6 +2,12 @@
 
 .subckt cal_logic rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd vss
 
+* Load the inputs as the routed logic does
+* The bridges load nothing, so the routed logic's input nets stand here, from its timing report (about 0.02 pF each on ref and clk, clkbuf_16 inputs and wire).
+Cload_rst_n rst_n vss 5f
+Cload_ref ref vss 20f
+Cload_clk clk vss 15f
+
 * Bridge the inputs at mid-supply
 ainputs [%vd(rst_n vss) %vd(ref vss) %vd(clk vss)] [rst_n_d ref_d clk_d] input_bridge
 .model input_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
