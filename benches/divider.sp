@@ -7,12 +7,16 @@ vdd vdd 0 {vdd}
 vdiv vdivider 0 {vdd}
 vhalf half 0 {vdd/2}
 
+* bias d2s as the top cell does
+ibias vdd ibias 20u
+xmbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * drive d2s from a differential source at 155.52 MHz, 0.6 V below vdd at its low peak
 vinp inpsrc 0 sin({vdd-0.3} 0.3 155.52meg 0 0 0)
 vinn innsrc 0 sin({vdd-0.3} 0.3 155.52meg 0 0 180)
 rinp inpsrc inp 50
 rinn innsrc inn 50
-xd2s inp inn clk vdd 0 d2s
+xd2s inp inn clk ibias vdd 0 d2s
 
 * raise run through a kit buffer a quarter period after the inputs cross downwards
 * clk is low there at every corner as long as d2s takes less than 1.6 ns.

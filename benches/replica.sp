@@ -13,14 +13,14 @@ XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * and the 1 F capacitor injects the test signal into the replica side.
 Vctrl vctrl 0 {vdd/2}
 Xamp sense vcp aout ibias vdd 0 replica_amp
-Xhalf vctrl vcnh vcp sense vdd 0 replica_half
+Xhalf vctrl vcnh vcp sense ibias vdd 0 replica_half
 Lbreak aout vcnh 1e9
 Cbreak inject vcnh 1
 Vinject inject 0 dc 0 ac 1
 
 * Load both sides of the break
 * The oscillator tails and a second replica_half load the amplifier output as the closed loop does.
-Xdummy vctrl aout vcpd sensed vdd 0 replica_half
+Xdummy vctrl aout vcpd sensed ibias vdd 0 replica_half
 Xvco 0 vdd 0 aout vcp outp outn vdd 0 vco
 
 * Close a second copy for the vctrl response

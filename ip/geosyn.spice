@@ -20,7 +20,7 @@ xpark park parkb vcap vdd vss park
 * control to oscillator
 xv2i vctrl vcn vcp ibias vdd vss v2i
 xvco trim0 trim1 trim2 vcn vcp outp outn vdd vss vco
-xd2s outp outn clk vdd vss d2s
+xd2s outp outn clk ibias vdd vss d2s
 
 * feedback divider
 xdiv clk div_run fb vdd vss div8

@@ -5,12 +5,16 @@ Geosyn divider delay from the counting clk rise to fb
 * Power the bench
 Vdd vdd 0 {vdd}
 
+* Bias d2s as the top cell does
+Ibias vdd ibias 20u
+XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * Drive d2s from a differential source at 155.52 MHz, 0.6 V below vdd at its low peak
 Vinp inpsrc 0 sin({vdd-0.3} 0.3 155.52meg 0 0 0)
 Vinn innsrc 0 sin({vdd-0.3} 0.3 155.52meg 0 0 180)
 Rinp inpsrc inp 50
 Rinn innsrc inn 50
-Xd2s inp inn clk vdd 0 d2s
+Xd2s inp inn clk ibias vdd 0 d2s
 
 * Raise run through a kit buffer a quarter period after the inputs cross downwards
 Vrun runsrc 0 pwl(0 0 19.21n 0 19.31n {vdd})

@@ -35,7 +35,7 @@ Xb2 t2src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 * Place the oscillator
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
-Xd2s outp outn clk vdd 0 d2s
+Xd2s outp outn clk ibias vdd 0 d2s
 
 * Load clk as in the top cell
 Xdiv clk vdd fb vdd 0 div8

@@ -37,6 +37,8 @@ Figures in bold miss the project's row of that figure.
 
 ## What the crossings show
 
-The band does not hold at two crossings. At ff_hot_low_supply even code 7 needs vctrl below the window to reach 155.52 MHz, so the loop would start from a residual of about 15%. At ss_cold_low_passives code 7 is picked with no spare code. The V2I cancels the sheet resistance of `XRs` with a sink that grows with the supply, which holds at the sign-off corners because there ff comes with 1.98 V and low passives, and ss with 1.62 V and high passives. These cases need a swing reference that follows neither the supply nor the passives, or a wider trim, and stay listed as `band_crossings` in `signoff/pending`.
+The table above was made with the earlier V2I. With the V2I on the bias (VCO notes, Bias) the trim bench picks codes 3 to 6 at the four crossings with a span margin of 6.5 to 13.7 %, the band moves by less than 3 % from 1.62 to 1.98 V, and Ko misses at three crossings. The rest of this section describes the earlier V2I.
+
+The band did not hold at two crossings. At ff_hot_low_supply even code 7 needs vctrl below the window to reach 155.52 MHz, so the loop would start from a residual of about 15%. At ss_cold_low_passives code 7 is picked with no spare code. The V2I cancels the sheet resistance of `XRs` with a sink that grows with the supply, which holds at the sign-off corners because there ff comes with 1.98 V and low passives, and ss with 1.62 V and high passives. These cases need a swing reference that follows neither the supply nor the passives, or a wider trim, and stay listed as `band_crossings` in `signoff/pending`.
 
 The V2I pole misses 30 MHz with fast transistors at 85 C at both supplies, as at ff_hot, and stays in the pending row `v2i_pole`. The pump's skew and charge miss as at the sign-off corners. The pump bias, divider, replica loop, start-up and calibration logic work at every crossing. The loop's phase margin holds at every crossing in the model. Its 1,000 draws spread the residual about zero within the calibration's worst, so they do not show the band misses above: at ff_hot_low_supply the real residual of code 7 is about 15%, outside every draw. At ss_cold_low_passives the fast gear's margin falls to 27.7 degrees, and 55 draws lock later than 3 us (13 never lock in the model's run), which adds to the case `fast_gear_damping`.

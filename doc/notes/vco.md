@@ -11,118 +11,131 @@ All sizes and their reasons are beside the devices in `ip/`. Every figure below 
 | `vco_cell` | inp inn outp outn vcn vcp vdd vss | Delay cell with a gate-capacitance load (about 94 fF) on each output. inp high pulls outn low |
 | `vco_trim` | node trim0 trim1 trim2 vss | Seven units of about 9 fF in groups of 1, 2 and 4 |
 | `vco` | trim0 trim1 trim2 vcn vcp outp outn vdd vss | Three `vco_cell`, crossed at the third, six `vco_trim` and `XCstart` |
-| `replica_amp` | inp inn out ibias vdd vss | Error amplifier driving `vcn`, plus the fixed share of the sense current into `inp` |
-| `replica_half` | vctrl vcn vcp amp vdd vss | Control input and gain cell, sense resistor, corner sink and the half-cell replica that sets `vcp` |
+| `replica_amp` | inp inn out ibias vdd vss | Error amplifier driving `vcn`, with its own low-overdrive tail bias |
+| `replica_half` | vctrl vcn vcp amp ibias vdd vss | Control input and gain cell, sense resistor, fixed share, sink, sense mirror, start-up and the half-cell replica that sets `vcp` |
 | `v2i` | vctrl vcn vcp ibias vdd vss | `replica_amp` and `replica_half` |
-| `d2s` | inp inn out vdd vss | Two symmetric amplifiers, a cross-coupled pair and the output inverter |
+| `d2s` | inp inn out ibias vdd vss | Two symmetric amplifiers on tails from the bias, a cross-coupled pair and the output inverter |
 
-Note that `amp` on `replica_half` is the sense node, not the amplifier output, which is `vcn`.
+Note that `amp` on `replica_half` is the sense node, not the amplifier output, which is `vcn`. `ibias` is the gate of the bias diode in `geosyn` (20 uA into a 4/1 nfet).
 
 ## Bias
 
-The node capacitance moves by less than 1 % over the corners, so the frequency holds if the tail current is the swing times a fixed conductance. The V2I builds that current on the sense node `amp`, held at `vcp`:
+The node capacitance moves by less than 1 % over the corners, so the frequency holds if the tail current is the swing times a fixed conductance. The V2I builds that current on the sense node `amp`, which the amplifier holds at `vcp`. Every cell tail carries twice the current of `XMs`, which is half of the replica tail `XMt` with its drain held at the same voltage by `XMsc`, a half copy of the replica input `XMi`. Only the control input compares with the supply, so the band follows the trim and not the supply.
 
-| Share | Device | Current at tt | Corner behaviour |
+| Share | Device | Current at tt | Corner and supply behaviour |
 |---|---|---|---|
-| Swing over R | `XRs` from `vdd` (about 50 kohm) | about 12 uA | Falls 8 to 15 % at ss and rises 10 to 15 % at ff with the sheet resistance |
-| Fixed | `XMfo`, mirrored from `ibias` in `replica_amp` | about 16 uA | Constant |
-| Corner sink | `XMk`, 2.54 times the `XMr` branch, (VDD/2 - Vgs)/R | about 8 uA | Small at ss (1.62 V, high threshold, high R), large at ff |
-| Control | `XMo` in, `XM4` out | zero at VDD/2 | Follows the sense current |
+| Swing over R | `XRs` from `vdd` (about 26 kohm) | about 24 uA | Follows the swing and 1/R, not the supply |
+| Fixed | `XMfo`, mirrored from `ibias` through `XMfix` and `XMfd` | about 44 uA | Constant |
+| Sink | `XMk` on `ibias`, source on `XRk` (about 6 kohm) | about 35 uA | Follows 1/R, flat over process within 5 %, a little larger at 85 C |
+| Control | `XMo` in, `XM4` out | zero at VDD/2 | Follows the tail current |
 
-Every cell tail carries about 3.3 times the sense current. `XRs`, `XMfix` and `XMk` were fitted to the five corners, which leaves code 3 within 157.0 to 167.7 MHz against 119.6 to 208.7 MHz with MIM node loads and `XRs` alone.
+The sink takes most of the 1/R term of `XRs` away, so the sense current is roughly the fixed share plus (swing - 0.9 V)/R. At one transistor corner the band then moves by about 13 % between high and low passives (up with low passives at ss, down at ff), against 25 % at ss with the earlier sink that hung on VDD/2. The control input still compares `vctrl` with the VDD/2 divider (`XRh`, `XRl`), so the park lands on the zero point at every supply, and with `vctrl` held a supply step moves the ring by about -15 to -29 MHz/V, about Ko/2.
 
-The control share is zero at the centre of the window, and the gain cell (`XMd1`, `XMd2`, `XM3`, `XM4`) scales it with the sense current, so Ko follows the swing as the band does. The amplifier's first stage is a wide lvt pair on two 5 uA tails with 53 kohm between their sources, compensated by `XCc` on `d2`. The replica loop feeds back negatively through `XMs` and positively through `XMt` onto `vcp`, and the positive path is strongest at ff_hot, where the swing is smallest.
+The sink holds the sense node below `vcp` when no tail current flows, so the replica loop has a second, dead state. `XMsu` lifts the sense node until `XMsl`, a tenth of a load device on `vcp`, carries more than the 0.5 uA of `XMsn`. The amplifier's tails take their gate from their own wide diode `XMtd` (10 uA), so they keep 70 mV above vdsat at the lowest `vcp`.
 
-Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim circuit with the V2I, the ring and `d2s` on separate supplies):
+Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim circuit with the V2I, the ring and `d2s` on separate supplies, average over 180 to 260 ns):
 
 | Part | Current | Power |
 |---|---|---|
-| `v2i` | 194 uA | 0.35 mW |
-| `vco` | 201 uA | 0.36 mW |
-| `d2s` | 60 uA | 0.11 mW |
+| `v2i` | 272 uA | 0.49 mW |
+| `vco` | 199 uA | 0.36 mW |
+| `d2s` | 66 uA | 0.12 mW |
 
 ## Trim and tuning
 
-`XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks code 3 or 4 at every corner (see the drawn VCO core notes, Band centring).
+`XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks a middle code (see the drawn VCO core notes, Band centring).
 
-Frequency in MHz at VDD/2 for every code (`signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0`):
+Frequency in MHz at VDD/2 for every code, with the drawn and extracted core. The five sign-off corners come from `signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0` and the four crossings from `signoff sim signoff/crossings.toml trim --corner CORNER --samples 0` (ss, 1.98 V is ss_cold_high_supply, ff, 1.62 V is ff_hot_low_supply, ss, low RC is ss_cold_low_passives and ff, high RC is ff_hot_high_passives):
 
-| Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| 0 | 198.0 | 193.9 | 201.5 | 189.6 | 178.9 |
-| 1 | 187.0 | 180.3 | 188.3 | 180.6 | 170.9 |
-| 2 | 176.6 | 167.7 | 175.8 | 172.1 | 163.2 |
-| 3 | 167.7 | 157.6 | 165.7 | 164.6 | 157.0 |
-| 4 | 158.8 | 147.5 | 155.5 | 157.4 | 150.2 |
-| 5 | 151.8 | 139.5 | 147.5 | 151.4 | 144.9 |
-| 6 | 144.9 | 132.0 | 139.9 | 145.5 | 139.5 |
-| 7 | 139.0 | 125.5 | 133.3 | 140.4 | 134.9 |
+| Code | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 197.0 | 188.3 | 192.1 | 202.1 | 181.2 | 191.9 | 176.1 | 195.2 | 220.5 |
+| 1 | 184.9 | 174.1 | 178.7 | 191.9 | 172.5 | 177.4 | 168.1 | 185.0 | 205.8 |
+| 2 | 172.5 | 159.8 | 165.0 | 180.5 | 162.9 | 162.8 | 158.6 | 173.9 | 190.8 |
+| 3 | 165.4 | 151.4 | 156.8 | 174.6 | 157.8 | 154.3 | 153.8 | 167.8 | 181.5 |
+| 4 | 156.7 | 141.8 | 147.3 | 166.4 | 151.2 | 144.5 | 147.2 | 160.1 | 171.1 |
+| 5 | 149.9 | 134.2 | 139.9 | 160.4 | 146.0 | 136.8 | 142.2 | 154.0 | 162.7 |
+| 6 | 144.2 | 128.1 | 133.8 | 155.6 | 141.6 | 130.5 | 137.9 | 149.0 | 155.9 |
+| 7 | 139.5 | 123.0 | 128.7 | 151.2 | 138.1 | 125.4 | 134.5 | 145.0 | 150.1 |
 
-The largest step is the first, 7.6 % at ss_cold, where the MIM units are 13.6 % above nominal.
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| code (picked) | 4 | 3 | 3 | 6 | 3 | 3 | 3 | 5 | 6 |
+| code_mhz | 156.7 | 151.4 | 156.8 | 155.6 | 157.8 | 154.3 | 153.8 | 154.0 | 155.9 |
+| best_code | 4 | 2 | 3 | 6 | 3 | 3 | 2 | 4 | 6 |
+| span_margin_pct | 9.2 | 8.0 | 8.6 | 8.8 | 10.2 | 6.5 | 13.7 | 9.6 | 6.5 |
+| ko_low_mhz_v | 63.0 | 66.7 | 62.1 | 64.7 | 72.7 | 53.8 | 97.4 | 78.3 | 47.8 |
+| ko_high_mhz_v | 52.1 | 51.8 | 48.6 | 54.5 | 62.0 | 45.0 | 77.4 | 62.6 | 39.3 |
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| code (picked) | 4 | 3 | 4 | 4 | 3 |
-| code_mhz | 158.8 | 157.6 | 155.5 | 157.4 | 157.0 |
-| span_margin_pct | 7.6 | 7.5 | 8.0 | 9.1 | 9.5 |
-| ko_low_mhz_v | 60.3 | 55.0 | 51.2 | 64.5 | 64.7 |
-| ko_high_mhz_v | 56.5 | 55.5 | 49.7 | 59.7 | 59.5 |
+`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code. The span margin and Ko are taken at `best_code`, the code with the largest span margin. Ko misses 45 to 80 MHz/V at three crossings, because the control input's gain is set against the VDD/2 divider, whose share falls with the supply (see Open items).
 
-`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code, and the span margin and Ko are taken at it here. The band is centred about 3 % high at tt, because the drawn wiring lowers every frequency by a few percent.
+The `pushing` bench picks the code in the same way at the corner's supply and prints the change of that code's frequency at VDD/2 from 1.62 to 1.98 V (`supply_shift_pct`, row `band_supply_shift`, within ±4 %) and, with `vctrl` held at the corner's VDD/2, the slope over a step of ±50 mV about the corner's supply (`pushing_mhz_v`). Same commands with `pushing` for `trim`:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| code | 4 | 3 | 3 | 6 | 3 | 3 | 3 | 5 | 6 |
+| supply_shift_pct | 1.51 | 1.96 | 1.45 | 1.66 | 2.73 | 1.98 | 2.78 | 1.75 | 1.72 |
+| pushing_mhz_v | -23.5 | -17.3 | -20.0 | -22.5 | -24.7 | -18.2 | -28.7 | -22.6 | -15.0 |
 
 Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot -j 2`):
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
-| code | 2 to 5 | 3 to 6 |
-| span_margin_pct | 6.29 to 8.68 | 5.69 to 7.92 |
-| ko_low_mhz_v | 51.1 to 57.1 | 48.6 to 54.9 |
-| ko_high_mhz_v | 52.8 to 58.2 | 46.4 to 53.3 |
-| f_code0_mhz, one sigma | 11.3 (5.8 %) | 10.1 (5.0 %) |
+| code, samples 1 to 10 | 2, 0, 3, 3, 3, 1, 2, 2, 1, 3 | 2, 1, 4, 3, 4, 2, 3, 3, 2, 4 |
+| span_margin_pct | 7.85 to 9.42 | 5.89 to 8.39 |
+| ko_low_mhz_v | 61.4 to 71.3 | 59.6 to 65.7 |
+| ko_high_mhz_v | 46.5 to 59.3 | 45.8 to 53.7 |
+| f_code0_mhz, one sigma | 12.7 (6.7 %) | 11.1 (5.8 %) |
 
+Sample 2 at ss_cold picks code 0 (159.1 MHz at code 0), so the row `trim_code_mismatch` misses in one sample of twenty. The slow corners sit in the lower half of the band while ff_cold and ff with high passives pick code 6, so the band cannot simply be moved up.
 ## Replica loop
 
-The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER`).
+The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER --samples 0`, and `signoff/crossings.toml` for the crossings).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| phase_margin_deg | 52.6 | 52.5 | 57.3 | 49.1 | 72.4 |
-| ugf_mhz | 27.1 | 38.3 | 16.1 | 36.0 | 15.7 |
-| v2i_pole_mhz | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| phase_margin_deg | 63.9 | 60.0 | 67.4 | 59.7 | 83.8 | 60.5 | 84.7 | 51.7 | 79.5 |
+| ugf_mhz | 28.9 | 32.8 | 18.1 | 41.6 | 11.1 | 35.5 | 9.3 | 39.8 | 15.5 |
+| v2i_pole_mhz | 83.7 | 90.5 | 59.1 | 116.1 | 30.7 | 100.3 | 18.8 | 92.9 | 61.7 |
 
-The hot corners have the slowest loop, because the sense path has the least gain there and the positive path is largest.
+The hot corners have the slowest loop, because the sense path has the least gain there. The pole meets 30 MHz at the five corners. At ff, 1.62 V it is 18.8 MHz, which no row holds.
 
 ## Start-up
 
-`XCstart` (about 9 fF on node `a`) makes the ring leave its balance point in a noiseless simulator. The `startup` bench ramps the supply and bias in 200 ns with no initial condition, at the reset code 3'b100 and `vctrl` from two 5 kohm resistors. It prints when `clk` reaches 90 % of its final frequency after the ramp, or its first edge after the ramp if it is there already (`signoff sim signoff/geosyn.toml startup --corner CORNER`).
+`XCstart` (about 9 fF on node `a`) makes the ring leave its balance point in a noiseless simulator. The `startup` bench ramps the supply and bias in 200 ns with no initial condition, at the reset code 3'b100 and `vctrl` from two 5 kohm resistors. It prints when `clk` reaches 90 % of its final frequency after the ramp, or its first edge after the ramp if it is there already (`signoff sim signoff/geosyn.toml startup --corner CORNER --samples 0`, and `signoff/crossings.toml` for the crossings).
 
-| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| vco_start_ns | 4.7 | 3.8 | 2.3 | 5.4 | 2.7 |
-| vco_final_mhz | 159.3 | 147.8 | 155.9 | 157.6 | 150.6 |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| vco_start_ns | 0.3 | 6.8 | 1.4 | 2.9 | 12.9 | 2.3 | 25.2 | 2.9 | 11.1 |
+| vco_final_mhz | 157.0 | 142.0 | 147.6 | 166.9 | 151.5 | 144.8 | 147.6 | 160.4 | 171.4 |
+
+With a 10 ns supply ramp (the `trim` and `pushing` benches) the V2I settles in about 80 ns at tt and slower at 85 C with fast transistors, because the amplifier's inputs start near `vdd`. Both benches count from 145 ns.
 
 ## In the loop
 
-The whole loop was run with the present VCO and V2I at two corners (`signoff sim signoff/geosyn.toml loop --corner CORNER --samples 0`, after `make cosim`):
+The whole loop with this V2I (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0` and `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0`, after `make cosim layout`):
 
-| Figure | tt | ff_hot |
+| Figure | tt | ff_hot_low_supply |
 |---|---|---|
-| code | 5 | 3 |
-| lock_time_us | 2.23 | 2.38 |
-| phase_error_ps | 22.8 | 23.4 |
-| ripple_mv | 3.26 | 4.06 |
-| duty_pct | 50.6 | 50.0 |
-| first_error_ns | 4.50 | 1.37 |
+| code | 4 | 3 |
+| residual_pct | 0.88 | -1.11 |
+| lock_time_us | 2.54 | 2.49 |
+| vctrl_low_v, vctrl_high_v | 0.827, 0.986 | 0.811, 0.904 |
+| ripple_mv | 3.48 | 3.13 |
+| phase_error_ps | 23.0 | 15.9 |
+| duty_pct | 50.4 | 50.5 |
+| gear_step_ps | -55.2 | -24.1 |
+| power_mw | 1.14 | 0.80 |
 
-The loop picks code 5 at tt where `trim` gives 4, because codes 4 and 5 lie 3.3 and 3.7 MHz from 155.52 MHz, within one count of each other.
+At tt the step of the divided period at the fall of fast is -55.2 ps against ±51.44 ps (it was -47.3 ps with the earlier V2I).
 
 ## Clock buffer
 
-The tails of `d2s` take their gate from `vdd`, so its current runs from about 40 uA at ss_hot to 115 uA at ff_cold.
+The tails of `d2s` (`XMta`, `XMtb`) are 3/1 copies of the bias diode, 15 uA each at every corner and supply. The worst duty cycle of `clk` over the eight codes (`signoff sim signoff/vco.toml vco --corner CORNER --samples 0`) is 50.7 % at tt, 51.3 % at ss_cold, 45.7 % at ss_hot, 50.5 % at ff_cold and 48.3 % at ff_hot. The low figures at the hot corners fall in the bench's first code, where the V2I is still settling from the 10 ns ramp (code 0 reads 165.9 MHz at ff_hot against 181.2 MHz in `trim`).
 
 ## Planted fault
 
-`tests/faults/replica_no_compensation.patch` removes `XCc`. With the patch applied, the replica bench at tt gives a phase margin of -32.6 degrees (unity gain near 126 MHz), against 52.6 degrees on the clean tree.
+`tests/faults/replica_no_compensation.patch` removes `XCc`. With the patch applied, the replica bench at tt gives a phase margin of -28.6 degrees (unity gain near 128 MHz), against 63.9 degrees on the clean tree.
 
 ## Running the benches
 
@@ -131,6 +144,7 @@ The tails of `d2s` take their gate from `vdd`, so its current runs from about 40
 | `trim` | Codes 0 to 7 at three control levels in one 2.07 us transient, 80 ns a level | span_margin_pct, ko_low_mhz_v, ko_high_mhz_v, best_code, code, code_mhz, f_code0_mhz to f_code7_mhz | about 35 s |
 | `replica` | Three operating points and AC runs | phase_margin_deg, ugf_mhz, v2i_pole_mhz | about 2 s |
 | `startup` | 700 ns from the supply ramp | vco_start_ns, vco_final_mhz | about 14 s |
+| `pushing` | Eight codes at the corner's supply in 790 ns, then the chosen code at 1.62 V, 1.98 V and the corner's supply ± 50 mV in 460 ns | supply_shift_pct, pushing_mhz_v, pushing_code, f_low_supply_mhz, f_high_supply_mhz, f_minus_mhz, f_plus_mhz | about 25 s |
 
 Each `trim` level is measured over two periods from the second rising edge after 45 ns of settling. The mismatch samples run in parallel, and you can limit the cores with `-j`.
 
@@ -160,9 +174,19 @@ Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner
 | 18 | 4 um2 gain-cell devices and 2 um2 `XMs`: 6.4 % (one sigma) at ss_cold | Four times the area, 5.8 % |
 | 19 | `trim` took an edge at the start of a count window early at ff_hot (code 5 read 138.5 MHz instead of 144.8 MHz) | Count from the second edge |
 
+| 20 | Sink on VDD/2 (`XMk` gate at `vref`): band moved -11 to -24 % from 1.62 to 1.98 V at code 4, and ss with low passives picked code 7 (hand runs) | Fixed share, sink and sense resistor referred to the bias and the swing only |
+| 21 | Sense mirror `XMs` (L = 2) against the tail `XMt` (L = 1): ratio 3.23 at ff_hot to 3.60 at ss_cold | `XMs` half of `XMt` at L = 1, its drain held at `rt` by the half copy `XMsc` of `XMi` |
+| 22 | Sink larger than the fixed share: the replica loop rested with `vcn` at 0.18 V, the sense node below `vcp` (hand run, tt) | Start-up `XMsu`, off once the replica load carries tail current |
+| 23 | Start-up on `vcn` (an nfet from `vdd` held on until a vcn-gated device took 0.5 or 2.5 uA): at ff_hot it either held `vcn` at 0.59 V against the amplifier or let go before the sense node crossed `vcp` (hand runs) | Start-up on the sense node, sensed through the load current |
+| 24 | Amplifier tails 16/4 with a 16/4 diode: 1.5 pF on their gate, the V2I took over 150 ns to settle after a 10 ns ramp (hand run, tt) | 8/1 tails and diode at 10 uA |
+| 25 | Sink at 22/1 and 4 kohm: it tracked R by 1.24 of 1.34, so low passives still raised the band 23 % at ss (hand runs) | Wider sink (43.7/1) at lower density, sized with the fixed share on nine corners |
+| 26 | `XMg` at vds - vdsat of -23 mV at ss_cold_low_passives, VDD/2 - 0.25 V, with `XRt` at 140 um (hand run) | `XRt` 200 um, 54 mV |
+| 27 | Gain cell with a pedestal four times larger and `XMg` 4.5 um, to take the supply out of Ko: ss_cold fell to 35 MHz/V at the top of the window (hand run) | Not kept |
+| 28 | As 27 with a fixed 4 uA pedestal from `ibias`: ff, 1.62 V at 71/67 MHz/V, but ff, high RC at 45/42 and ss_cold at 46/35 MHz/V (hand run) | Not kept |
+
 ## Attempts on the V2I pole
 
-The row `v2i_pole` (at least 30 MHz) is met at four corners and missed at ff_hot. Each attempt is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs. Poles are in MHz and margins in degrees.
+The row `v2i_pole` (at least 30 MHz) is met at the five corners since attempt 6, with 0.7 MHz to spare at ff_hot. Each attempt is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs. Poles are in MHz and margins in degrees.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Lowest phase margin |
 |---|---|---|---|---|---|---|
@@ -170,13 +194,17 @@ The row `v2i_pole` (at least 30 MHz) is met at four corners and missed at ff_hot
 | 2. Degenerated first stage on two 10 uA tails | 31.7 | 100.5 | 13.5 | 48.0 | 21.9 | 39.0 (ss_cold) |
 | 3. As 2, with `vcp` filtered at the amplifier input | 23.2 | 47.1 | 15.5 | 35.1 | 1.9 | 56.3 (ff_cold) |
 | 4. Wide pair on two 5 uA tails with 40 kohm, corner sink through a mirror | 38.4 | 99.9 | 29.1 | 51.4 | 17.3 | 57.2 (ff_cold) |
-| 5. Sink from `XMk`, `XRs` a third larger, 53 kohm (present) | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 | 49.1 (ff_cold) |
+| 5. Sink from `XMk`, `XRs` a third larger, 53 kohm | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 | 49.1 (ff_cold) |
+| 6. Bias from `ibias`, `XRs` about 26 kohm, 10 uA amplifier tails (present) | 83.7 | 90.5 | 59.1 | 116.1 | 30.7 | 59.7 (ff_cold) |
 
 In attempt 3 the filter removed the replica's positive path only above 1 MHz, so the response to `vctrl` dropped by that path's share above it, and it was removed. The loop crosses unity more than twice as fast at the cold corners as at the hot ones, and the cold corners set the phase margin, so the hot corners cannot simply be sped up.
 
 ## Open items
 
-- The V2I pole is 21.9 MHz at ff_hot against 30 MHz, and 30.2 MHz at ss_hot.
-- The mismatch spread is 5 to 6 % (one sigma) at the slow corners, so the samples span four codes. The fixed share (about 16 uA) is mirrored from the bias diode in `geosyn`, whose mismatch moves the frequency too.
-- The costs of `XCstart` (frequency, duty and phase) and the duty cycle of `d2s` were measured on the MIM-loaded ring and have not been repeated on the present one.
-- `replica_half` has no `ibias` pin, so the fixed share is sourced from `replica_amp` into its `inp` pin.
+- Ko misses 45 to 80 MHz/V at three crossings: 97.4 MHz/V at the bottom of the window at ff, 1.62 V, 39.3 and 45.0 MHz/V at the top at ff with high passives and at ss, 1.98 V. The gain cell normalizes the control by currents of (VDD/2 - Vgs)/R, so Ko falls as the supply rises. Design failures 27 and 28 are the attempts.
+- The sense current is a difference of the fixed share and the sink, so a 1 % error in the fixed share moves the band by about 3 %.
+- Over mismatch one sample of twenty picks code 0 (ss_cold sample 2). The slow corners sit low in the band and the fast cold and high-passive cases pick code 6, so a share that is larger at ss than at ff, independent of R, is still needed.
+- ff_cold and ff with high passives pick code 6, with no code to spare above.
+- The divided-period step at the fall of fast is -55.2 ps at tt against ±51.44 ps in the loop run above.
+- After a 10 ns supply ramp the V2I takes about 80 ns to settle at tt and longer at 85 C with fast transistors, which shows in the first code of the `vco` bench.
+- The costs of `XCstart` (frequency, duty and phase) were measured on the MIM-loaded ring and have not been repeated on the present one.
