@@ -11,7 +11,9 @@ vload vload 0 {vdd}
 iibias vdd ibias pwl(0 0 200n 20u)
 
 * reference and reset through 50 ohm
-vrefsrc refsrc 0 pulse(0 {vdd} 10n 200p 200p {25.72n-200p} 51.44n)
+* ref_delay moves the reference against the ring, and so where the divider starts.
+.param ref_delay = 0
+vrefsrc refsrc 0 pulse(0 {vdd} {10n+ref_delay} 200p 200p {25.72n-200p} 51.44n)
 rref refsrc ref 50
 vrstsrc rstsrc 0 pwl(0 0 250n 0 250.2n {vdd})
 rrst rstsrc rst_n 50
