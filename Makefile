@@ -18,8 +18,9 @@ all: cosim layout
 # that the long one leaves idle near its end. Each writes its own log, which
 # is printed once both are done.
 test: cosim layout
-	python3 -m pytest -q tests
-	@mkdir -p build/signoff; status=0; pids=""; \
+	@start=$$(date +%s); \
+	python3 -m pytest -q tests || exit 1; \
+	mkdir -p build/signoff; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  log=build/signoff/$$(basename $$config .toml).log; \
 	  echo "signoff run $$config, log in $$log"; \
@@ -29,7 +30,11 @@ test: cosim layout
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
-	python3 -m geosyn.bench_times build/signoff/geosyn/spec doc/bench_times.md || status=1; \
+	python3 -m geosyn.bench_times doc/bench_times.md $$(( $$(date +%s) - start )) \
+	  $(foreach config,$(CONFIGS),$(basename $(notdir $(config)))=build/signoff/$(basename $(notdir $(config)))/spec) || status=1; \
+	python3 -m geosyn.handover geosyn=build/signoff/geosyn/spec crossings=build/signoff/crossings/spec \
+	  > build/signoff/handover.md || status=1; \
+	cat build/signoff/handover.md; \
 	exit $$status
 
 # Run the whole loop at typical and plot its lock transient
