@@ -102,6 +102,19 @@ module geosyn_cal (
   assign stopped = sum_read < RUNNING_SUM;
   assign slow = sum_read < TARGET_SUM;
 
+  // Take a count only if the one before it ran
+  // A ring that starts inside a window leaves a partial count above 24, which
+  // would be read as a slow code, so the first running count after a stopped
+  // one is repeated.
+  logic after_stop;
+  logic taken;
+
+  assign taken = !stopped && !after_stop;
+
+  always_ff @(posedge ref_clk or negedge core_rst_n)
+    if (!core_rst_n) after_stop <= 1'b0;
+    else if (phase == COUNTING && step == READ_STEP) after_stop <= stopped;
+
   assign fourth_higher = code > third_code;
   assign high_code = fourth_higher ? code : third_code;
   assign low_code = fourth_higher ? third_code : code;
@@ -137,7 +150,7 @@ module geosyn_cal (
           if (step != READ_STEP) step <= step + 3'd1;
           else begin
             step <= 3'd0;
-            if (!stopped) begin
+            if (taken) begin
               trial <= trial + 2'd1;
               case (trial)
                 2'd2: begin
@@ -164,7 +177,7 @@ module geosyn_cal (
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) code <= FIRST_CODE;
     else if (phase == WAITING && wait_count == LAST_WAIT) code <= FIRST_CODE;
-    else if (phase == COUNTING && step == READ_STEP && !stopped)
+    else if (phase == COUNTING && step == READ_STEP && taken)
       case (trial)
         2'd0: code <= {!slow, 2'b10};
         2'd1: code <= {code[2], !slow, 1'b1};

@@ -48,20 +48,28 @@ struct Search {
   int repeats;
 };
 
-// A count taken while the ring is stopped reads 0, and every count below 24
+// A count reads the share of its window in which the ring runs, so a stopped
+// ring reads 0, and every count below 24
 // is repeated with the same code, so a search whose ring never runs at the
 // code it needs never closes. Each counter stops at 63 and a window's edges
 // split between them within one, so a sum above 126 reads 126.
-Search expected_search(const std::array<int, 8>& sums, const std::function<bool(int)>& dead, int most_counts) {
+Search expected_search(const std::array<int, 8>& sums, const std::function<double(int)>& running_share,
+                       int most_counts) {
   Search search{{}, false, 0, 0};
 
+  // The first running count after a stopped one is repeated too, because a
+  // ring that starts inside its window leaves a partial count.
+  bool after_stop = false;
   auto measure = [&](int code) {
     for (;;) {
       const int index = static_cast<int>(search.counts.size());
       if (index == most_counts) return -1;
-      const int sum = dead(index) ? 0 : std::min(sums[code], 2 * COUNTER_TOP);
+      const int full = std::min(sums[code], 2 * COUNTER_TOP);
+      const int sum = static_cast<int>(running_share(index) * full);
       search.counts.push_back({code, sum});
-      if (sum >= RUNNING_SUM) return sum;
+      const bool taken = sum >= RUNNING_SUM && !after_stop;
+      after_stop = sum < RUNNING_SUM;
+      if (taken) return sum;
       ++search.repeats;
     }
   };
@@ -164,6 +172,7 @@ struct Case {
   double length = 0;  // in T
   int stop_count = -1;   // count of the run before which the ring stops, or for RING_STOP the count after closure
   int stop_counts = 0;   // counts that the ring stays stopped inside the run
+  Time start_inside = 0;  // delay of a late ring's start past the count's set-up, into its window
 };
 
 struct Event {
@@ -265,10 +274,20 @@ bool Bench::ring_runs(Time time) const {
   return false;
 }
 
-// Model the search of a run, a count reading 0 when the ring is stopped at its read
+// Model the search of a run, each count reading the share of its window with the ring running
 Search Bench::search_from(Time edge, int most_counts) const {
-  return expected_search(
-      test_.sums, [&](int count) { return !ring_runs(count_read(edge, count)); }, most_counts);
+  auto share = [&](int count) {
+    const Time open = count_start(edge, count) + HALF_REF;
+    const Time close = open + 3 * REF_PERIOD;
+    Time running = 0;
+    for (const auto& [on, off] : ring_on_) {
+      const Time from = std::max(on, open);
+      const Time to = std::min(off, close);
+      if (to > from) running += to - from;
+    }
+    return static_cast<double>(running) / static_cast<double>(close - open);
+  };
+  return expected_search(test_.sums, share, most_counts);
 }
 
 // End a run 36 T after closure, or after 20 counts when it never closes
@@ -507,7 +526,7 @@ int Bench::run(int index) {
   // Start a late ring in the last run, and stop it inside the run if asked
   auto schedule_ring = [&](Time edge) {
     const Time on = test_.stopped_counts >= NEVER_STARTS ? NEVER
-                    : test_.stopped_counts > 0           ? ring_change(edge, test_.stopped_counts)
+                    : test_.stopped_counts > 0           ? ring_change(edge, test_.stopped_counts) + test_.start_inside
                                                          : ring_phase;
     if (test_.stop_count < 0 || on == NEVER) {
       if (on != NEVER) ring_on_.push_back({on, NEVER});
@@ -620,6 +639,13 @@ std::array<int, 8> band(int base, int step) {
 
 std::array<int, 8> fixed(int sum) { return band(sum, 0); }
 
+Case late_inside(const std::string& name, const std::array<int, 8>& sums, int stopped_counts, double into_window) {
+  Case test{name, sums};
+  test.stopped_counts = stopped_counts;
+  test.start_inside = REF_PERIOD / 4 + HALF_REF + static_cast<Time>(into_window * REF_PERIOD);
+  return test;
+}
+
 Case late(const std::string& name, const std::array<int, 8>& sums, int stopped_counts) {
   Case test{name, sums};
   test.stopped_counts = stopped_counts;
@@ -685,6 +711,8 @@ std::vector<Case> cases() {
       late("late ring, five repeats", band(56, 3), 5),
       late("late ring, six repeats", band(74, 3), 6),
       late("late ring, 30 repeats", band(62, 4), 30),
+      late_inside("late ring starting 1 T into a window", band(62, 4), 1, 1.0),
+      late_inside("late ring starting 2.5 T into a window", band(74, 3), 2, 2.5),
       {"slow ring at 24", fixed(24)},
 
       // Ring that never runs fast enough, held parked

@@ -57,10 +57,14 @@ The logic closes only once the four counts of the search have read 24 or more, s
 | Reset | rst_n low | 1 | 0 | 0 | 3'b100 | rst_n high, through the two-flop pipe |
 | Waiting | Release edge of the pipe | 1 | 0 | 0 | Held | 3 T later |
 | Counting | End of the wait | 1 | 0 | 0 | Trial code | Fourth count of 24 or more |
-| Retrying | A count below 24 | 1 | 0 | 0 | Same code | A count of 24 or more |
+| Retrying | A count below 24 | 1 | 0 | 0 | Same code | Two counts of 24 or more in a row, the first of them repeated |
 | Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, div_run on the next clk fall | Final code | A check below 24, or ref lost |
 | Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | One T later, then Waiting |
 | Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | The third clk rise after ref's next rise, then the pipe and Waiting |
+
+### Late ring
+
+A ring that starts inside a count window leaves a partial sum, which can lie above 24 and below 48 and would be taken as a slow code. In a review run of the logic with a ring that started 50 ns into the second window, the search closed two codes off, with a residual of 14%. The first count of 24 or more after a count below 24 is therefore repeated with the same code, and only the count after it is taken. The testbench starts late rings 1 T and 2.5 T into a window for this. A ring that starts inside the first window of a run is not covered, because the first window opens 4.5 T after the release and the ring starts within 200 ns of the supply ramp.
 
 ### Lost reference
 
