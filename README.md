@@ -77,7 +77,7 @@ Each bench's run time in that CI run is in `doc/bench_times.md`. The CI run took
 | ibias | input | 20 uA into the pin | Bias current, sunk by a diode-connected nfet |
 | rst_n | input | CMOS | Low holds the park and restarts calibration |
 | clk_out | output | CMOS, 155.52 MHz | Transmit clock, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
-| cal_done | output | CMOS | High once the loop is closed |
+| cal_done | output | CMOS | High once the loop is closed on a running ring. Low while the ring does not run, and falls when the reference is lost or the ring stops, which parks the loop and restarts calibration |
 
 ## Getting started
 
@@ -95,7 +95,7 @@ Pass the tests (pytest on the measurements, then `signoff run` on every configur
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make layout` draws the VCO core into `build/layout/vco.gds` from `layout/vco.tcl`, and every target that simulates builds it first. `make layout-picture` remakes `doc/vco_layout.png`, and `make crossings` runs each block's shortest bench at the crossings of the ranges (outside CI, results in `doc/notes/crossings.md`). `make curves` runs the tuning bench at tt, ss_cold and ff_hot and the loop model at tt, and remakes the datasheet's plots. `make cal-bench`, `make cal-reset` and `make flow` run the calibration logic's testbench, reset test and OpenROAD flow alone. After a sign-off run, `python3 -m geosyn.datasheet signoff/geosyn.toml build/signoff/geosyn/spec/values.csv doc/datasheet.md "RUN"` writes its figures into the datasheet's results table.
+`make layout` draws the VCO core into `build/layout/vco.gds` from `layout/vco.tcl`, and every target that simulates builds it first. `make layout-picture` remakes `doc/vco_layout.png`. `make curves` runs the tuning bench at tt, ss_cold and ff_hot and the loop model at tt, and remakes the datasheet's plots. `make cal-bench`, `make cal-reset` and `make flow` run the calibration logic's testbench, reset test and OpenROAD flow alone. After a sign-off run, `python3 -m geosyn.datasheet signoff/geosyn.toml build/signoff/geosyn/spec/values.csv doc/datasheet.md "RUN"` writes its figures into the datasheet's results table.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, with its reason. The CI prints that list at the end of every run.
 
