@@ -23,10 +23,22 @@ Vinject inject 0 dc 0 ac 1
 Xdummy vctrl aout vcpd sensed ibias vdd 0 replica_half
 Xvco 0 vdd 0 aout vcp outp outn vdd 0 vco
 
+* Load the core with the estimated wire loads of the top cell
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+Cwvcn aout 0 10f
+Cwvcp vcp 0 10f
+
 * Close a second copy for the vctrl response
 Vctrlc vctrlc 0 dc {vdd/2} ac 1
 Xv2i vctrlc vcnc vcpc ibias vdd 0 v2i
 Xvcoc 0 vdd 0 vcnc vcpc outpc outnc vdd 0 vco
+
+* Load the core with the estimated wire loads of the top cell
+Cwoutpc outpc 0 5f
+Cwoutnc outnc 0 5f
+Cwvcnc vcnc 0 10f
+Cwvcpc vcpc 0 10f
 
 .save v(aout) v(vcnh) v(vcnc) v(vdd)
 .ac dec 40 1k 10g

@@ -32,6 +32,12 @@ Xpark park parkb vcap vdd 0 park
 Xcp 0 vdd 0 vdd 0 vdd vctrl vcap ibias vdd 0 cp
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
+
+* Load the core with the estimated wire loads of the top cell
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+Cwvcn vcn 0 10f
+Cwvcp vcp 0 10f
 Cwvctrl vctrl 0 100f
 
 .save v(vctrl) v(vcap) v(vdd)

@@ -59,6 +59,12 @@ Xb1 t1src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
 Xb2 t2src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
 
+* Load the core with the estimated wire loads of the top cell
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+Cwvcn vcn 0 10f
+Cwvcp vcp 0 10f
+
 .control
 set num_threads=1
 op

@@ -26,6 +26,12 @@ Vctrl vctrl 0 dc {vdd/2} ac 1
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
 
+* Load the core with the estimated wire loads of the top cell
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+Cwvcn vcn 0 10f
+Cwvcp vcp 0 10f
+
 .save v(vcn) v(vdd)
 .ac dec 40 1k 10g
 

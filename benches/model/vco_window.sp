@@ -29,6 +29,13 @@ Rlow lowsrc vlow 1k
 Clow vlow 0 0.25p
 Xv2ilow vlow vcnlow vcplow ibias vdd 0 v2i
 Xvcolow trim0 trim1 trim2 vcnlow vcplow outplow outnlow vdd 0 vco
+
+* Load the core with the estimated wire loads of the top cell
+Cwoutplow outplow 0 5f
+Cwoutnlow outnlow 0 5f
+Cwvcnlow vcnlow 0 10f
+Cwvcplow vcplow 0 10f
+
 Xd2slow outplow outnlow clklow ibias vdd 0 d2s
 Xdivlow clklow vdd fblow vdd 0 div8
 Xoutlow clklow 0 0 vdd vdd clk_outlow sky130_fd_sc_hd__clkbuf_4
@@ -41,6 +48,13 @@ Rhigh highsrc vhigh 1k
 Chigh vhigh 0 0.25p
 Xv2ihigh vhigh vcnhigh vcphigh ibias vdd 0 v2i
 Xvcohigh trim0 trim1 trim2 vcnhigh vcphigh outphigh outnhigh vdd 0 vco
+
+* Load the core with the estimated wire loads of the top cell
+Cwoutphigh outphigh 0 5f
+Cwoutnhigh outnhigh 0 5f
+Cwvcnhigh vcnhigh 0 10f
+Cwvcphigh vcphigh 0 10f
+
 Xd2shigh outphigh outnhigh clkhigh ibias vdd 0 d2s
 Xdivhigh clkhigh vdd fbhigh vdd 0 div8
 Xouthigh clkhigh 0 0 vdd vdd clk_outhigh sky130_fd_sc_hd__clkbuf_4
