@@ -33,6 +33,12 @@ Xb2 t2src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 * Place the oscillator
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
+
+* Load the core with the estimated wire loads of the top cell
+Cwoutp outp 0 5f
+Cwoutn outn 0 5f
+Cwvcn vcn 0 10f
+Cwvcp vcp 0 10f
 Xd2s outp outn clk ibias vdd 0 d2s
 
 * Load clk as in the top cell
@@ -59,6 +65,12 @@ let freq = vector(8)
 let c = 0
 while c < 8
   let t = 75e-9 + c*100e-9
+
+  * Start code 0 at 120 ns, because the V2I is still settling from the ramp at 75 ns at the hot corners
+  if c = 0
+    let t = 120e-9
+  end
+
   let k = 0
   while k < 3
     meas tran tr when v(clk)=$&half rise=1 td=$&t
