@@ -41,35 +41,37 @@ Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim c
 | `vco` | 199 uA | 0.36 mW |
 | `d2s` | 66 uA | 0.12 mW |
 
+The `d2s` figure was taken with 15 uA tails. The tails now take 80 uA in all, about 50 uA (0.09 mW) more, which has not been measured in this run.
+
 ## Trim and tuning
 
 `XMcn` and `XMcp` are 3 by 3 um (about 69 fF) rather than 3.5 um, so that the drawn core, with about 30 fF of wiring on every ring node, picks a middle code (see the drawn VCO core notes, Band centring).
 
-Frequency in MHz at VDD/2 for every code, with the drawn and extracted core. The five sign-off corners come from `signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0` and the four crossings from `signoff sim signoff/crossings.toml trim --corner CORNER --samples 0` (ss, 1.98 V is ss_cold_high_supply, ff, 1.62 V is ff_hot_low_supply, ss, low RC is ss_cold_low_passives and ff, high RC is ff_hot_high_passives):
+Frequency in MHz at VDD/2 for every code, with the drawn and extracted core and the top cell's estimated wire loads on the core's ports (5 fF on `outp` and `outn`, 10 fF on `vcn` and `vcp`, as in `ip/geosyn.spice`), which every bench that places `vco` now carries. The five sign-off corners come from `signoff sim signoff/geosyn.toml trim --corner CORNER --samples 0` and the four crossings from `signoff sim signoff/crossings.toml trim --corner CORNER --samples 0` (ss, 1.98 V is ss_cold_high_supply, ff, 1.62 V is ff_hot_low_supply, ss, low RC is ss_cold_low_passives and ff, high RC is ff_hot_high_passives). The wire loads lower the band by 1 to 2 %:
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 197.0 | 188.3 | 192.1 | 202.1 | 181.2 | 191.9 | 176.1 | 195.2 | 220.5 |
-| 1 | 184.9 | 174.1 | 178.7 | 191.9 | 172.5 | 177.4 | 168.1 | 185.0 | 205.8 |
-| 2 | 172.5 | 159.8 | 165.0 | 180.5 | 162.9 | 162.8 | 158.6 | 173.9 | 190.8 |
-| 3 | 165.4 | 151.4 | 156.8 | 174.6 | 157.8 | 154.3 | 153.8 | 167.8 | 181.5 |
-| 4 | 156.7 | 141.8 | 147.3 | 166.4 | 151.2 | 144.5 | 147.2 | 160.1 | 171.1 |
-| 5 | 149.9 | 134.2 | 139.9 | 160.4 | 146.0 | 136.8 | 142.2 | 154.0 | 162.7 |
-| 6 | 144.2 | 128.1 | 133.8 | 155.6 | 141.6 | 130.5 | 137.9 | 149.0 | 155.9 |
-| 7 | 139.5 | 123.0 | 128.7 | 151.2 | 138.1 | 125.4 | 134.5 | 145.0 | 150.1 |
+| 0 | 194.1 | 185.5 | 189.3 | 199.0 | 179.0 | 189.2 | 173.8 | 192.4 | 217.7 |
+| 1 | 182.5 | 171.6 | 176.3 | 189.2 | 170.4 | 174.8 | 166.0 | 182.4 | 203.2 |
+| 2 | 170.2 | 157.7 | 162.9 | 178.7 | 161.1 | 160.7 | 156.8 | 171.6 | 188.4 |
+| 3 | 163.4 | 149.5 | 154.9 | 172.5 | 156.1 | 152.5 | 152.2 | 165.6 | 179.5 |
+| 4 | 154.8 | 140.2 | 145.7 | 164.3 | 149.6 | 143.0 | 145.6 | 158.2 | 169.5 |
+| 5 | 148.2 | 132.7 | 138.4 | 158.4 | 144.5 | 135.3 | 140.7 | 152.2 | 161.0 |
+| 6 | 142.7 | 126.8 | 132.4 | 153.9 | 140.2 | 129.3 | 136.5 | 147.3 | 154.4 |
+| 7 | 138.2 | 121.7 | 127.4 | 149.4 | 136.8 | 124.2 | 133.2 | 143.3 | 148.8 |
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| code (picked) | 4 | 3 | 3 | 6 | 3 | 3 | 3 | 5 | 6 |
-| code_mhz | 156.7 | 151.4 | 156.8 | 155.6 | 157.8 | 154.3 | 153.8 | 154.0 | 155.9 |
-| best_code | 4 | 2 | 3 | 6 | 3 | 3 | 2 | 4 | 6 |
-| span_margin_pct | 9.2 | 8.0 | 8.6 | 8.8 | 10.2 | 6.5 | 13.7 | 9.6 | 6.5 |
-| ko_low_mhz_v | 63.0 | 66.7 | 62.1 | 64.7 | 72.7 | 53.8 | 97.4 | 78.3 | 47.8 |
-| ko_high_mhz_v | 52.1 | 51.8 | 48.6 | 54.5 | 62.0 | 45.0 | 77.4 | 62.6 | 39.3 |
+| code (picked) | 4 | 2 | 3 | 6 | 3 | 3 | 2 | 4 | 6 |
+| code_mhz | 154.8 | 157.7 | 154.9 | 153.9 | 156.1 | 152.5 | 156.8 | 158.2 | 154.4 |
+| best_code | 4 | 2 | 3 | 5 | 3 | 2 | 2 | 4 | 6 |
+| span_margin_pct | 7.8 | 9.2 | 7.4 | 8.5 | 10.3 | 5.6 | 13.1 | 10.8 | 5.6 |
+| ko_low_mhz_v | 61.8 | 66.3 | 61.5 | 64.4 | 72.2 | 55.6 | 96.6 | 77.7 | 47.4 |
+| ko_high_mhz_v | 51.6 | 51.8 | 48.1 | 56.3 | 61.5 | 47.5 | 75.9 | 62.2 | 39.1 |
 
-`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code. The span margin and Ko are taken at `best_code`, the code with the largest span margin. Ko misses 45 to 80 MHz/V at three crossings, because the control input's gain is set against the VDD/2 divider, whose share falls with the supply (see Open items).
+`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code. The span margin and Ko are taken at `best_code`, the code with the largest span margin. Ko misses 45 to 80 MHz/V at two crossings, because the control input's gain is set against the VDD/2 divider, whose share falls with the supply (see Open items).
 
-The `pushing` bench picks the code in the same way at the corner's supply and prints the change of that code's frequency at VDD/2 from 1.62 to 1.98 V (`supply_shift_pct`, row `band_supply_shift`, within ±4 %) and, with `vctrl` held at the corner's VDD/2, the slope over a step of ±50 mV about the corner's supply (`pushing_mhz_v`). Same commands with `pushing` for `trim`:
+The `pushing` bench picks the code in the same way at the corner's supply and prints the change of that code's frequency at VDD/2 from 1.62 to 1.98 V (`supply_shift_pct`, row `band_supply_shift`, within ±4 %) and, with `vctrl` held at the corner's VDD/2, the slope over a step of ±50 mV about the corner's supply (`pushing_mhz_v`). Same commands with `pushing` for `trim`. These figures were taken before the wire loads were added to the benches and have not been repeated:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
@@ -77,28 +79,29 @@ The `pushing` bench picks the code in the same way at the corner's supply and pr
 | supply_shift_pct | 1.51 | 1.96 | 1.45 | 1.66 | 2.73 | 1.98 | 2.78 | 1.75 | 1.72 |
 | pushing_mhz_v | -23.5 | -17.3 | -20.0 | -22.5 | -24.7 | -18.2 | -28.7 | -22.6 | -15.0 |
 
-Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot -j 2`):
+Over the ten mismatch samples at ss_cold with the wire loads (`signoff sim signoff/geosyn.toml trim --corner ss_cold --samples 10 -j 3`), and at ss_hot before the wire loads (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot -j 2`):
 
-| Figure | ss_cold | ss_hot |
+| Figure | ss_cold | ss_hot, without wire loads |
 |---|---|---|
 | code, samples 1 to 10 | 2, 0, 3, 3, 3, 1, 2, 2, 1, 3 | 2, 1, 4, 3, 4, 2, 3, 3, 2, 4 |
-| span_margin_pct | 7.85 to 9.42 | 5.89 to 8.39 |
-| ko_low_mhz_v | 61.4 to 71.3 | 59.6 to 65.7 |
-| ko_high_mhz_v | 46.5 to 59.3 | 45.8 to 53.7 |
-| f_code0_mhz, one sigma | 12.7 (6.7 %) | 11.1 (5.8 %) |
+| span_margin_pct | 6.68 to 10.03 | 5.89 to 8.39 |
+| ko_low_mhz_v | 61.3 to 71.6 | 59.6 to 65.7 |
+| ko_high_mhz_v | 46.5 to 58.4 | 45.8 to 53.7 |
+| f_code0_mhz, one sigma | 12.5 (6.7 %) | 11.1 (5.8 %) |
 
-Sample 2 at ss_cold picks code 0 (159.1 MHz at code 0), so the row `trim_code_mismatch` misses in one sample of twenty. The slow corners sit in the lower half of the band while ff_cold and ff with high passives pick code 6, so the band cannot simply be moved up.
+Sample 2 at ss_cold picks code 0 (156.5 MHz at code 0, 1.6 % lower than without the wire loads), so the row `trim_code_mismatch` misses in one sample of twenty. The slow corners sit in the lower half of the band while ff_cold and ff with high passives pick code 6, so the band cannot simply be moved up (see Attempts on the mismatch).
+
 ## Replica loop
 
 The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER --samples 0`, and `signoff/crossings.toml` for the crossings).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_margin_deg | 63.9 | 60.0 | 67.4 | 59.7 | 83.8 | 60.5 | 84.7 | 51.7 | 79.5 |
-| ugf_mhz | 28.9 | 32.8 | 18.1 | 41.6 | 11.1 | 35.5 | 9.3 | 39.8 | 15.5 |
-| v2i_pole_mhz | 83.7 | 90.5 | 59.1 | 116.1 | 30.7 | 100.3 | 18.8 | 92.9 | 61.7 |
+| phase_margin_deg | 63.5 | 59.7 | 67.1 | 59.4 | 83.7 | 60.2 | 84.6 | 51.3 | 79.3 |
+| ugf_mhz | 28.9 | 32.8 | 18.1 | 41.5 | 11.1 | 35.4 | 9.2 | 39.7 | 15.5 |
+| v2i_pole_mhz | 83.4 | 90.2 | 58.9 | 115.4 | 30.6 | 99.9 | 18.8 | 92.5 | 61.3 |
 
-The hot corners have the slowest loop, because the sense path has the least gain there. The pole meets 30 MHz at the five corners. At ff, 1.62 V it is 18.8 MHz, which no row holds.
+The hot corners have the slowest loop, because the sense path has the least gain there. The pole meets 30 MHz at the five corners, with 0.6 MHz to spare at ff_hot. At ff, 1.62 V it is 18.8 MHz, which no row holds.
 
 ## Start-up
 
@@ -131,7 +134,14 @@ At tt the step of the divided period at the fall of fast is -55.2 ps against ±5
 
 ## Clock buffer
 
-The tails of `d2s` (`XMta`, `XMtb`) are 3/1 copies of the bias diode, 15 uA each at every corner and supply. The worst duty cycle of `clk` over the eight codes (`signoff sim signoff/vco.toml vco --corner CORNER --samples 0`) is 50.7 % at tt, 51.3 % at ss_cold, 45.7 % at ss_hot, 50.5 % at ff_cold and 48.3 % at ff_hot. The low figures at the hot corners fall in the bench's first code, where the V2I is still settling from the 10 ns ramp (code 0 reads 165.9 MHz at ff_hot against 181.2 MHz in `trim`).
+The tails of `d2s` (`XMta`, `XMtb`) are 8/1 copies of the bias diode, 40 uA each at every corner and supply (they were 3/1 at 15 uA, which left 45.7 % at ss_hot). The `vco` bench measures three cycles in every code and starts code 0 at 120 ns, because at 75 ns the V2I is still settling from the 10 ns ramp at the hot corners (code 0 read 164.2 MHz at ff_hot against 179.0 MHz in `trim`, and that first cycle gave 56.3 %). The worst duty cycle of `clk` over the eight codes (`signoff sim signoff/vco.toml vco --corner CORNER --samples 0`) is:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| duty_pct | 50.7 | 51.0 | 51.2 | 50.5 | 50.6 |
+| duty_min_pct to duty_max_pct | 50.5 to 50.7 | 50.8 to 51.0 | 51.0 to 51.2 | 50.3 to 50.5 | 50.4 to 50.6 |
+
+Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml vco --corner ss_cold,ss_hot -j 2`), row `duty_cycle_mismatch`, the duty cycle runs from 48.5 to 52.7 % at ss_cold and from 48.8 to 53.6 % at ss_hot (sample 7), one sigma 1.4 to 1.5 %. The row holds 45 to 55 %, but sample 7 at ss_hot is 0.6 % above the 53 % the loop was planned with. The spread comes from the small mirrors of the two amplifiers (1/0.35 pfets and 0.5/0.5 nfets). With those mirrors at four times the area (2/0.7 and 1/1) the ten ss_hot samples run from 48.5 to 52.9 % (hand copy of the tree, same command at ss_hot). That change has not been run at the other corners or at ss_cold, so it is not in `ip/d2s.spice`.
 
 ## Planted fault
 
@@ -183,6 +193,9 @@ Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner
 | 26 | `XMg` at vds - vdsat of -23 mV at ss_cold_low_passives, VDD/2 - 0.25 V, with `XRt` at 140 um (hand run) | `XRt` 200 um, 54 mV |
 | 27 | Gain cell with a pedestal four times larger and `XMg` 4.5 um, to take the supply out of Ko: ss_cold fell to 35 MHz/V at the top of the window (hand run) | Not kept |
 | 28 | As 27 with a fixed 4 uA pedestal from `ibias`: ff, 1.62 V at 71/67 MHz/V, but ff, high RC at 45/42 and ss_cold at 46/35 MHz/V (hand run) | Not kept |
+| 29 | Fixed share through an L = 2 pfet mirror (`XMfix` 16/1 at 80 uA, `XMfd` 96/2, `XMfo` 49/2): every ss_cold and ss_hot sample picked code 1 to 4, but the longer `XMfo` raised the replica loop gain, phase margin 40.7 degrees at ff_cold and 37.0 at ss, low RC, `v2i_pole` 21.2 MHz at ff_hot | Not kept, see Attempts on the mismatch |
+| 30 | Fixed share from `XMfix` 16/1 and `XMfd` 48/1 at L = 1: `v2i_pole` at ff_hot 19.6 MHz with `XMfo` 24.85 um, 26.8 MHz with 25.4 um, and with 26.2 um (38.0 MHz) ff_cold and ff with high passives picked code 7 | Not kept |
+| 31 | `d2s` tails at 15 uA: duty 45.7 % at ss_hot. At 40 uA the first cycle of code 0 in the `vco` bench read 56.3 % at ff_hot, while the V2I settled from the ramp | 40 uA tails, and the bench measures code 0 from 120 ns |
 
 ## Attempts on the V2I pole
 
@@ -199,12 +212,29 @@ The row `v2i_pole` (at least 30 MHz) is met at the five corners since attempt 6,
 
 In attempt 3 the filter removed the replica's positive path only above 1 MHz, so the response to `vctrl` dropped by that path's share above it, and it was removed. The loop crosses unity more than twice as fast at the cold corners as at the hot ones, and the cold corners set the phase margin, so the hot corners cannot simply be sped up.
 
+## Attempts on the mismatch
+
+A hand run of the V2I alone at its operating point (replica_amp and a copy of replica_half with zero-volt sources in every share, `vctrl` at VDD/2, run through `signoff sim` at ss_cold with the ten mismatch samples) splits the one-sigma spread of the replica tail current `XMt` (5.25 uA of 89.0 uA, 5.9 %) into its shares:
+
+| Share | Nominal at ss_cold | One sigma |
+|---|---|---|
+| Fixed, `XMfo` | 44.0 uA | 2.20 uA |
+| Sink, `XMk` | 29.6 uA | 0.33 uA |
+| Swing over R, `XRs` | 27.5 uA | 0.74 uA |
+| Control, `XMo` and `XM4` | -0.4 uA | 0.96 uA |
+| Ratio of `XMt` to `XMsc` | 2.14 | 0.030 |
+
+The fixed share dominates, and the bias mirror (`XMfix` against the bias diode) and the pfet mirror (`XMfd`, `XMfo`) take about half each. Four times the area of the pfet mirror cut its sigma to 1.64 uA, four times `XMfix` and `XMfd` to 1.60 uA, and both to 1.29 uA, with 3.6 uA (3.8 %) left on the tail current. Four times the pedestal area (`XMp1`, `XMp2`) left the control share at 1.06 uA. In the `trim` bench the frequency sigma at ss_cold fell only from 12.7 to 11.7 MHz (6.3 %), so the rest of the spread comes from the ring and the half-cell replica.
+
+The sense current at ff_hot is a small difference (about 18 uA of 44 uA fixed share less 41 uA sink), so 1 % in the fixed share moves the band there by about 3 % and also moves `v2i_pole`, which has 0.6 MHz to spare. Every larger mirror changed the fixed share's corner ratio by a few percent, which either pushed ff_cold and ff with high passives to code 7 or dropped the ff_hot pole below 30 MHz (design failures 29 and 30). A longer `XMfix` gives 1.1 % more at ss_cold than at ff_cold, and a shorter one 4.6 % more at ff_hot than at ff_cold (hand runs as above), which can trade these corners once the pole has its own margin.
+
 ## Open items
 
-- Ko misses 45 to 80 MHz/V at three crossings: 97.4 MHz/V at the bottom of the window at ff, 1.62 V, 39.3 and 45.0 MHz/V at the top at ff with high passives and at ss, 1.98 V. The gain cell normalizes the control by currents of (VDD/2 - Vgs)/R, so Ko falls as the supply rises. Design failures 27 and 28 are the attempts.
-- The sense current is a difference of the fixed share and the sink, so a 1 % error in the fixed share moves the band by about 3 %.
-- Over mismatch one sample of twenty picks code 0 (ss_cold sample 2). The slow corners sit low in the band and the fast cold and high-passive cases pick code 6, so a share that is larger at ss than at ff, independent of R, is still needed.
+- Ko misses 45 to 80 MHz/V at two crossings: 96.6 MHz/V at the bottom of the window at ff, 1.62 V and 39.1 MHz/V at the top at ff with high passives. With the wire loads ss, 1.98 V reads 47.5 MHz/V. The gain cell normalizes the control by currents of (VDD/2 - Vgs)/R, so Ko falls as the supply rises. Design failures 27 and 28 are the attempts.
+- The sense current is a difference of the fixed share and the sink, so a 1 % error in the fixed share moves the band by about 3 %, and `v2i_pole` at ff_hot moves with it (see Attempts on the mismatch).
+- Over mismatch ss_cold sample 2 picks code 0 (156.5 MHz at code 0). The slow corners sit low in the band and the fast cold and high-passive cases pick code 6, so a share that is larger at ss than at ff, independent of R, is still needed.
 - ff_cold and ff with high passives pick code 6, with no code to spare above.
 - The divided-period step at the fall of fast is -55.2 ps at tt against ±51.44 ps in the loop run above.
-- After a 10 ns supply ramp the V2I takes about 80 ns to settle at tt and longer at 85 C with fast transistors, which shows in the first code of the `vco` bench.
+- After a 10 ns supply ramp the V2I takes about 80 ns to settle at tt and longer at 85 C with fast transistors, so the `vco` bench starts code 0 at 120 ns.
+- The duty cycle over mismatch reaches 53.6 % (ss_hot sample 7), from the small mirrors in `d2s`.
 - The costs of `XCstart` (frequency, duty and phase) were measured on the MIM-loaded ring and have not been repeated on the present one.
