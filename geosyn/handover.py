@@ -40,7 +40,7 @@ def rows(name, spec):
         for run in sorted((spec / bench).glob("*/post.log")):
             where = run.parent.name
             figures = read_post(run)
-            corner = where.split("_sample_")[0]
+            corner = where.split("_sample_")[0].split("_ref_delay_")[0]
             normal, fast = margins.get(corner, (float("nan"), float("nan")))
             label = where.replace("_sample_", ", sample ")
             if bench == "loop_forced":

@@ -40,7 +40,7 @@ Hold rst_n low while the supply ramps. After rst_n rises, the sequence below run
 | Fast gear ends | 16.5 T after closure |
 | Lock (frequency within 0.1% and phase within 1 ns for 10 cycles) | within 3 us, see the table below |
 
-A count whose sum is below 24 (a ring that has not started) is repeated with the same code, at most four times in the whole calibration, and each repeat adds 5 T. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low. The logic's testbench does so in the middle of a search, during the repeats, just before closure and in the fast gear.
+A count whose sum is below 24 (a ring that has not started) is repeated with the same code for as long as the ring does not run, and so is the first count of 24 or more after it, because a ring that starts inside a window leaves a partial count. Each repeat adds 5 T. The loop never closes on a dead ring: park stays high and cal_done low. After closure the counts go on with the final code, and a ring that stops, or a reference missing for about 4.4 T, parks the loop again, drops cal_done and restarts the calibration. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low. The logic's testbench does so in the middle of a search, during the repeats, just before closure and in the fast gear.
 
 ## Performance
 
