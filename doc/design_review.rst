@@ -377,3 +377,212 @@ for faults with a behavioural loop model and DC runs of the pump. Findings
      - None.
      - Kept, because it holds the pump bench's gear-change charge under
        1 fC at every corner.
+
+Findings on the loop over the operating range
+---------------------------------------------
+
+The drawn VCO, the model and the logic were read again with the loop run at
+crossings of the specification's ranges, and the transmitter plan and the
+operating-range repairs by one more reviewer. Findings 28 to 41 are those
+readings. The status column gives the CI run of commit cabde52 on a clean
+clone (``signoff/geosyn.toml``, ``signoff/crossings.toml`` and
+``signoff/vco.toml``), unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 28
+     - The band follows the supply: with vctrl held the ring moved by
+       -166 MHz/V at ff, 1.62 V, 85 C with low passives, where code 7 was
+       picked with a residual of 15.7% and lock came at 3.41 us.
+     - Serious
+     - The V2I's fixed share, swing reference and corner sink, and the tails
+       of d2s, are mirrored from ibias. vctrl is still compared with an
+       internal VDD/2, so the park lands on the zero point at every supply.
+     - ``pushing.supply_shift_pct`` within 4% at every corner and crossing,
+       ``pushing_mhz_v`` printed; the loop at ``ff_hot_low_supply``.
+     - Met: the band moves 1.42 to 2.73% over the supply at every corner and crossing, and the loop locks at ff_hot_low_supply in 2.13 us.
+   * - 29
+     - The sheet-resistance cancellation did not cancel: at ss, 1.62 V,
+       -40 C with low passives code 7 was picked with 2.3% of span.
+     - Serious
+     - The sink is degenerated and biased from ibias, and the sense mirror
+       has the cell tail's length and drain voltage.
+     - ``trim`` code 1 to 6 and span at least 5% at every corner, crossing
+       and sample.
+     - Met at every corner and crossing (codes 2 to 6, span at least 5.56%). One ss_cold trim sample picks code 0, pending as ``trim_code_mismatch``.
+   * - 30
+     - V2I tails left saturation at ss, 1.62 V, -40 C and at the fast
+       crossing (-76 to -11 mV).
+     - Serious
+     - Room for the tails, with each comment stating its measured
+       operating point.
+     - ``replica`` and ``trim`` at the crossings, Ko at both window ends.
+     - Tails at least 54 mV over vdsat at the slow and fast 1.62 V crossings (VCO notes). Ko is 96.6 and 39.1 MHz/V at two crossings, pending.
+   * - 31
+     - The fast gear had 26.8 to 38.6 degrees, and the model's draws locked
+       late.
+     - Serious
+     - One fast unit onto vctrl beside three onto vcap: the proportional
+       gain doubles with the integral gain, so the damping holds.
+     - ``model.fast_phase_margin_deg`` (stretch, 45 degrees),
+       ``model.lock_failures`` at every corner and crossing, the loop and
+       forced-residual lock rows.
+     - The model gives 26.0 to 38.9 degrees in the fast gear at the corners (12.9 at ff_hot_low_supply) and no late draw at any corner or crossing. Every loop run locks within 2.54 us.
+   * - 32
+     - Lock was taken from the first 10 good cycles, so a later slip passed
+       unseen.
+     - Serious
+     - Lock time is the end of the first 10 cycles of the run that stays
+       locked to the end.
+     - pytest ``test_lock_that_slips_counts_from_the_last_run`` on a
+       waveform that locks, loses lock and locks again.
+     - Fixed, the case passes.
+   * - 33
+     - The first kick after closure was unbounded: a first compared error of
+       about 6.3 ns moves vctrl by about 0.3 V.
+     - Serious
+     - The divider starts on the first falling clk edge after closure and
+       its first output comes on the 8th rise, so the first error lies
+       within half a VCO period plus the residual over one reference
+       period. The forced-residual runs move the reference so that the
+       divider starts at the worst point of that range.
+     - ``loop_forced`` at tt, ss_cold and ss_hot with ``first_error_ns``,
+       ``vctrl_low_v`` and ``vctrl_high_v``.
+     - Bounded, not removed. The vctrl unit joins two periods after closure, and the forced runs stay in the window, but ff_cold (1.255 V), one ss_hot sample (0.545 V) and ff_hot_low_supply (0.526 V) leave it, pending.
+   * - 34
+     - Calibration reported success with a dead ring, and a reference lost
+       after lock was not seen.
+     - Serious
+     - A count below 24 repeats without limit and the loop never closes on
+       it. After closure the counts go on, and a stopped ring or a lost
+       reference parks the loop again with cal_done low.
+     - The logic's testbench (dead and late rings, lost reference), the
+       reset test, and the co-simulated ``cal_dead_ring`` rows.
+     - Fixed. The testbench's 192 cases and the reset test pass, and the dead-ring rows hold at every corner.
+   * - 35
+     - The pump's up stack ran out of headroom at the top of the window at
+       ff, 1.62 V, 85 C.
+     - Serious
+     - Up sources of W/L 32 at L = 0.35 and cascodes of W/L 60, and a
+       larger cascode bias drop.
+     - An operating point of the pump at the two 1.62 V crossings (pump
+       notes), ``pump.mismatch_pct`` at the crossings.
+     - Met for the main up stack (0.049 V over vdsat at worst). The fast cascode stays 0.089 V short at ff, 1.62 V, 85 C, traded for the gear-change charge (pump notes).
+   * - 36
+     - Duty cycle over mismatch was not judged.
+     - Serious
+     - A row on the short ``vco`` bench over ten samples at each slow
+       corner.
+     - ``vco.duty_pct`` over 10 samples at ss_cold and ss_hot.
+     - Met: 48.47 to 53.61% over the twenty samples.
+   * - 37
+     - Loads were missing at the block boundaries.
+     - Minor
+     - Estimated wire on outp, outn, vcn, vcp and the trim lines, and the
+       routed logic's input nets on ref, clk and rst_n at the co-simulation's
+       bridges.
+     - The loop at every corner.
+     - In ``ip/geosyn.spice``, ``ip/cal_logic.spice`` and the block
+       benches of the VCO.
+   * - 38
+     - The model typed in what the runs measure, spread Ko by 10% and
+       accepted any resistor noise ratio.
+     - Minor
+     - The model reads the enable and the end of the fast gear from the
+       co-simulated logic, spreads Ko by 15%, Ip by the pump's measured
+       mismatch, adds the park offset, and fails a noise ratio outside 0.8
+       to 1.25.
+     - The model's tests with those figures missing or out of range.
+     - Fixed, the tests pass.
+   * - 39
+     - A fast gear with 45 degrees missed 3 us at ss, and more current onto
+       vctrl threw it out of the window.
+     - Serious
+     - As finding 31, judged by the lock transient.
+     - Lock and vctrl rows at every corner, sample and crossing.
+     - As finding 31.
+   * - 40
+     - The CPU budget did not fit: about 14 runs of loop length.
+     - Serious
+     - A loop run at tt within about 9 minutes of one thread, and CI's
+       total recorded beside each bench's time.
+     - ``doc/bench_times.md`` from the CI run.
+     - The whole ``make test`` took 34.9 minutes, over the 30 aimed for. A loop run at tt takes about 7 minutes of one thread.
+   * - 41
+     - A V2I zero point taken from the bias moves the park off it by 5.5 to
+       8.2% over the supply.
+     - Serious
+     - The zero point stays ratiometric with the park (finding 28).
+     - ``pushing`` and ``trim`` at every corner and crossing.
+     - As finding 28.
+
+Findings on the operating-range change
+--------------------------------------
+
+The change above alters the architecture (the V2I and d2s on the bias, a
+fast gear with a unit on vctrl, a calibration that retries and restarts), so
+one reviewer who had only the specification, the plan and the change read it
+for faults, with DC and start-up runs of the blocks, runs of the logic in
+Icarus and a time-step loop calculation. Findings 42 to 46 are that review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 42
+     - A ring that starts inside a count window leaves a partial sum above
+       24, which the search takes as a slow code: a ring dead until 800 ns
+       read 44 and the search closed on code 4 where code 6 was right, a
+       residual of 14%.
+     - Serious
+     - The first count of 24 or more after a count below 24 is repeated.
+     - The logic's testbench, late rings starting 1 T and 2.5 T into a
+       window.
+     - Fixed. Both cases pass, and fail on the logic before the fix.
+   * - 43
+     - The fast gear's margin is below 45 degrees at every point of the
+       tolerances (39.1 nominal, 25.4 at Ko 80 MHz/V with R and C high).
+     - Minor
+     - Print the margin and judge the gear by its lock transient. A gear of
+       0.5 Ip more on vctrl and 1.5 Ip on vcap gives 46.8 degrees nominal,
+       with its lock time not run.
+     - ``model.fast_phase_margin_deg`` (stretch) and the lock rows.
+     - Open: 26.0 to 38.9 degrees at the corners and 12.9 at ff_hot_low_supply, printed as a stretch row.
+   * - 44
+     - The first kick on vctrl doubles to about 0.6 V with 2 Ip on CH at a
+       6.3 ns first error.
+     - Minor
+     - Hold the vctrl unit off for the first compares.
+     - The forced-residual runs at the worst divider start, vctrl rows.
+     - Fixed in part: the vctrl unit joins about two reference periods after fast rises. The kick of Ip alone still leaves the window by up to 35 mV (finding 33).
+   * - 45
+     - The fast units' switches are narrower than the main one for each
+       20 uA, so at ss, 1.62 V, -40 C with low passives boost gets 49.6 uA
+       up and 55.2 uA down against 60 uA.
+     - Minor
+     - Main-width switches for every unit, or a replica of the units.
+     - ``pump.fast_up_ua`` and ``pump.fast_down_ua``.
+     - Open, listed as ``fast_units_match``. Wider unit switches once raised
+       the fast current at ff_cold above 80 uA (pump notes).
+   * - 46
+     - A ring that never runs is not told apart from a calibration in
+       progress: cal_done stays low and park high.
+     - Minor
+     - A fail output after about eight stopped counts.
+     - None yet.
+     - Open, listed as ``dead_ring_flag``. It needs a port on the logic and
+       the top cell.

@@ -19,54 +19,55 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-Every figure below comes from the CI run of commit c460691 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`, which ends `SIGNOFF OPEN` for `signoff/geosyn.toml`, every failure being in `signoff/pending`, and `SIGNOFF PASS` for `signoff/vco.toml`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it. Every other block is its schematic with estimated wire loads. The loop runs at the five corners of the specification and in two fixed-seed mismatch samples at each slow corner, and the trim bench in ten samples at each slow corner. The loop model (`geosyn.model`) takes its figures from block benches at the same corner. The worst case and its corner are given. The [datasheet](doc/datasheet.md) has every row at every corner.
+Every figure below comes from the CI run of commit cabde52 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` and `signoff/crossings.toml` ended SIGNOFF FAIL, because three rows of the pending list named rows that passed and seven design misses were not on it yet. Commit e16225b puts the pending list in line with that run, and changes no circuit, bench or limit, so the same simulations now end SIGNOFF OPEN. The run was not repeated after it. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Lock time after reset release | at most 3 us | 2.79 us | ff_cold | 2.54 us | met |
-| Lock time over mismatch | at most 3 us | 2.74 us | ss_cold, both samples | | met |
-| Static phase error (extracted VCO) | at most 150 ps | 58.8 ps | ss_cold | 21.1 ps | met |
-| Static phase error over mismatch | at most 150 ps | 61.0 ps | ss_cold, sample 1 | | met |
-| Control ripple | at most 8 mV | 6.27 mV | ff_hot | 3.32 mV | met |
-| Control ripple over mismatch | at most 8 mV | 3.96 mV | ss_cold, sample 1 | | met |
-| Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.66% | ss_cold | 50.41% | met |
-| Duty cycle of the drawn core alone, eight codes | 45 to 55% | 51.64% | ss_cold | 50.71% | met (`signoff/vco.toml`) |
-| Frequency error at lock | at most 1000 ppm | 20.9 ppm | ss_cold | 17.5 ppm | met |
-| Power | at most 3 mW at tt | | | 1.00 mW | met |
-| Trim span margin, 10 samples | at least 0% | 5.29% | ss_hot, sample 10 | | met |
-| Loop phase margin (model) | at least 50 degrees | 56.3 degrees | ff_hot | 59.7 degrees | met |
-| Model lock time against transistors | at most 20% | | | 4.0% | met |
-| Replica loop phase margin | at least 45 degrees | 48.0 degrees | ff_cold | 51.6 degrees | met |
-| VCO start after the supply ramp | at most 200 ns | 6.1 ns | ff_cold | 4.8 ns | met |
-| Calibration logic testbench (Verilator) | no failure | 0 | | | met |
-| Calibration logic reset test (Icarus) | no unknown output | 0 | | | met |
-| Calibration logic flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 0.103 ns, hold 0.123 ns, 0 violations | | | met |
-| Jitter generation, estimate from `.noise` (stretch) | at most 64 ps rms | 59.6 ps | ff_hot | 33.7 ps | met |
-| Lock failures in 1,000 model draws at 1.62 V (stretch) | none | 1 | ss_cold and ss_hot | 1 | missed |
+| Lock time after reset release | at most 3 us | 2.43 us | ss_cold | 2.23 us | met |
+| Lock time over mismatch | at most 3 us | 2.54 us | ss_cold, sample 1 | | met |
+| Lock time at the crossings | at most 3 us | 2.38 us | ss_cold_low_passives | | met |
+| Static phase error (extracted VCO) | at most 150 ps | 57.5 ps | ff_hot | 33.4 ps | met |
+| Control ripple | at most 8 mV | 7.53 mV | ss_cold | 1.87 mV | met |
+| Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.87% | ss_hot | 50.42% | met |
+| Duty cycle of the drawn core and d2s, ten samples | 45 to 55% | 53.61% | ss_hot, sample 7 | | met |
+| Power | at most 3 mW at tt | | | 1.31 mW | met |
+| Trim span margin, 10 samples | at least 0% | 6.44% | ss_hot, sample 6 | | met |
+| Band shift over 1.62 to 1.98 V | at most 4% | 2.73% | ff_hot | 1.49% | met |
+| Loop phase margin (model) | at least 50 degrees | 52.1 degrees | ff_hot | 58.9 degrees | met; 44.8 at ff_hot_low_supply, missed |
+| Model lock time against transistors | at most 20% | | | 5.3% | met |
+| Replica loop phase margin | at least 45 degrees | 51.3 degrees | ss_cold_low_passives | 63.5 degrees | met |
+| VCO start after the supply ramp | at most 200 ns | 32.3 ns | ff_hot_low_supply | 4.3 ns | met |
+| Calibration logic flow, slow and fast corners | no negative slack | setup 0.058 ns, hold 0.143 ns | | | met |
+| Jitter generation, estimate from `.noise` (stretch) | at most 64 ps rms | 76.3 ps | ff_hot | 36.6 ps | missed |
+| Lock failures in 1,000 model draws (stretch) | none | 0 | every corner and crossing | 0 | met |
+| Fast gear phase margin (model, stretch) | at least 45 degrees | 12.9 degrees | ff_hot_low_supply | 38.7 degrees | missed |
 
-The drawn core passes the kit's KLayout DRC deck and Magic's full rules with no error, matches its schematic in LVS, and is 66.9 by 88.0 um (5,888 um²). Its picture, made by `layout/picture.py`, is below, and `doc/notes/layout.md` describes it.
+The design's own rows and their misses are in `signoff/geosyn.toml`, `signoff/crossings.toml` and `signoff/pending`: the pump's skew and charge, one ss_cold trim sample at code 0, the step at the fall of fast at ss_cold (-56.3 ps and 62.0 ps in one sample, against 51.4 ps), vctrl after closure up to 35 mV outside VDD/2 ± 0.25 V at ff_cold, one ss_hot sample and the fast crossing at 1.62 V, and Ko outside 45 to 80 MHz/V at two crossings. The hand-over of every loop run of the same CI run, written by `python3 -m geosyn.handover` (the margins are the model's at the run's corner):
 
-![Drawn VCO core](doc/vco_layout.png)
+| Configuration | Run | Code | Residual (%) | vctrl after closure (V) | Gear step (ps) | Lock (us) | Ripple (mV) | Normal gear (deg) | Fast gear (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| geosyn | ff_cold | 6 | -0.55 | 0.97 to 1.26 | -9.9 | 2.43 | 2.20 | 57.1 | 38.9 |
+| geosyn | ff_hot | 3 | 1.38 | 0.84 to 1.04 | 7.9 | 2.18 | 5.97 | 52.1 | 26.0 |
+| geosyn | ss_cold | 2 | 1.73 | 0.71 to 0.89 | -56.3 | 2.43 | 7.53 | 58.0 | 36.5 |
+| geosyn | ss_cold, sample 1 | 2 | -1.83 | 0.76 to 0.95 | 62.0 | 2.54 | 5.91 | 58.0 | 36.5 |
+| geosyn | ss_cold, sample 2 | 3 | -2.01 | 0.81 to 1.04 | 10.6 | 2.33 | 5.40 | 58.0 | 36.5 |
+| geosyn | ss_hot | 3 | 0.45 | 0.81 to 0.86 | -11.2 | 2.07 | 4.81 | 56.4 | 33.5 |
+| geosyn | ss_hot, sample 1 | 3 | -0.31 | 0.75 to 0.89 | 42.5 | 2.38 | 3.49 | 56.4 | 33.5 |
+| geosyn | ss_hot, sample 2 | 2 | 3.40 | 0.55 to 0.85 | -34.0 | 2.13 | 3.73 | 56.4 | 33.5 |
+| geosyn | tt | 4 | 0.54 | 0.88 to 1.01 | -8.6 | 2.23 | 1.87 | 58.9 | 38.7 |
+| geosyn | ss_cold_ref_delay_1.82e-09, forced residual | 2 | -2.52 | 0.81 to 1.02 | 45.2 | 2.49 | 6.85 | 58.0 | 36.5 |
+| geosyn | ss_hot_ref_delay_4.3e-09, forced residual | 2 | 1.21 | 0.76 to 0.85 | -13.3 | 2.13 | 5.04 | 56.4 | 33.5 |
+| geosyn | tt_ref_delay_3e-09, forced residual | 3 | 1.54 | 0.83 to 0.94 | -6.5 | 2.18 | 1.85 | 58.9 | 38.7 |
+| crossings | ff_hot_low_supply | 2 | 1.90 | 0.53 to 0.86 | 12.0 | 2.13 | 5.24 | 44.8 | 12.9 |
+| crossings | ss_cold_low_passives | 5 | -1.65 | 0.77 to 0.95 | -10.9 | 2.38 | 6.76 | 56.7 | 37.2 |
 
-The design's own rows are in `signoff/geosyn.toml`. In the same run the calibration picks code 3 or 4 at every corner and codes 2 to 6 over the twenty trim samples, with a span margin of 6.8 to 9.3% at the five corners. Ko at the picked code is 48.7 to 65.0 MHz/V. After closure vctrl stays inside the window VDD/2 ± 0.25 V at every corner and sample, and no feedback period misses a count. The forced-residual runs lock in 2.54 us (tt) and 2.33 us (ss_cold). Four of the design's own rows are missed and listed in `signoff/pending` with their best figures and attempts: the pump's skew (43.9 to 276.9 ps against 20 ps) and net charge (0.22 to 1.53 fC against 0.3 fC), the V2I pole at ff_hot (22.0 MHz against 30 MHz), and the step of the divided period at the fall of fast at ss_hot (59.8 ps against 51 ps). The fast gear's phase margin is 26.8 to 38.6 degrees in the model, which is behind the model's lock failures (`doc/notes/model.md`). The band also misses at two crossings of the ranges outside the five corners (`doc/notes/crossings.md`). The loop's hand-over figures in the same run, one row for each run (the window is VDD/2 ± 0.25 V, so 0.65 to 1.15 V at tt, 0.56 to 1.06 V at the slow corners and 0.74 to 1.24 V at the fast ones):
-
-| Run | Code | Residual (%) | vctrl after closure (V) | Step at the fall of fast (ps) | Lock time (us) |
-|---|---|---|---|---|---|
-| tt | 4 | 1.74 | 0.79 to 0.93 | -47.3 | 2.54 |
-| ss_cold | 3 | 0.62 | 0.74 to 0.81 | 10.4 | 2.23 |
-| ss_cold, sample 1 | 3 | -3.04 | 0.80 to 1.01 | 32.7 | 2.74 |
-| ss_cold, sample 2 | 2 | -1.08 | 0.81 to 0.95 | -19.5 | 2.74 |
-| ss_hot | 4 | -0.81 | 0.70 to 0.88 | 59.8 | 2.64 |
-| ss_hot, sample 1 | 3 | 1.21 | 0.70 to 0.81 | 5.9 | 2.33 |
-| ss_hot, sample 2 | 3 | -1.02 | 0.82 to 0.90 | 13.2 | 2.38 |
-| ff_cold | 4 | 1.31 | 0.88 to 1.08 | -47.9 | 2.79 |
-| ff_hot | 3 | -0.10 | 0.96 to 1.02 | 19.5 | 2.38 |
-
-The lock transient at tt from the same run is below. The [datasheet](doc/datasheet.md) also has the tuning curves, the loop gain of both gears and the phase-noise estimate.
+The loop runs at the five corners, in two fixed-seed mismatch samples at each slow corner, in three forced-residual runs with the divider started near its worst point, and at the two crossings where the band missed before. `doc/bench_times.md` has each bench's time in that run. The whole `make test` took 34.9 minutes on 8 cores, over the 30 minutes aimed for, and a loop run at tt takes about 7 minutes of one thread.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-Each bench's run time in that CI run is in `doc/bench_times.md`. The CI run took 22 minutes on 8 cores, and a loop run took 6 to 8 minutes of wall time with eight runs sharing the machine.
+The lock plot and the layout picture come from earlier runs (commit c460691 and `make layout-picture`), before the changes of the pump and the V2I.
+
+![Drawn VCO core](doc/vco_layout.png)
 
 ## Ports
 
