@@ -19,7 +19,7 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-Every figure below comes from the CI run of commit cabde52 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` and `signoff/crossings.toml` ended SIGNOFF FAIL, because three rows of the pending list named rows that passed and seven design misses were not on it yet. Commit e16225b puts the pending list in line with that run, and changes no circuit, bench or limit, so the same simulations now end SIGNOFF OPEN. The run was not repeated after it. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
+Every figure below comes from the CI run of commit cabde52 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` and `signoff/crossings.toml` ended SIGNOFF FAIL, because three rows of the pending list named rows that passed and seven design misses were not on it yet. Commit e16225b puts the pending list in line with that run, and changes no circuit, bench or limit, so the same fixed-seed simulations should end SIGNOFF OPEN. That was not checked: the run was not repeated after it. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
