@@ -39,7 +39,7 @@ bclk clk_source 0 v={v(code_level) < 3.5
 + : (v(code_level) < 5.5 ? (v(code_level) < 4.5 ? v(clk4) : v(clk5)) : (v(code_level) < 6.5 ? v(clk6) : v(clk7)))}
 rclk clk_source clk 50
 
-xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd 0 cal_logic
+xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb fast_out cal_done cal_fail vdd 0 cal_logic
 
 * Load the outputs with estimated next stages and wiring
 ctrim0 trim0 0 20f
@@ -51,9 +51,11 @@ cen en 0 5f
 cdiv_run div_run 0 5f
 cfast fast 0 10f
 cfastb fastb 0 10f
+cfast_out fast_out 0 5f
 ccal_done cal_done 0 20f
+ccal_fail cal_fail 0 5f
 
-.save v(rst_n) v(xcal.window) v(cal_done) v(en) v(div_run) v(fast) v(trim0) v(trim1) v(trim2)
+.save v(rst_n) v(xcal.window) v(cal_done) v(en) v(div_run) v(fast) v(fast_out) v(cal_fail) v(trim0) v(trim1) v(trim2)
 .tran 100p 3u 0 200p
 
 * Measure timing from reset release
@@ -74,6 +76,16 @@ ccal_done cal_done 0 20f
 .meas tran en_delay_ns param={(en_rise - closure)*1e9}
 .meas tran div_run_delay_ns param={(div_run_rise - closure)*1e9}
 .meas tran fast_ns param={(fast_fall - closure)*1e9}
+
+* Time the fast unit onto vctrl, which joins 4.5 T after closure
+.meas tran fast_out_rise when v(fast_out)={vdd/2} rise=1
+.meas tran fast_out_fall when v(fast_out)={vdd/2} fall=1
+.meas tran fast_out_ns param={(fast_out_rise - closure)*1e9}
+.meas tran fast_out_end_ns param={(fast_out_fall - closure)*1e9}
+
+* Check that a running ring never raises cal_fail, 0 expected
+.meas tran cal_fail_max_v max v(cal_fail) from={rst_time + 1n} to=3u
+.meas tran cal_fail_high param={cal_fail_max_v > vdd/2}
 
 * Read the code once en is up
 .meas tran trim0_v find v(trim0) when v(en)={vdd/2} rise=1

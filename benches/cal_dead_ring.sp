@@ -22,7 +22,7 @@ rrst rst_source rst_n 50
 vclk clk_source 0 {clk_level}
 rclk clk_source clk 50
 
-xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd 0 cal_logic
+xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb fast_out cal_done cal_fail vdd 0 cal_logic
 
 * Load the inputs with the routed logic's pins and wiring (flow at typical)
 cref ref 0 18f
@@ -39,9 +39,12 @@ cen en 0 5f
 cdiv_run div_run 0 5f
 cfast fast 0 10f
 cfastb fastb 0 10f
+cfast_out fast_out 0 5f
 ccal_done cal_done 0 20f
+ccal_fail cal_fail 0 5f
 
-.save v(rst_n) v(xcal.window) v(cal_done) v(park) v(parkb) v(en) v(div_run) v(fast) v(trim0) v(trim1) v(trim2)
+.save v(rst_n) v(xcal.window) v(cal_done) v(cal_fail) v(park) v(parkb) v(en) v(div_run) v(fast) v(fast_out)
++ v(trim0) v(trim1) v(trim2)
 .tran 100p 6u 0 200p
 
 * Time the windows from reset release
@@ -61,11 +64,22 @@ ccal_done cal_done 0 20f
 .meas tran en_max_v max v(en) from={rst_time + 1n} to=6u
 .meas tran div_run_max_v max v(div_run) from={rst_time + 1n} to=6u
 .meas tran fast_max_v max v(fast) from={rst_time + 1n} to=6u
+.meas tran fast_out_max_v max v(fast_out) from={rst_time + 1n} to=6u
 
 * Flag any output that left its parked level, 0 expected
 .meas tran cal_done_high param={cal_done_max_v > vdd/2}
 .meas tran park_low param={park_min_v < vdd/2}
 .meas tran loop_enabled param={(en_max_v > vdd/2) + (div_run_max_v > vdd/2) + (fast_max_v > vdd/2)}
+
+* Flag the failure, expected at the eighth stopped count
+.meas tran cal_fail_max_v max v(cal_fail) from={rst_time + 1n} to=6u
+.meas tran cal_fail_high param={cal_fail_max_v > vdd/2}
+.meas tran cal_fail_rise when v(cal_fail)={vdd/2} rise=1
+.meas tran cal_fail_ns param={(cal_fail_rise - rst_release)*1e9}
+
+* Name the count that raised it, each judged 4.5 T after its window opened
+.meas tran cal_fail_counts param={floor(((cal_fail_rise - first_open)*fref + 0.5)/5 + 0.5)}
+.meas tran cal_fail_end_v find v(cal_fail) at=6u
 
 * Read the code held at the end
 .meas tran trim0_v find v(trim0) at=6u

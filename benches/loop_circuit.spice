@@ -19,7 +19,10 @@ vrstsrc rstsrc 0 pwl(0 0 250n 0 250.2n {vdd})
 rrst rstsrc rst_n 50
 
 * design under test
-xdut ref ibias rst_n clk_out cal_done vdd 0 geosyn
+xdut ref ibias rst_n clk_out cal_done cal_fail vdd 0 geosyn
+
+* cal_fail load
+ccal_fail cal_fail 0 5f
 
 * clk_out load
 xload clk_out 0 0 vload vload load_out sky130_fd_sc_hd__clkbuf_4

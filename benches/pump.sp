@@ -61,13 +61,13 @@ voutdn outdn hold 0
 
 * place the detector and pump under test
 xpfd ref fb en up upb dn dnb vmain 0 pfd
-xcp up upb dn dnb fast fastb out out ibias vmain 0 cp
+xcp up upb dn dnb fast fastb fast out out ibias vmain 0 cp
 
 * split the edges over two pump copies
 * A second detector drives one copy per side, each with its other side held off, so every output keeps the load of one pump.
 xpfdcopy ref fb en upcopy upbcopy dncopy dnbcopy vdd 0 pfd
-xcpup upcopy upbcopy 0 vdd fast fastb outup outup ibiasup vdd 0 cp
-xcpdn 0 vdd dncopy dnbcopy fast fastb outdn outdn ibiasdn vdd 0 cp
+xcpup upcopy upbcopy 0 vdd fast fastb fast outup outup ibiasup vdd 0 cp
+xcpdn 0 vdd dncopy dnbcopy fast fastb fast outdn outdn ibiasdn vdd 0 cp
 
 * leave the fast gear at a ref falling edge
 * A third detector sees the same edge on both inputs, so its pump runs exactly in phase. fast rises and falls at ref falling edges 16 cycles apart, as in the loop.
@@ -79,7 +79,7 @@ vgearsrc gearsrc 0 pwl(0 0 {gear_on} 0 {gear_on+200p} {vdd} {gear_off} {vdd} {ge
 xgearfast gearsrc 0 0 vdd vdd gearfast sky130_fd_sc_hd__buf_2
 xgearfastb gearsrc 0 0 vdd vdd gearfastb sky130_fd_sc_hd__inv_2
 voutgear outgear half 0
-xcpgear upgear upbgear dngear dnbgear gearfast gearfastb outgear outgear ibiasgear vdd 0 cp
+xcpgear upgear upbgear dngear dnbgear gearfast gearfastb gearfast outgear outgear ibiasgear vdd 0 cp
 
 .save v(half) i(vout) i(voutup) i(voutdn) i(voutgear) i(vmainsupply)
 

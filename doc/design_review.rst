@@ -456,7 +456,11 @@ clone (``signoff/geosyn.toml``, ``signoff/crossings.toml`` and
        divider starts at the worst point of that range.
      - ``loop_forced`` at tt, ss_cold and ss_hot with ``first_error_ns``,
        ``vctrl_low_v`` and ``vctrl_high_v``.
-     - Bounded, not removed. The vctrl unit joins two periods after closure, and the forced runs stay in the window, but ff_cold (1.255 V), one ss_hot sample (0.545 V) and ff_hot_low_supply (0.526 V) leave it, pending.
+     - Fixed. The fast unit onto vctrl joins at the eighth compare, counted
+       by the logic's ``fast_out``, so the first compares run on Ip alone.
+       ff_cold, ss_cold and its samples, ff_hot_low_supply and the three
+       forced runs stay in the window (loop notes, First compares after
+       closure).
    * - 34
      - Calibration reported success with a dead ring, and a reference lost
        after lock was not seen.
@@ -568,7 +572,8 @@ Icarus and a time-step loop calculation. Findings 42 to 46 are that review's.
      - Minor
      - Hold the vctrl unit off for the first compares.
      - The forced-residual runs at the worst divider start, vctrl rows.
-     - Fixed in part: the vctrl unit joins about two reference periods after fast rises. The kick of Ip alone still leaves the window by up to 35 mV (finding 33).
+     - Fixed. The unit joins at the eighth ref fall after en, counted by the
+       logic instead of an RC delay in the pump.
    * - 45
      - The fast units' switches are narrower than the main one for each
        20 uA, so at ss, 1.62 V, -40 C with low passives boost gets 49.6 uA
@@ -583,6 +588,9 @@ Icarus and a time-step loop calculation. Findings 42 to 46 are that review's.
        progress: cal_done stays low and park high.
      - Minor
      - A fail output after about eight stopped counts.
-     - None yet.
-     - Open, listed as ``dead_ring_flag``. It needs a port on the logic and
-       the top cell.
+     - The logic's testbench (dead ring, rings starting after 7 and 8
+       stopped counts, reset while flagged), the reset test and the rows
+       ``dead_ring_flagged``, ``dead_ring_flag_count`` and
+       ``running_ring_not_flagged``.
+     - Fixed. ``cal_fail`` rises after eight stopped counts in a row, a port
+       of the logic and the top cell.

@@ -38,7 +38,7 @@ set_input_delay {*}$at_ref 0 [get_ports rst_n]
 # Every output must settle by the next ref edge of either polarity, because
 # the sequence acts on both edges (trim before the window opens, en before
 # the next comparison of the PFD).
-set ref_outputs [get_ports {trim[*] park en fast cal_done window}]
+set ref_outputs [get_ports {trim[*] park en fast fast_out cal_done cal_fail window}]
 set_output_delay {*}$at_ref 0 $ref_outputs
 set_output_delay {*}$at_ref -clock_fall -add_delay 0 $ref_outputs
 

@@ -178,10 +178,12 @@ class Blocks:
         result["divider_delay_s"] = checked("divider_delay_s", divider["divider_delay_s"], 1e-12, 1 / TARGET_HZ)
 
         # Time the calibration logic in co-simulation
-        timing = ["closure_s", "enable_delay_s", "gear_end_s", "count_start_s", "count_end_s"]
+        timing = ["closure_s", "enable_delay_s", "fast_out_delay_s", "gear_end_s", "count_start_s",
+                  "count_end_s"]
         logic = self.simulate("logic_timing", {"fclk": result["code_hz"]}, timing)
         result["closure_s"] = checked("closure_s", logic["closure_s"], 1e-9, 1e-5)
         result["enable_delay_s"] = checked("enable_delay_s", logic["enable_delay_s"], 0, 1e-6)
+        result["fast_out_delay_s"] = checked("fast_out_delay_s", logic["fast_out_delay_s"], 0, 1e-5)
         result["gear_end_s"] = checked("gear_end_s", logic["gear_end_s"], 0, 1e-5)
         start = checked("count_start_s", logic["count_start_s"], 0, 1e-5)
         end = checked("count_end_s", logic["count_end_s"], start + 1e-9, 1e-5)
@@ -241,6 +243,7 @@ def figures_to_print(result):
         "divider_delay_ps": result["divider_delay_s"] * 1e12,
         "closure_us": result["closure_s"] * 1e6,
         "enable_delay_ns": result["enable_delay_s"] * 1e9,
+        "fast_out_delay_ns": result["fast_out_delay_s"] * 1e9,
         "gear_end_ns": result["gear_end_s"] * 1e9,
         "park_offset_mv": result["park_offset_v"] * 1e3,
         "tail_current_ua": result["tail_current_a"] * 1e6,

@@ -83,6 +83,7 @@ class Loop:
     divider_delay: float
     closure: float
     enable_delay: float
+    fast_out_delay: float
     gear_end: float
     park_offset: float
     code_hz: float
@@ -113,12 +114,13 @@ LOOP_FIGURES = {
     "r_ohm": "r", "c_f": "c", "ch_f": "ch", "ko_low_hz_per_v": "ko_low",
     "ko_high_hz_per_v": "ko_high", "v2i_pole_hz": "v2i_pole",
     "reset_pulse_s": "reset_pulse", "divider_delay_s": "divider_delay",
-    "closure_s": "closure", "enable_delay_s": "enable_delay", "gear_end_s": "gear_end",
+    "closure_s": "closure", "enable_delay_s": "enable_delay",
+    "fast_out_delay_s": "fast_out_delay", "gear_end_s": "gear_end",
     "park_offset_v": "park_offset", "code_hz": "code_hz",
 }
 POSITIVE = {"vdd", "ip_up", "ip_down", "ip_fast_out_up", "ip_fast_out_down", "r", "c", "ch",
             "ko_low", "ko_high", "v2i_pole", "reset_pulse", "closure", "enable_delay",
-            "gear_end", "code_hz"}
+            "fast_out_delay", "gear_end", "code_hz"}
 NOT_NEGATIVE = {"ip_fast_boost_up", "ip_fast_boost_down", "pump_mismatch", "divider_delay"}
 
 
@@ -147,6 +149,9 @@ def loop_from_blocks(figures):
         values[name] = value
     if values["gear_end"] <= values["enable_delay"]:
         raise ModelError("the fast gear must end after the detector is enabled")
+    if not values["enable_delay"] < values["fast_out_delay"] < values["gear_end"]:
+        raise ModelError("the fast unit onto vctrl must join after the detector is enabled "
+                         "and before the fast gear ends")
 
     codes = figures.get("codes_hz")
     if codes is None or len(codes) != 8:
@@ -291,8 +296,8 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
     VDD/2 and the ring runs at 155.52 MHz times (1 + residual). The divider's
     phase starts at start_phase VCO cycles, so its first output comes when the
     phase reaches 8 and every 8 cycles after, one divider delay later. The
-    detector is enabled and the fast gear ends at the delays after closure
-    that the co-simulated logic gives. mismatch raises the up currents by half
+    detector is enabled, the fast unit onto vctrl joins and the fast gear
+    ends at the delays after closure that the co-simulated logic gives. mismatch raises the up currents by half
     its value and lowers the down currents by the other half.
     """
     residual = np.atleast_1d(np.asarray(residual, dtype=float))
@@ -332,6 +337,7 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
         return centre + np.where(offset < 0, ko_low, ko_high) * offset
 
     enable = loop.enable_delay
+    joined = loop.fast_out_delay
     gear_end = loop.gear_end
     steps = int(math.ceil(stop / step))
     reference = np.arange(1, int(stop / PERIOD) + 1) * PERIOD
@@ -381,7 +387,7 @@ def lock_transient(loop, residual, start_phase, stop, ko_scale=1.0, ip_scale=1.0
 
         # Integrate the filter and the V2I
         fast = begin < gear_end
-        if fast:
+        if fast and begin >= joined:
             current = (fast_up * up_time - fast_down * down_time) / step + loop.leak
         else:
             current = (up * up_time - down * down_time) / step + loop.leak

@@ -1,6 +1,6 @@
 * Charge pump, source-switched
 
-.subckt cp up upb dn dnb fast fastb out boost ibias vdd vss
+.subckt cp up upb dn dnb fast fastb fast_out out boost ibias vdd vss
 
 * Take the reference from ibias
 XMref vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA from ibias, drain near the diode voltage
@@ -95,40 +95,31 @@ XMpf3 fast_up_source vbp fast_up_switch vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l
 XMpfc fast_up_out vbpc fast_up_source vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58 $ three unit cascodes, 0.09 V short of vdsat at out = VDD/2 + 0.25 V at ff, 1.62 V, 85 C, low passives, behind the gear switch
 XMpog fast_up_out fastb boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the down one
 
-* Delay the vctrl unit's enable
-* The vctrl unit joins about two reference periods after fast rises, so the first compared edges, whose error can reach half a VCO period plus the residual, kick CH with Ip alone. It leaves with fast.
-XRdelay fast fast_delay_rc vss sky130_fd_pr__res_high_po w=0.35 l=148 $ about 150 kohm
-XCdelay fast_delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF, mid-supply 60 to 170 ns after fast rises over the corners
-XMdi1 fast_delay_b fast_delay_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMdi2 fast_delay_b fast_delay_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-XMdo1 fast_vctrl fast_delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of the delay and fastb
-XMdo2 fast_vctrl fastb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nor of the delay and fastb
-XMdo3 fast_vctrl_stack fast_delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of the delay and fastb
-XMdo4 fast_vctrl fastb fast_vctrl_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ nor of the delay and fastb
-
 * Gate the vctrl unit's switches
-XMvu1 vctrl_up_nand up vctrl_up_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_vctrl, minimum load on up
-XMvu2 vctrl_up_stack fast_vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_vctrl
-XMvu3 vctrl_up_nand up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_vctrl
-XMvu4 vctrl_up_nand fast_vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_vctrl
+* fast_out comes from the logic, which lets the unit join only after the first
+* four compares, while their error is still set by the ring's phase at closure.
+XMvu1 vctrl_up_nand up vctrl_up_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out, minimum load on up
+XMvu2 vctrl_up_stack fast_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out
+XMvu3 vctrl_up_nand up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out
+XMvu4 vctrl_up_nand fast_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out
 XMvu5 vctrl_up_buffer vctrl_up_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ buffer stage
 XMvu6 vctrl_up_buffer vctrl_up_nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
-XMvu7 fast_vctrl_upb vctrl_up_buffer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the unit switch
-XMvu8 fast_vctrl_upb vctrl_up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nfet
+XMvu7 fast_out_upb vctrl_up_buffer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the unit switch
+XMvu8 fast_out_upb vctrl_up_buffer vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 2x nfet
 XMvd1 vctrl_down_nand dn vctrl_down_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
-XMvd2 vctrl_down_stack fast_vctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
+XMvd2 vctrl_down_stack fast_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
 XMvd3 vctrl_down_nand dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
-XMvd4 vctrl_down_nand fast_vctrl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
-XMvd5 fast_vctrl_dn vctrl_down_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the unit switch
-XMvd6 fast_vctrl_dn vctrl_down_nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
+XMvd4 vctrl_down_nand fast_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as up
+XMvd5 fast_out_dn vctrl_down_nand vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the unit switch
+XMvd6 fast_out_dn vctrl_down_nand vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2x nfet
 
 * Add Ip onto out in the fast gear
 * A unit of its own with its own gear switches, so the drift of the boost units' inner nodes stays off vctrl.
-XMnow fast_down_vctrl_switch fast_vctrl_dn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ a third of the boost units' switch
+XMnow fast_down_vctrl_switch fast_out_dn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ a third of the boost units' switch
 XMno1 fast_down_vctrl_source vbn fast_down_vctrl_switch vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA unit
 XMnoc fast_down_vctrl_out vbnc fast_down_vctrl_source vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode, as the main one
 XMnov fast_down_vctrl_out fast out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear switch, a third of the boost one for the same drop
-XMpow fast_up_vctrl_switch fast_vctrl_upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a third of the boost units' switch
+XMpow fast_up_vctrl_switch fast_out_upb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ a third of the boost units' switch
 XMpo1 fast_up_vctrl_source vbp fast_up_vctrl_switch vdd sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.35 ad=3.248 as=3.248 pd=22.98 ps=22.98 $ 20 uA unit, as the up source
 XMpoc fast_up_vctrl_out vbpc fast_up_vctrl_source vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ unit cascode, as the main one
 XMpov fast_up_vctrl_out fastb out vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gear switch, same width as the down one

@@ -1,17 +1,17 @@
 * Geosyn clock multiplier top
 
-.subckt geosyn ref ibias rst_n clk_out cal_done vdd vss
+.subckt geosyn ref ibias rst_n clk_out cal_done cal_fail vdd vss
 
 * bias diode
 * L=1 keeps the mirrors in cp and replica_amp matched; sinks the 20 uA pin current at about 0.6 V
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * calibration logic
-xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd vss cal_logic
+xcal rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb fast_out cal_done cal_fail vdd vss cal_logic
 
 * phase detector and pump
 xpfd ref fb en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb fast fastb vctrl vcap ibias vdd vss cp
+xcp up upb dn dnb fast fastb fast_out vctrl vcap ibias vdd vss cp
 
 * loop filter and park
 xfilter vctrl vcap vss loop_filter

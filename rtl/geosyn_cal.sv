@@ -9,7 +9,9 @@ module geosyn_cal (
     output logic       en,
     output logic       div_run,
     output logic       fast,
+    output logic       fast_out,
     output logic       cal_done,
+    output logic       cal_fail,
     output logic       window
 );
 
@@ -19,7 +21,9 @@ module geosyn_cal (
   localparam logic [1:0] LAST_WAIT = 2'd2;
   localparam logic [2:0] READ_STEP = 3'd4;
   localparam logic [3:0] LAST_GEAR_CYCLE = 4'd15;
+  localparam logic [3:0] LAST_SINGLE_CYCLE = 4'd7;
   localparam logic [4:0] LONGEST_REF_GAP = 5'd31;
+  localparam logic [2:0] LAST_STOPPED_COUNT = 3'd7;
 
   typedef enum logic [1:0] {
     WAITING,
@@ -194,6 +198,24 @@ module geosyn_cal (
     if (!rst_n) restart <= 1'b0;
     else restart <= phase == CLOSED && step == READ_STEP && stopped;
 
+  // Flag a ring that stays stopped
+  // Every count is judged, checks after closure and repeats included. The
+  // flops are cleared by rst_n alone, so that a run of stopped counts carries
+  // through a restart and a loss of ref.
+  logic [2:0] stopped_counts;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      stopped_counts <= 3'd0;
+      cal_fail       <= 1'b0;
+    end else if (phase != WAITING && step == READ_STEP) begin
+      if (!stopped) begin
+        stopped_counts <= 3'd0;
+        cal_fail       <= 1'b0;
+      end else if (stopped_counts == LAST_STOPPED_COUNT) cal_fail <= 1'b1;
+      else stopped_counts <= stopped_counts + 3'd1;
+    end
+
   // Open, close, read and clear on ref falling edges
   // The counts go on after closure with the final code, to see a ring that
   // stops.
@@ -235,17 +257,24 @@ module geosyn_cal (
     end
 
   // Hold the fast gear for 16 cycles
+  // The pump's unit onto vctrl joins only after the first eight compares.
+  // Their error is set by the ring's phase at closure and the residual, and
+  // it grows for a few periods before Ip alone turns it, so twice Ip on the
+  // small capacitor any earlier throws vctrl out of its window.
   always_ff @(negedge ref_clk or negedge core_rst_n)
     if (!core_rst_n) begin
       en         <= 1'b0;
       gear_count <= 4'd0;
       gear_done  <= 1'b0;
+      fast_out   <= 1'b0;
     end else begin
       en <= closed;
       if (en && !gear_done) begin
         if (gear_count == LAST_GEAR_CYCLE) gear_done <= 1'b1;
         gear_count <= gear_count + 4'd1;
       end
+      fast_out <= en && !gear_done && gear_count >= LAST_SINGLE_CYCLE
+                  && gear_count != LAST_GEAR_CYCLE;
     end
 
   // Start the divider

@@ -13,7 +13,8 @@ WORKING_POINT = model.Loop(
     ip_fast_boost_up=60e-6, ip_fast_boost_down=60e-6, pump_mismatch=0.0, leak=0.0,
     r=59e3, c=3.8e-12, ch=0.0, ko_low=60e6, ko_high=60e6, v2i_pole=1e15,
     reset_pulse=200e-12, divider_delay=0.0, closure=1.24e-6, enable_delay=model.PERIOD / 2,
-    gear_end=16.5 * model.PERIOD, park_offset=0.0, code_hz=155.52e6, code_steps=(0.05,) * 7)
+    fast_out_delay=4.5 * model.PERIOD, gear_end=16.5 * model.PERIOD, park_offset=0.0,
+    code_hz=155.52e6, code_steps=(0.05,) * 7)
 
 # Worked by hand for G = K (1 + s tau) / (s^2 tau), K = 8.85e6 /s, tau = 224.2 ns:
 # |G| = 1 at omega^2 = 9.476e13, so fc = 1.549 MHz and PM = atan(2.182) = 65.38 deg.
@@ -29,7 +30,8 @@ def block_figures():
         "pump_mismatch": 0.015, "leak_a": -1e-12, "r_ohm": 45e3, "c_f": 15e-12,
         "ch_f": 0.4e-12, "ko_low_hz_per_v": 55e6, "ko_high_hz_per_v": 50e6,
         "v2i_pole_hz": 40e6, "reset_pulse_s": 200e-12, "divider_delay_s": 0.4e-9,
-        "closure_s": 1.24e-6, "enable_delay_s": 25.7e-9, "gear_end_s": 848.8e-9,
+        "closure_s": 1.24e-6, "enable_delay_s": 25.7e-9, "fast_out_delay_s": 231.5e-9,
+        "gear_end_s": 848.8e-9,
         "park_offset_v": -5e-3, "code_hz": 157e6,
         "codes_hz": [190e6, 180e6, 171e6, 163e6, 157e6, 150e6, 144e6, 138e6],
         "noise_hz": frequencies, "cell_noise_a2_hz": [7.5e-23] * 31, "pump_noise_a2_hz": [1e-22] * 31,
@@ -133,20 +135,23 @@ def test_fast_current_onto_vctrl_raises_the_proportional_gain():
     assert model.worst_margin(split)[1] == pytest.approx(model.worst_margin(boost_only)[1])
 
 
-def test_gear_end_and_enable_come_from_the_logic_run():
+@pytest.mark.parametrize("key, value", [("gear_end_s", 6 * model.PERIOD),
+                                        ("fast_out_delay_s", 1.5 * model.PERIOD)])
+def test_gear_timing_comes_from_the_logic_run(key, value):
     figures = block_figures()
-    early = model.loop_from_blocks(figures)
-    figures["gear_end_s"] = 4 * model.PERIOD
-    late_gear = model.loop_from_blocks(figures)
+    figures["ip_fast_out_up_a"], figures["ip_fast_out_down_a"] = 40e-6, 40.8e-6
+    logic = model.loop_from_blocks(figures)
+    figures[key] = value
+    moved = model.loop_from_blocks(figures)
     residual = 0.05
-    phase = model.start_phase_for(0.0, residual, early)
+    phase = model.start_phase_for(0.0, residual, logic)
     stop = 2.5e-6
-    times = []
-    for loop in (early, late_gear):
+    edges = []
+    for loop in (logic, moved):
         reference, feedback = model.lock_transient(loop, [residual], [phase], stop)
-        times.append(model.lock_after_closure(reference, feedback[0], stop))
-    assert None not in times
-    assert times[0] != times[1]
+        assert model.lock_after_closure(reference, feedback[0], stop) is not None
+        edges.append(feedback[0][:20])
+    assert np.max(np.abs(edges[0] - edges[1])) > 10e-12
 
 
 def test_park_offset_adds_ko_times_the_offset():
@@ -156,8 +161,8 @@ def test_park_offset_adds_ko_times_the_offset():
 
 
 @pytest.mark.parametrize("key", [
-    "enable_delay_s", "gear_end_s", "park_offset_v", "pump_mismatch", "ip_fast_out_up_a",
-    "ip_fast_boost_down_a", "closure_s",
+    "enable_delay_s", "fast_out_delay_s", "gear_end_s", "park_offset_v", "pump_mismatch",
+    "ip_fast_out_up_a", "ip_fast_boost_down_a", "closure_s",
 ])
 @pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "late"])
 def test_missing_or_non_finite_timing_and_pump_figure_fails(key, value):
@@ -172,7 +177,7 @@ def test_missing_or_non_finite_timing_and_pump_figure_fails(key, value):
 
 @pytest.mark.parametrize("key, value", [
     ("enable_delay_s", 0.0), ("gear_end_s", -1e-9), ("gear_end_s", 10e-9), ("pump_mismatch", -0.01),
-    ("ip_fast_out_up_a", 0.0),
+    ("ip_fast_out_up_a", 0.0), ("fast_out_delay_s", 20e-9), ("fast_out_delay_s", 900e-9),
 ])
 def test_timing_and_pump_figure_out_of_range_fails(key, value):
     figures = block_figures()

@@ -33,6 +33,7 @@ constexpr int DEAD_RUN_COUNTS = 20;
 constexpr int MOST_COUNTS = 200;
 constexpr int REF_LOST_CLK_RISES = 35;
 constexpr int REF_FOUND_CLK_RISES = 3;
+constexpr int FAIL_COUNTS = 8;
 
 // Reference model of the search
 
@@ -189,6 +190,7 @@ struct Run {
   Search search;
   bool after_rst_n;
   int entry_code;
+  Time judged_until = 0;  // counts judged before this time, or before end when 0
 };
 
 // Outputs held at their reset values from reset_at up to the next release,
@@ -202,9 +204,12 @@ struct Interruption {
   std::string cause;
 };
 
-enum Signal { TRIM, PARK, EN, DIV_RUN, FAST, CAL_DONE, WINDOW_SIGNAL, SIGNALS };
-const char* const SIGNAL_NAMES[SIGNALS] = {"trim", "park", "en", "div_run", "fast", "cal_done", "window"};
-const std::array<int, SIGNALS> RESET_VALUES = {FIRST_CODE, 1, 0, 0, 0, 0, 0};
+// cal_fail is cleared by rst_n alone, so it is judged over the whole case
+// and left out of the checks of each run and interruption.
+enum Signal { TRIM, PARK, EN, DIV_RUN, FAST, FAST_OUT, CAL_DONE, CAL_FAIL, WINDOW_SIGNAL, SIGNALS };
+const char* const SIGNAL_NAMES[SIGNALS] = {"trim",     "park",     "en",       "div_run", "fast",
+                                           "fast_out", "cal_done", "cal_fail", "window"};
+const std::array<int, SIGNALS> RESET_VALUES = {FIRST_CODE, 1, 0, 0, 0, 0, 0, 0, 0};
 
 std::string code_text(int code) {
   std::string text;
@@ -252,6 +257,8 @@ class Bench {
   void fail(const std::string& message);
   void check_run(const Run& run, bool last);
   void check_interruption(const Interruption& interruption);
+  void check_fail(const std::vector<Run>& runs, const std::vector<std::pair<Time, int>>& resets, Time origin,
+                  Time end);
 
   const Case& test_;
   Ring ring_;
@@ -302,7 +309,9 @@ void Bench::read_outputs(std::array<int, SIGNALS>& values) const {
   values[EN] = dut_->en;
   values[DIV_RUN] = dut_->div_run;
   values[FAST] = dut_->fast;
+  values[FAST_OUT] = dut_->fast_out;
   values[CAL_DONE] = dut_->cal_done;
+  values[CAL_FAIL] = dut_->cal_fail;
   values[WINDOW_SIGNAL] = dut_->window;
 }
 
@@ -346,6 +355,8 @@ void Bench::check_run(const Run& run, bool last) {
     expected.push_back({closure, FAST, 1});
     expected.push_back({closure + HALF_REF, EN, 1});
     expected.push_back({closure + HALF_REF + 16 * REF_PERIOD, FAST, 0});
+    expected.push_back({closure + HALF_REF + 8 * REF_PERIOD, FAST_OUT, 1});
+    expected.push_back({closure + HALF_REF + 16 * REF_PERIOD, FAST_OUT, 0});
     const auto fall = std::upper_bound(clk_falls_.begin(), clk_falls_.end(), closure);
     if (fall != clk_falls_.end()) expected.push_back({*fall, DIV_RUN, 1});
     for (Time open = closure + HALF_REF; open < run.end; open += 5 * REF_PERIOD) {
@@ -384,6 +395,7 @@ void Bench::check_run(const Run& run, bool last) {
 
   // Compare signal by signal
   for (int signal = 0; signal < SIGNALS; ++signal) {
+    if (signal == CAL_FAIL) continue;
     std::vector<std::pair<Time, int>> want, got;
     for (const Event& event : expected)
       if (event.signal == signal && event.time < run.end) want.emplace_back(event.time, event.value);
@@ -428,6 +440,7 @@ void Bench::check_interruption(const Interruption& interruption) {
   int early = 0;
   int held = 0;
   for (const Event& event : events_) {
+    if (event.signal == CAL_FAIL) continue;
     if (event.time <= interruption.reset_at) state[event.signal] = event.value;
     if (event.time >= interruption.quiet_from && event.time < interruption.reset_at) ++early;
     if (event.time > interruption.reset_at && event.time <= interruption.release) ++held;
@@ -436,9 +449,82 @@ void Bench::check_interruption(const Interruption& interruption) {
               in_periods(interruption.reset_at), in_periods(interruption.release));
   if (early > 0) fail(std::to_string(early) + " output changes after " + interruption.cause + " and before parking");
   for (int signal = 0; signal < SIGNALS; ++signal)
-    if (state[signal] != parked[signal])
+    if (signal != CAL_FAIL && state[signal] != parked[signal])
       fail(std::string(SIGNAL_NAMES[signal]) + " not at its parked value after " + interruption.cause);
   if (held > 0) fail(std::to_string(held) + " output changes while parked after " + interruption.cause);
+}
+
+// Compare cal_fail with a count of stopped counts over every run
+// Each count, repeats and checks after closure included, is judged at the ref
+// rise 5 T after its code was set. Eight stopped counts in a row raise
+// cal_fail, a running count lowers it, and only rst_n clears the count.
+void Bench::check_fail(const std::vector<Run>& runs, const std::vector<std::pair<Time, int>>& resets, Time origin,
+                       Time end) {
+  std::vector<std::pair<Time, int>> judged;  // 1 for a stopped count, 0 for a running one, -1 for rst_n low
+
+  // Judge the counts of each run up to its end
+  for (const Run& run : runs) {
+    const Time until = run.judged_until != 0 ? run.judged_until : run.end;
+    const int counts = static_cast<int>(run.search.counts.size());
+    for (int k = 0; k < counts && count_start(run.edge, k + 1) < until; ++k)
+      judged.emplace_back(count_start(run.edge, k + 1), run.search.counts[k].sum < RUNNING_SUM ? 1 : 0);
+    if (!run.search.closes) continue;
+    const int full = std::min(test_.sums[run.search.code], 2 * COUNTER_TOP);
+    for (int check = counts; count_start(run.edge, check + 1) < until; ++check) {
+      const Time open = count_start(run.edge, check) + HALF_REF;
+      Time running = 0;
+      for (const auto& [on, off] : ring_on_) {
+        const Time from = std::max(on, open);
+        const Time to = std::min(off, open + WINDOW);
+        if (to > from) running += to - from;
+      }
+      const int sum = static_cast<int>(static_cast<double>(running) / WINDOW * full);
+      judged.emplace_back(count_start(run.edge, check + 1), sum < RUNNING_SUM ? 1 : 0);
+    }
+  }
+  for (const auto& [time, level] : resets)
+    if (level == 0) judged.emplace_back(time, -1);
+  std::sort(judged.begin(), judged.end());
+
+  // Follow the count of stopped counts
+  std::vector<std::pair<Time, int>> want, got;
+  int stopped = 0;
+  int level = 0;
+  for (const auto& [time, verdict] : judged) {
+    if (time >= end) break;
+    stopped = verdict == 1 ? stopped + 1 : 0;
+    const int next = stopped >= FAIL_COUNTS ? 1 : 0;
+    if (next != level) want.emplace_back(time, next);
+    level = next;
+  }
+  for (const Event& event : events_)
+    if (event.signal == CAL_FAIL) got.emplace_back(event.time, event.value);
+
+  // Report and compare the changes
+  std::string seen;
+  for (const auto& [time, value] : got) {
+    char text[60];
+    std::snprintf(text, sizeof text, "%s %s at %.3f T", seen.empty() ? "" : ",", value ? "rose" : "fell",
+                  in_periods(time - origin));
+    seen += text;
+  }
+  std::printf("  cal_fail%s, model %zu change%s\n", seen.empty() ? " never changed" : seen.c_str(), want.size(),
+              want.size() == 1 ? "" : "s");
+  if (got == want) return;
+  size_t at = 0;
+  while (at < want.size() && at < got.size() && want[at] == got[at]) ++at;
+  char text[160];
+  if (at < want.size() && at < got.size())
+    std::snprintf(text, sizeof text, "cal_fail change %zu: %d at %.3f T, expected %d at %.3f T after the first release edge",
+                  at + 1, got[at].second, in_periods(got[at].first - origin), want[at].second,
+                  in_periods(want[at].first - origin));
+  else if (at < want.size())
+    std::snprintf(text, sizeof text, "cal_fail: missing change to %d at %.3f T after the first release edge",
+                  want[at].second, in_periods(want[at].first - origin));
+  else
+    std::snprintf(text, sizeof text, "cal_fail: extra change to %d at %.3f T after the first release edge",
+                  got[at].second, in_periods(got[at].first - origin));
+  fail(text);
 }
 
 // Step the logic from event to event
@@ -572,6 +658,7 @@ int Bench::run(int index) {
       const Time edge = release_edge(release);
       if (test_.stopped_counts < NEVER_STARTS) ring_on_.push_back({ring_change(edge, test_.stopped_counts), NEVER});
       runs.push_back({first_release, first_edge, restart, first, true, FIRST_CODE});
+      runs.back().judged_until = restart + 1;
       interruptions.push_back({restart, restart, release, first.code, "ring stop after closure"});
       const Search search = search_from(edge, MOST_COUNTS);
       end = end_of(edge, search);
@@ -619,6 +706,7 @@ int Bench::run(int index) {
     check_run(runs[run], run + 1 == runs.size());
     if (run < interruptions.size()) check_interruption(interruptions[run]);
   }
+  check_fail(runs, resets, first_edge, end);
   if (reset_faults_ > 0)
     fail("outputs left their reset values while rst_n was low, in " + std::to_string(reset_faults_) +
          " evaluations");
@@ -745,6 +833,25 @@ std::vector<Case> cases() {
       disturbed("ref lost in the fast gear", band(66, 4), REF_LOSS, 30.5, 20.0),
       disturbed("ref lost in the third count", band(55, 2), REF_LOSS, 14.2, 7.0),
       disturbed("ref lost before the first count", fixed(48), REF_LOSS, 1.6, 6.5),
+
+      // Fast unit onto vctrl, from the eighth ref fall after en
+      disturbed("reset just after fast_out rises", band(62, 4), RESET, 31.6, 0.8),
+      disturbed("reset late in the fast gear", band(57, 2), RESET, 38.9, 0.6),
+      disturbed("ref lost before fast_out rises", band(62, 4), REF_LOSS, 29.2, 8.0),
+      disturbed("ref lost just after fast_out rises", band(62, 4), REF_LOSS, 31.7, 6.0),
+      ring_stop("restart soon after fast_out rises", band(62, 4), 1, 0),
+      ring_stop("restart soon after fast_out rises, starting again after 2 counts", band(57, 2), 1, 2),
+
+      // Ring that stays stopped, flagged on cal_fail
+      late("ring starting after 7 stopped counts", band(62, 4), 7),
+      late("ring starting after 8 stopped counts", band(62, 4), 8),
+      late_inside("ring starting 1.7 T into the ninth count", band(62, 4), 8, 1.7),
+      late_inside("ring starting 0.5 T into the ninth count", band(62, 4), 8, 0.5),
+      ring_stop("ring stopped after closure, starting again after 6 counts", band(66, 4), 2, 6),
+      ring_stop("ring stopped after closure, starting again after 7 counts", band(66, 4), 2, 7),
+      ring_stop("ring stopped in the fast gear for good", band(62, 4), 1, NEVER_STARTS),
+      disturbed("reset while cal_fail is high", band(62, 4), RESET, 50.2, 1.1, 2),
+      disturbed("reset while cal_fail is high, with no ring after it", fixed(48), RESET, 50.2, 1.1, NEVER_STARTS),
   };
 
   // Sweep linear bands across the target

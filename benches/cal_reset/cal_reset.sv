@@ -37,7 +37,9 @@ module cal_reset;
   logic       en[UNITS];
   logic       div_run[UNITS];
   logic       fast[UNITS];
+  logic       fast_out[UNITS];
   logic       cal_done[UNITS];
+  logic       cal_fail[UNITS];
   logic       window[UNITS];
 
   for (genvar unit = 0; unit < UNITS; unit++) begin : units
@@ -53,27 +55,34 @@ module cal_reset;
         .en      (en[unit]),
         .div_run (div_run[unit]),
         .fast    (fast[unit]),
+        .fast_out(fast_out[unit]),
         .cal_done(cal_done[unit]),
+        .cal_fail(cal_fail[unit]),
         .window  (window[unit])
     );
   end
 
-  // Count the falls of cal_done after the first release
+  // Count the falls of cal_done and the rises of cal_fail after the first release
   int stage = -1;
   int cal_done_falls[UNITS];
+  int cal_fail_rises[UNITS];
 
   for (genvar unit = 0; unit < UNITS; unit++) begin : falls
     initial cal_done_falls[unit] = 0;
+    initial cal_fail_rises[unit] = 0;
     always @(negedge cal_done[unit]) if (stage == RUNNING) cal_done_falls[unit]++;
+    always @(posedge cal_fail[unit]) if (stage == RUNNING) cal_fail_rises[unit]++;
   end
 
   // Sample every output bit while sampling is on
-  logic [8:0] unknown[UNITS][STAGES];
+  localparam int BITS = 11;
+  logic [BITS-1:0] unknown[UNITS][STAGES];
 
-  function automatic logic [8:0] unknown_bits(int unit);
-    logic [8:0] bits;
-    bits = {trim[unit], park[unit], en[unit], div_run[unit], fast[unit], cal_done[unit], window[unit]};
-    for (int bit_index = 0; bit_index < 9; bit_index++) unknown_bits[bit_index] = $isunknown(bits[bit_index]);
+  function automatic logic [BITS-1:0] unknown_bits(int unit);
+    logic [BITS-1:0] bits;
+    bits = {trim[unit], park[unit], en[unit], div_run[unit], fast[unit], fast_out[unit], cal_done[unit],
+            cal_fail[unit], window[unit]};
+    for (int bit_index = 0; bit_index < BITS; bit_index++) unknown_bits[bit_index] = $isunknown(bits[bit_index]);
   endfunction
 
   initial
@@ -134,13 +143,16 @@ module cal_reset;
     // Report each unit
     unknown_outputs = 0;
     for (int unit = 0; unit < UNITS; unit++) begin
-      $display("unit %0d: unknown bits %b while held, %b while calibrating, %b through the second reset, final code %b, cal_done %b, div_run %b, %0d falls of cal_done after the first release",
+      $display("unit %0d: unknown bits %b while held, %b while calibrating, %b through the second reset, final code %b, cal_done %b, cal_fail %b, div_run %b, fast_out %b, %0d falls of cal_done and %0d rises of cal_fail after the first release",
                unit, unknown[unit][HELD], unknown[unit][RUNNING], unknown[unit][HELD_AGAIN], trim[unit],
-               cal_done[unit], div_run[unit], cal_done_falls[unit]);
+               cal_done[unit], cal_fail[unit], div_run[unit], fast_out[unit], cal_done_falls[unit],
+               cal_fail_rises[unit]);
       for (int index = 0; index < STAGES; index++) unknown_outputs += $countones(unknown[unit][index]);
       if (unit == 1 || unit == 2) begin
         if (cal_done[unit] === 1'b0 && park[unit] === 1'b1) $display("unit %0d has no ring and stays parked", unit);
         else $display("unit %0d has no ring and did not stay parked", unit);
+        if (cal_fail[unit] === 1'b1) $display("unit %0d has no ring and flags cal_fail", unit);
+        else $display("unit %0d has no ring and does not flag cal_fail", unit);
       end else if (cal_done[unit] !== 1'b1) $display("unit %0d did not finish its calibration", unit);
     end
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -27,7 +27,7 @@ Vctrl vctrl 0 dc {vdd/2} ac 1
 * Load the filter as in the top cell
 * The pump idles in the normal gear and park is off, as after calibration.
 Xfilter vctrl vcap 0 loop_filter
-Xcp 0 vdd 0 vdd 0 vdd vctrl vcap ibias vdd 0 cp
+Xcp 0 vdd 0 vdd 0 vdd 0 vctrl vcap ibias vdd 0 cp
 Xpark 0 vdd vcap vdd 0 park
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco

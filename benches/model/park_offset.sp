@@ -29,7 +29,7 @@ Xb2 t2src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 * Load the filter as in the top cell, pump idle in the normal gear
 Xfilter vctrl vcap 0 loop_filter
 Xpark park parkb vcap vdd 0 park
-Xcp 0 vdd 0 vdd 0 vdd vctrl vcap ibias vdd 0 cp
+Xcp 0 vdd 0 vdd 0 vdd 0 vctrl vcap ibias vdd 0 cp
 Xv2i vctrl vcn vcp ibias vdd 0 v2i
 Xvco trim0 trim1 trim2 vcn vcp outp outn vdd 0 vco
 

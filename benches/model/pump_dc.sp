@@ -17,37 +17,37 @@ XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * Hold up on in the normal gear
 Voutup outup 0 {vdd/2}
 Vboostup boostup 0 {vdd/2}
-Xup vdd 0 0 vdd 0 vdd outup boostup ibias vdd 0 cp
+Xup vdd 0 0 vdd 0 vdd 0 outup boostup ibias vdd 0 cp
 
 * Hold dn on in the normal gear
 Voutdn outdn 0 {vdd/2}
 Vboostdn boostdn 0 {vdd/2}
-Xdn 0 vdd vdd 0 0 vdd outdn boostdn ibias vdd 0 cp
+Xdn 0 vdd vdd 0 0 vdd 0 outdn boostdn ibias vdd 0 cp
 
 * Hold up on in the fast gear
 Voutfastup outfastup 0 {vdd/2}
 Vboostfastup boostfastup 0 {vdd/2}
-Xfastup vdd 0 0 vdd vdd 0 outfastup boostfastup ibias vdd 0 cp
+Xfastup vdd 0 0 vdd vdd 0 vdd outfastup boostfastup ibias vdd 0 cp
 
 * Hold dn on in the fast gear
 Voutfastdn outfastdn 0 {vdd/2}
 Vboostfastdn boostfastdn 0 {vdd/2}
-Xfastdn 0 vdd vdd 0 vdd 0 outfastdn boostfastdn ibias vdd 0 cp
+Xfastdn 0 vdd vdd 0 vdd 0 vdd outfastdn boostfastdn ibias vdd 0 cp
 
 * Hold up and dn on at both ends of the vctrl window
 Voutuplow outuplow 0 {vdd/2-0.25}
 Voutuphigh outuphigh 0 {vdd/2+0.25}
 Voutdnlow outdnlow 0 {vdd/2-0.25}
 Voutdnhigh outdnhigh 0 {vdd/2+0.25}
-Xuplow vdd 0 0 vdd 0 vdd outuplow boostup ibias vdd 0 cp
-Xuphigh vdd 0 0 vdd 0 vdd outuphigh boostup ibias vdd 0 cp
-Xdnlow 0 vdd vdd 0 0 vdd outdnlow boostdn ibias vdd 0 cp
-Xdnhigh 0 vdd vdd 0 0 vdd outdnhigh boostdn ibias vdd 0 cp
+Xuplow vdd 0 0 vdd 0 vdd 0 outuplow boostup ibias vdd 0 cp
+Xuphigh vdd 0 0 vdd 0 vdd 0 outuphigh boostup ibias vdd 0 cp
+Xdnlow 0 vdd vdd 0 0 vdd 0 outdnlow boostdn ibias vdd 0 cp
+Xdnhigh 0 vdd vdd 0 0 vdd 0 outdnhigh boostdn ibias vdd 0 cp
 
 * Hold the control network at VDD/2 with the pump idle and park off
 Vvctrl vctrl 0 {vdd/2}
 Vvcap vcap 0 {vdd/2}
-Xidle 0 vdd 0 vdd 0 vdd vctrl vcap ibias vdd 0 cp
+Xidle 0 vdd 0 vdd 0 vdd 0 vctrl vcap ibias vdd 0 cp
 Xfilter vctrl vcap 0 loop_filter
 Xpark 0 vdd vcap vdd 0 park
 Xv2i vctrl vcn vcp ibias vdd 0 v2i

@@ -9,7 +9,7 @@ XMbias ibias ibias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * Hsense turns the current of Vout into a voltage that .noise can take as its output.
 Vout out 0 {vdd/2}
 Vboost boost 0 dc {vdd/2} ac 1
-Xcp vdd 0 vdd 0 0 vdd out boost ibias vdd 0 cp
+Xcp vdd 0 vdd 0 0 vdd 0 out boost ibias vdd 0 cp
 Hsense sense 0 Vout 1
 
 .control

@@ -32,8 +32,8 @@ Xpfd ref fb en up upb dn dnb vdd 0 pfd
 Voutup outup 0 {vdd/2}
 Voutdn outdn 0 {vdd/2}
 Vboost boost 0 {vdd/2}
-Xcpup up upb 0 vdd 0 vdd outup boost ibias vdd 0 cp
-Xcpdn 0 vdd dn dnb 0 vdd outdn boost ibias vdd 0 cp
+Xcpup up upb 0 vdd 0 vdd 0 outup boost ibias vdd 0 cp
+Xcpdn 0 vdd dn dnb 0 vdd 0 outdn boost ibias vdd 0 cp
 
 .save i(voutup) i(voutdn)
 .option minbreak=1e-14 method=gear

@@ -79,6 +79,7 @@ The lock plot and the layout picture come from earlier runs (commit c460691 and 
 | rst_n | input | CMOS | Low holds the park and restarts calibration |
 | clk_out | output | CMOS, 155.52 MHz | Transmit clock, for one sky130_fd_sc_hd__clkbuf_4 and 50 fF |
 | cal_done | output | CMOS | High once the loop is closed on a running ring. Low while the ring does not run, and falls when the reference is lost or the ring stops, which parks the loop and restarts calibration |
+| cal_fail | output | CMOS | High once eight counts in a row have found the ring stopped. It falls at the next count that finds the ring running, or when rst_n is low |
 
 ## Getting started
 

@@ -14,6 +14,7 @@ The loop is a type-II charge-pump PLL with a three-stage differential ring VCO, 
 | rst_n | input | CMOS | Low holds the park and restarts calibration |
 | clk_out | output | CMOS, 155.52 MHz | Transmit clock |
 | cal_done | output | CMOS | High once the loop is closed |
+| cal_fail | output | CMOS | High once eight counts in a row have found the ring stopped, low again at the next running count or while rst_n is low |
 
 ## Operating conditions
 
@@ -37,10 +38,11 @@ Hold rst_n low while the supply ramps. After rst_n rises, the sequence below run
 | Four counts, one every 5 T, successive search then the neighbour | |
 | Closure: park off, final trim, cal_done high | 24 to 25 T (1.235 to 1.286 us) |
 | Divider released at the next falling clk edge, detector enabled half a period later | |
+| Fast unit onto vctrl joins, after eight compares with Ip alone on vctrl | 8.5 T after closure |
 | Fast gear ends | 16.5 T after closure |
 | Lock (frequency within 0.1% and phase within 1 ns for 10 cycles) | within 3 us, see the table below |
 
-A count whose sum is below 24 (a ring that has not started) is repeated with the same code for as long as the ring does not run, and so is the first count of 24 or more after it, because a ring that starts inside a window leaves a partial count. Each repeat adds 5 T. The loop never closes on a dead ring: park stays high and cal_done low. After closure the counts go on with the final code, and a ring that stops, or a reference missing for about 4.4 T, parks the loop again, drops cal_done and restarts the calibration. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low. The logic's testbench does so in the middle of a search, during the repeats, just before closure and in the fast gear.
+A count whose sum is below 24 (a ring that has not started) is repeated with the same code for as long as the ring does not run, and so is the first count of 24 or more after it, because a ring that starts inside a window leaves a partial count. Each repeat adds 5 T. The loop never closes on a dead ring: park stays high, cal_done low, and cal_fail rises after eight stopped counts in a row (about 2.27 us after rst_n rises). After closure the counts go on with the final code, and a ring that stops, or a reference missing for about 4.4 T, parks the loop again, drops cal_done and restarts the calibration. Of the two codes that bracket 155.52 MHz the nearer one is kept, a tie going to the higher code. You can restart the calibration at any time by pulling rst_n low. The logic's testbench does so in the middle of a search, during the repeats, just before closure and in the fast gear.
 
 ## Performance
 

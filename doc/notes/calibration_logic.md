@@ -1,6 +1,6 @@
 # Calibration logic
 
-The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It closes only on a running ring, and it keeps watching both clocks once the loop is closed, so cal_done is low whenever the ring or the reference has stopped. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
+The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It closes only on a running ring, and it keeps watching both clocks once the loop is closed, so cal_done is low whenever the ring or the reference has stopped. A ring that stays stopped for eight counts in a row raises cal_fail, which tells a dead ring apart from a calibration in progress. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
 
 ## Ports
 
@@ -14,7 +14,9 @@ The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up.
 | en | output | 0 | Enables the PFD |
 | div_run | output | 0 | Releases the feedback divider |
 | fast | output | 0 | Fast gear of the pump and loop filter |
+| fast_out | output | 0 | Fast unit of the pump onto vctrl. It rises at the eighth ref fall after en, so the first eight compares run without it, and it falls with fast |
 | cal_done | output | 0 | High once the loop is closed on a running ring. It stays low while the ring does not run and falls when ref is lost or the ring stops |
+| cal_fail | output | 0 | High once eight counts in a row have read below 24. It falls at the next count of 24 or more and is held low while rst_n is low |
 | window | output | 0 | Count window, for probing only. It keeps opening every 5 T after closure |
 
 ## Sequence
@@ -31,7 +33,8 @@ The release of rst_n passes a two-flop synchroniser on ref. The sequence then wa
 | Closure (park, fast, cal_done, final trim) | ref rise | 23 T | 24 to 25 T (1.235 to 1.286 us) |
 | div_run rises | clk fall | first one after closure | |
 | en rises | ref fall | 23.5 T | |
-| fast falls | ref fall | 39.5 T (16.5 T after closure) | |
+| fast_out rises | ref fall | 31.5 T (8.5 T after closure) | |
+| fast and fast_out fall | ref fall | 39.5 T (16.5 T after closure) | |
 | Window of check m after closure | ref fall | 23.5 T + 5m T | |
 
 Each repeated count adds 5 T, and there is no limit on the repeats, so a ring that starts n counts late closes (24 + 5n) to (25 + 5n) T after rst_n.
@@ -50,25 +53,31 @@ A sum below 24 means that the ring is not running (it is below 77.8 MHz, half th
 
 ## Failures
 
-The logic closes only once the four counts of the search have read 24 or more, so a ring that never runs leaves the loop parked with cal_done low, however long it waits. After closure the counts go on with the final code, one every 5 T, to check that the ring still runs, and a watchdog on clk checks that ref still runs. Either failure parks the loop and starts the calibration again. Only rst_n returns trim to 3'b100 at once. After a failure the code is held until the first count of the new calibration, so a ring that still runs stays near its calibrated frequency while the loop is parked.
+The logic closes only once the four counts of the search have read 24 or more, so a ring that never runs leaves the loop parked with cal_done low, however long it waits. It raises cal_fail at the eighth count below 24 in a row (see Fail flag). After closure the counts go on with the final code, one every 5 T, to check that the ring still runs, and a watchdog on clk checks that ref still runs. Either failure parks the loop and starts the calibration again. Only rst_n returns trim to 3'b100 at once. After a failure the code is held until the first count of the new calibration, so a ring that still runs stays near its calibrated frequency while the loop is parked.
 
-| State | Entered on | park | cal_done | en, fast, div_run | trim | Left on |
-|---|---|---|---|---|---|---|
-| Reset | rst_n low | 1 | 0 | 0 | 3'b100 | rst_n high, through the two-flop pipe |
-| Waiting | Release edge of the pipe | 1 | 0 | 0 | Held | 3 T later |
-| Counting | End of the wait | 1 | 0 | 0 | Trial code | Fourth count of 24 or more |
-| Retrying | A count below 24 | 1 | 0 | 0 | Same code | Two counts of 24 or more in a row, the first of them repeated |
-| Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, div_run on the next clk fall | Final code | A check below 24, or ref lost |
-| Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | One T later, then Waiting |
-| Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | The third clk rise after ref's next rise, then the pipe and Waiting |
+| State | Entered on | park | cal_done | en, fast, fast_out, div_run | cal_fail | trim | Left on |
+|---|---|---|---|---|---|---|---|
+| Reset | rst_n low | 1 | 0 | 0 | 0 | 3'b100 | rst_n high, through the two-flop pipe |
+| Waiting | Release edge of the pipe | 1 | 0 | 0 | Held | Held | 3 T later |
+| Counting | End of the wait | 1 | 0 | 0 | 0 | Trial code | Fourth count of 24 or more |
+| Retrying | A count below 24 | 1 | 0 | 0 | 1 from the eighth count below 24 in a row | Same code | Two counts of 24 or more in a row, the first of them repeated |
+| Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, fast_out from 8.5 T to 16.5 T, div_run on the next clk fall | 0 | Final code | A check below 24, or ref lost |
+| Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | Held | One T later, then Waiting |
+| Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | Held | The third clk rise after ref's next rise, then the pipe and Waiting |
+
+### Fail flag
+
+Every count is judged at the ref rise 5 T after its code was set, which covers the repeats and the checks after closure. A 3-bit counter (stopped_counts) counts the counts below 24 in a row, and cal_fail rises at the eighth of them. The first count of 24 or more clears both, even when that count is itself repeated as the first one after a stop. Both registers are cleared by rst_n alone, like the code, so a run of stopped counts carries through a restart after closure and through a loss of ref.
+
+With a ring that never runs from reset, cal_fail rises at R + 43 T, 44 to 45 T (2.26 to 2.31 us) after rst_n. A ring that stops after closure is flagged at the seventh count of the new calibration, because the check that saw it stop is the first of the eight. Note that a ring running below 77.8 MHz at the code tried is flagged like a stopped one.
 
 ### Late ring
 
-A ring that starts inside a count window leaves a partial sum, which can lie above 24 and below 48 and would be taken as a slow code. In a review run of the logic with a ring that started 50 ns into the second window, the search closed two codes off, with a residual of 14%. The first count of 24 or more after a count below 24 is therefore repeated with the same code, and only the count after it is taken. The testbench starts late rings 1 T and 2.5 T into a window for this. A ring that starts inside the first window of a run is not covered, because the first window opens 4.5 T after the release and the ring starts within 200 ns of the supply ramp.
+A ring that starts inside a count window leaves a partial sum, which can lie above 24 and below 48 and would be taken as a slow code. In a review run of the logic with a ring that started 50 ns into the second window, the search closed two codes off, with a residual of 14%. The first count of 24 or more after a count below 24 is therefore repeated with the same code, and only the count after it is taken. The testbench starts late rings 1 T and 2.5 T into a window for this. The testbench does not start a ring inside the first window of a run, because the first window opens 4.5 T after the release and the ring starts within 200 ns of the supply ramp. The late-clock case of the co-simulation bench does.
 
 ### Lost reference
 
-ref_toggle changes at every ref rise and reaches the clk domain through two flops. The counter ref_gap counts clk rises since the last change seen, and ref_lost is set when it has passed 31. That happens at the 35th clk rise after the last ref rise, 225 ns (4.4 T) at 155.52 MHz. A ring faster than about 600 MHz would be needed to set it falsely. ref_lost clears the reset pipe asynchronously, so every ref-domain flop except the code, ref_toggle and restart is reset at once. div_run falls with them. The PFD is disabled by en low, park returns vctrl to VDD/2, and clk runs at the held code.
+ref_toggle changes at every ref rise and reaches the clk domain through two flops. The counter ref_gap counts clk rises since the last change seen, and ref_lost is set when it has passed 31. That happens at the 35th clk rise after the last ref rise, 225 ns (4.4 T) at 155.52 MHz. A ring faster than about 600 MHz would be needed to set it falsely. ref_lost clears the reset pipe asynchronously, so every ref-domain flop except the code, ref_toggle, restart, stopped_counts and cal_fail is reset at once. div_run falls with them. The PFD is disabled by en low, park returns vctrl to VDD/2, and clk runs at the held code.
 
 The watchdog counts clk edges, so it relies on the ring running while the pump drives vctrl towards a rail. With vctrl at ground the ring still runs at 81% of its VDD/2 frequency at codes 0 and 7 at tt, and at 89% at code 7 at ss_cold. These are hand runs with plain ngspice of the V2I, VCO and d2s schematics without the drawn core's wiring (deck `rail.sp` in the run folder `/work/runs/cal/rail`, 20 uA bias as in the tuning bench), so only the ratios are quoted. A ring that stops together with ref is not seen.
 
@@ -88,7 +97,7 @@ Note that a ring slower than about 40 MHz may still be counting at the read. Its
 
 In ngspice the logic runs through XSPICE d_cosim and a Verilator library built from the wrapper `rtl/cal_logic.sv`. Include `ip/cal_logic.spice` from the deck, never through `[library] cells` (see Problems met).
 
-    .subckt cal_logic rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb cal_done vdd vss
+    .subckt cal_logic rst_n ref clk trim0 trim1 trim2 park parkb en div_run fast fastb fast_out cal_done cal_fail vdd vss
 
 Probe the count window as `v(xcal.window)`. Use one instance per circuit and one transient per ngspice process, because the shim keeps its outputs in static memory. For a hand run, link `$ROOT` to the project root in the run folder (`ln -s /path/to/project '$ROOT'`) and check the log for "d_cosim failed to load simulation binary", because ngspice then goes on with every output low.
 
@@ -107,31 +116,34 @@ Probe the count window as `v(xcal.window)`. Use one instance per circuit and one
 | en_delay_ns | en rise after cal_done rise, expected 0.5 T (25.7 ns) |
 | div_run_delay_ns | div_run rise after cal_done rise, at most one clk period |
 | fast_ns | fast high time, expected 16.5 T (848.8 ns) |
+| fast_out_ns | fast_out rise after cal_done rise, expected 8.5 T (437.2 ns) |
+| fast_out_end_ns | fast_out fall after cal_done rise, expected with fast |
+| cal_fail_high | 1 if cal_fail crossed above VDD/2 after rst_n rise, 0 expected |
 
 The runs below are of the RTL in d_cosim with the kit buffers as schematics, from `signoff sim signoff/geosyn.toml cal_cosim --corner CORNER --samples 0`. At exactly 8 times the reference every window holds 48 edges, so every bit is kept and the code is 7.
 
-| Corner | code | cal_end_us | first_window_ns | counts | en_delay_ns | div_run_delay_ns | fast_ns |
-|---|---|---|---|---|---|---|---|
-| tt | 7 | 1.242 | 238.81 | 4 | 25.66 | 3.13 | 848.75 |
-| ss_cold | 7 | 1.2421 | 238.81 | 4 | 25.62 | 3.08 | 848.74 |
-| ss_hot | 7 | 1.2421 | 238.81 | 4 | 25.64 | 3.11 | 848.74 |
-| ff_cold | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
-| ff_hot | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 |
+| Corner | code | cal_end_us | first_window_ns | counts | en_delay_ns | div_run_delay_ns | fast_ns | fast_out_ns | fast_out_end_ns | cal_fail_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 1.242 | 238.81 | 4 | 25.66 | 3.12 | 848.75 | 437.19 | 848.74 | 0 |
+| ss_cold | 7 | 1.2421 | 238.81 | 4 | 25.62 | 3.08 | 848.74 | 437.14 | 848.72 | 0 |
+| ss_hot | 7 | 1.2421 | 238.81 | 4 | 25.64 | 3.10 | 848.74 | 437.17 | 848.72 | 0 |
+| ff_cold | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 | 437.19 | 848.73 | 0 |
+| ff_hot | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.15 | 848.74 | 437.19 | 848.73 | 0 |
 
 These cases were run at tt with `signoff sim signoff/geosyn.toml cal_cosim --corner tt --samples 0 --at NAME=VALUE`, one `--at` for each parameter. The expected sum of code k is 6 f(k)/fref, within one count.
 
-| Case | Parameters | Expected | code | counts | cal_end_us | first_window_ns |
-|---|---|---|---|---|---|---|
-| Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.2421 | 238.85 |
-| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.2421 | 238.85 |
-| Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.2421 | 238.81 |
-| Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.2421 | 238.81 |
-| Late clock | as code 3, clk_delay = 600 ns | 3, one repeat | 3 | 5 | 1.4993 | 238.85 |
-| Later clock | as code 3, clk_delay = 1.45 us | 3, four repeats | 3 | 8 | 2.2709 | 238.85 |
-| Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.81 |
-| Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.2861 | 282.86 |
+| Case | Parameters | Expected | code | counts | cal_end_us | first_window_ns | fast_out_ns | cal_fail_high |
+|---|---|---|---|---|---|---|---|---|
+| Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.2421 | 238.83 | 437.19 | 0 |
+| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.2421 | 238.86 | 437.15 | 0 |
+| Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.2421 | 238.82 | 437.19 | 0 |
+| Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.2421 | 238.81 | 437.17 | 0 |
+| Late clock | as code 3, clk_delay = 600 ns | 3, two repeats (the ring starts 111 ns into the first window, and the first running count is repeated) | 3 | 6 | 1.7565 | 238.81 | 437.19 | 0 |
+| Later clock | as code 3, clk_delay = 1.45 us | 3, five repeats (four stopped counts and the repeat) | 3 | 9 | 2.5281 | 238.81 | after 3 us | 0 |
+| Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.81 | 437.19 | 0 |
+| Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.2861 | 282.85 | 437.19 | 0 |
 
-In the later-clock case fast falls after the 3 us run, so `signoff sim` voids the run, and its figures were read from the run's log. A clock that never runs is the bench below. Ties and exact boundary sums were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO in this bench.
+In the later-clock case fast_out rises and fast falls after the 3 us run, so `signoff sim` voids the run, and its figures were read from the run's log. A clock that never runs is the bench below. Ties and exact boundary sums were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO in this bench.
 
 ## Dead-ring bench
 
@@ -143,22 +155,26 @@ In the later-clock case fast falls after the 3 us run, so `signoff sim` voids th
 | window_period_ns | Mean spacing of the windows, expected 5 T (257.2 ns) |
 | first_window_ns | First window opening after rst_n rise |
 | cal_done_max_v, park_min_v | Extremes of cal_done and park from rst_n rise to the end |
-| parkb_max_v, en_max_v, div_run_max_v, fast_max_v | Highest level of the other outputs over the same span |
+| parkb_max_v, en_max_v, div_run_max_v, fast_max_v, fast_out_max_v | Highest level of the other outputs over the same span |
 | cal_done_high, park_low | 1 if cal_done crossed above or park below VDD/2 |
 | loop_enabled | How many of en, div_run and fast crossed above VDD/2 |
+| cal_fail_high | 1 once cal_fail has crossed above VDD/2, 1 expected |
+| cal_fail_ns | cal_fail rise after rst_n rise, expected 44 to 45 T |
+| cal_fail_counts | The count whose reading raised cal_fail, 8 expected |
+| cal_fail_end_v | cal_fail at the end of the run, which must still be high |
 | code | Trim code at the end |
 
 Runs from `signoff sim signoff/geosyn.toml cal_dead_ring --corner CORNER --samples 0`, with the RTL in d_cosim and the kit buffers as schematics:
 
-| Corner | windows | window_period_ns | first_window_ns | cal_done_max_v | park_min_v | cal_done_high | park_low | loop_enabled | code |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 22 | 257.2 | 238.86 | 4.7e-9 | 1.80 | 0 | 0 | 0 | 4 |
-| ss_cold | 22 | 257.2 | 238.86 | 2.8e-9 | 1.62 | 0 | 0 | 0 | 4 |
-| ss_hot | 22 | 257.2 | 238.83 | 4.4e-9 | 1.62 | 0 | 0 | 0 | 4 |
-| ff_cold | 22 | 257.2 | 238.88 | 7.1e-9 | 1.98 | 0 | 0 | 0 | 4 |
-| ff_hot | 22 | 257.2 | 238.90 | 9.7e-8 | 1.98 | 0 | 0 | 0 | 4 |
+| Corner | windows | window_period_ns | first_window_ns | cal_done_max_v | park_min_v | cal_done_high | park_low | loop_enabled | cal_fail_high | cal_fail_ns | cal_fail_counts | cal_fail_end_v | code |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 257.2 | 238.84 | 4.7e-9 | 1.80 | 0 | 0 | 0 | 1 | 2270.8 | 8 | 1.80 | 4 |
+| ss_cold | 22 | 257.2 | 238.81 | 2.8e-9 | 1.62 | 0 | 0 | 0 | 1 | 2270.9 | 8 | 1.62 | 4 |
+| ss_hot | 22 | 257.2 | 238.90 | 4.4e-9 | 1.62 | 0 | 0 | 0 | 1 | 2270.9 | 8 | 1.62 | 4 |
+| ff_cold | 22 | 257.2 | 238.83 | 7.1e-9 | 1.98 | 0 | 0 | 0 | 1 | 2270.8 | 8 | 1.98 | 4 |
+| ff_hot | 22 | 257.2 | 238.86 | 9.7e-8 | 1.98 | 0 | 0 | 0 | 1 | 2270.8 | 8 | 1.98 | 4 |
 
-With `--at clk_level=1.8` (clk held high) at tt the figures are the same. With the library built from the previous logic, which took a fifth low count as it was, the tt run gave windows = 8, code 0, cal_done_high = 1, park_low = 1 and loop_enabled = 2, and every row missed.
+fast_out_max_v equals cal_done_max_v at every corner. With `--at clk_level=1.8` (clk held high) at tt the figures are the same as at tt above. With the library built from the previous logic, which took a fifth low count as it was, the tt run gave windows = 8, code 0, cal_done_high = 1, park_low = 1 and loop_enabled = 2, and every row missed.
 
 ## Flow
 
@@ -199,24 +215,24 @@ Counted from the mean clock arrival (`at_mean_arrival`), ref-domain outputs must
 
 ### Results
 
-These come from `make flow`, which took 1 min 52 s of wall time on two cores. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
+These come from `flow/run.sh` (the script behind `make flow`), which took 2 min 51 s of wall time on two cores. A run before it on the same RTL and constraints gave the same figures in 2 min 40 s. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
 
 | Figure | Slow | Fast | Worst path |
 |---|---|---|---|
-| Setup slack | 0.080 ns | 1.504 ns | fall_count[1] to fall_count[5] (slow), div_run to its port (fast) |
-| Hold slack | 0.326 ns | 0.108 ns | Removal check from restart to reset_pipe at both corners |
+| Setup slack | 0.108 ns | 1.495 ns | rise_count[0] to rise_count[5] (slow), div_run to its port (fast) |
+| Hold slack | 0.199 ns | 0.090 ns | Removal check from reset_pipe[1] to third_code at both corners |
 
-The bench figures `setup_slack_ns` (0.080) and `hold_slack_ns` (0.108) are the worst of the two corners. An earlier run of the same logic with the code still reset by the pipe gave 0.105 ns for both.
+The bench figures `setup_slack_ns` (0.108) and `hold_slack_ns` (0.090) are the worst of the two corners. fast_out and cal_fail are timed as ref-domain outputs with the others. Their worst port slacks are 24.44 ns (setup) and 0.94 ns (hold) at the slow corner and 25.21 ns and 0.27 ns at the fast corner, from a separate OpenSTA session on the same routed design.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 (detailed router's final count) |
-| power_uw | 736 at the fast corner (505 at the slow corner) |
-| Cells | 331 after routing (296 after synthesis), with 68 flops and 12 clock tree cells. The 133 tap cells and the fill are not counted |
-| Cell area | 4184 um2 (3547 um2 after synthesis) |
-| Die | 104.7 um by 104.7 um (10956 um2) |
+| power_uw | 732 at the fast corner (502 at the slow corner) |
+| Cells | 373 after routing (342 after synthesis), with 74 flops and 13 clock tree cells. The 140 tap cells and the fill are not counted |
+| Cell area | 4477 um2 (3861 um2 after synthesis) |
+| Die | 109.0 um by 109.0 um (11889 um2) |
 
-The power uses the flow's default activity with clk at 250 MHz, so it is an upper bound. The counters now run after closure too, so their share is spent for as long as the loop runs. The slow-corner setup path is the falling-edge counter, whose ripple increment and saturation logic take 3.4 ns of the 4.0 ns period, so a faster clk or a wider counter would need a different structure. Its slack moves by a few tens of picoseconds from one placement to the next. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
+The power uses the flow's default activity with clk at 250 MHz, so it is an upper bound. The counters now run after closure too, so their share is spent for as long as the loop runs. The slow-corner setup path is a counter, whose ripple increment and saturation logic take most of the 4.0 ns period, so a faster clk or a wider counter would need a different structure. Its slack moves by a few tens of picoseconds from one placement to the next. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
 
 ## Verification
 
@@ -226,7 +242,9 @@ The power uses the flow's default activity with clk at 250 MHz, so it is an uppe
 
 Each case sets the sum of each code. The ring places the edges of a code at floor(n 3T/sum) femtoseconds after an anchor at its first edge, so every 3 T interval holds exactly that many edges and a sum can be set on 47, 48 or 49. Sums are at least 13, so that the last edges of a window reach both counters before the read.
 
-A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats and final code, or no closure when a needed count never reads 24. A count reads 0 when the bench's ring is stopped at its read. From the model the testbench predicts every change of trim, window, park, cal_done, fast, en and div_run up to 36 T after closure, the checks after closure included, or over 20 counts of a run that never closes. A run can be cut short by a second reset, a ring that stops after closure, or a loss of ref. The bench then requires that no output changes between the disturbance and the parking instant, that every output is at its parked value from then until the next release, and that the next run matches the model from its own release. The parking instant is the disturbance itself for a reset, the restart rise for a stopped ring, and the 35th recorded clk rise after ref's last rise for a loss of ref. The release after a loss of ref is the third clk rise after ref's first rise on return. Each signal that differs counts as one failed check, as do a first window outside 4.5 to 5.5 T after an rst_n release and an output that leaves its reset value while rst_n is low. Nothing is random.
+A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats and final code, or no closure when a needed count never reads 24. A count reads 0 when the bench's ring is stopped at its read. From the model the testbench predicts every change of trim, window, park, cal_done, fast, fast_out, en and div_run up to 36 T after closure, the checks after closure included, or over 20 counts of a run that never closes. A run can be cut short by a second reset, a ring that stops after closure, or a loss of ref. The bench then requires that no output changes between the disturbance and the parking instant, that every output is at its parked value from then until the next release, and that the next run matches the model from its own release. The parking instant is the disturbance itself for a reset, the restart rise for a stopped ring, and the 35th recorded clk rise after ref's last rise for a loss of ref. The release after a loss of ref is the third clk rise after ref's first rise on return. Each signal that differs counts as one failed check, as do a first window outside 4.5 to 5.5 T after an rst_n release and an output that leaves its reset value while rst_n is low. Nothing is random.
+
+cal_fail is cleared by rst_n alone, so it is checked over the whole case instead of run by run. The model judges every count of every run, the checks after closure included, at the ref rise 5 T after its code was set, counts the counts below 24 in a row and clears the count at rst_n low. Any difference from the model's changes of cal_fail counts as one failed check. A partial count is modelled as the running share of its window times the sum, which can be one edge low, so the cases that start a ring inside a window keep more than one edge away from 24.
 
 | Group | Cases | Checked |
 |---|---|---|
@@ -239,28 +257,35 @@ A reference model of the search, written from this note and not from the RTL, gi
 | Ring stopping after closure | Before the second check, running again at once. Before the third check, running again after 3 counts. Before the sixth check (normal gear), for good | Parking at the restart rise with the code held, then a new calibration from 3'b100 |
 | Reset | A second reset in the second window, during the repeats, 0.1 T before closure, in the fast gear, and with no ring | The run up to the reset, the reset values, and a whole second run |
 | Lost ref | Lost high for 10 T and low for 4 T in the normal gear, for 20 T in the fast gear, in the third count, and before the first count | Parking at the 35th clk rise with the code held, nothing before it, and a whole new calibration once ref is back |
+| Fast unit | A reset 0.1 T after fast_out rises and 0.6 T before it falls. ref lost 2 T before fast_out rises and just after it. A restart 0.5 T after fast_out rises, with the ring running again at once or after 2 counts | fast_out from 4 T after en to the fall of fast, low from the parking instant on |
+| Fail flag | A ring that starts after 7 and after 8 stopped counts, or 0.5 T and 1.7 T into the ninth count. A ring stopped after closure that runs again after 6 or 7 counts, or never (in the fast gear and in the normal gear). A reset while cal_fail is high, with a ring after it and with none | cal_fail at the eighth count below 24 in a row, across a restart, and low at the first count of 24 or more or at rst_n low |
 | Sweep | 146 linear bands, the sum falling by 1, 2, 3, 4 or 6 a code, from 44 at code 0 upward | Every code and boundary reached by a monotonic band |
 
-The testbench does not reach the depth of the window synchronisers, a ring that starts or stops inside a window, a lost ref with a stopped ring, nor a gap in ref too short to be seen.
+Every case above also checks cal_fail, which rises in the dead-ring, slow-ring and stopped-for-good cases and in the ring stopped for 30 counts. The testbench does not reach the depth of the window synchronisers, a ring that stops inside a window, a lost ref with a stopped ring, nor a gap in ref too short to be seen.
 
 ### Reset test
 
-`make cal-reset` runs `benches/cal_reset/cal_reset.sv` with the RTL in Icarus (`iverilog -g2012`), and sign-off runs it as the bench `cal_reset`. Nothing is initialised. Six copies share ref, each through its own gate, with a ring running, stopped low, stopped high, starting 2 T after the release, running with ref gated off from 40 T to 48 T after the release, and running but stopped from 30 T to 45 T after the release. rst_n is X until 3 T + 1.7 ns, then low for 8 T, high for 80 T, low for 5 T and high for 80 T. Every output bit is sampled every 0.5 ns from the first assertion, and `unknown_outputs` counts each bit found X or Z, once per copy and per stage, so it is at most 162. The test also prints how often cal_done fell after the first release (once for the copies with the lost ref and the stopped ring) and whether the copies without a ring stayed parked.
+`make cal-reset` runs `benches/cal_reset/cal_reset.sv` with the RTL in Icarus (`iverilog -g2012`), and sign-off runs it as the bench `cal_reset`. Nothing is initialised. Six copies share ref, each through its own gate, with a ring running, stopped low, stopped high, starting 2 T after the release, running with ref gated off from 40 T to 48 T after the release, and running but stopped from 30 T to 45 T after the release. rst_n is X until 3 T + 1.7 ns, then low for 8 T, high for 80 T, low for 5 T and high for 80 T. Every output bit is sampled every 0.5 ns from the first assertion, and `unknown_outputs` counts each bit found X or Z, once per copy and per stage, so it is at most 198. The test also prints how often cal_done fell and cal_fail rose after the first release (cal_done once for the copies with the lost ref and the stopped ring, cal_fail once for the copies without a ring), whether the copies without a ring stayed parked, and whether they raised cal_fail.
 
 ### Results
 
 | Command | Figure | Wall time |
 |---|---|---|
-| `make cal-bench` | failures = 0, 190 cases, none failed | 6 s, of which the run takes 0.2 s |
-| `signoff sim signoff/geosyn.toml cal_bench --corner tt --samples 0` | failures = 0 | 7 s |
-| `make cal-reset` | unknown_outputs = 0 | 2 s |
-| `signoff sim signoff/geosyn.toml cal_reset --corner tt --samples 0` | unknown_outputs = 0 | 3 s |
-| `make cal-bench` in a copy of the project with the planted tie fault | failures = 50, 37 of 190 cases failed | 6 s |
-| `make cal-bench` in a copy with the previous logic, which took a fifth low count as it was | failures = 329, 190 cases failed | 6 s |
+| `make cal-bench` | failures = 0, 207 cases, none failed | 8 s from an empty build folder, of which the run takes 0.2 s |
+| `signoff sim signoff/geosyn.toml cal_bench --corner tt --samples 0` | failures = 0 | Seconds |
+| `make cal-reset` | unknown_outputs = 0 | 3 s |
+| `signoff sim signoff/geosyn.toml cal_reset --corner tt --samples 0` | unknown_outputs = 0 | Seconds |
+| The bench on the RTL with the planted tie fault applied | failures = 81, 52 of 207 cases failed | Not timed |
+| The bench on a copy of the RTL with fast_out rising one ref fall early (seventh instead of eighth) | failures = 210, 199 cases failed | Not timed |
+| The bench on a copy with fast_out falling one ref period after fast | failures = 200, 198 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
+| The bench on a copy with cal_fail at the seventh stopped count | failures = 18, 18 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
+| The bench on a copy with cal_fail kept high through a running count | failures = 5, 5 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
+| The bench on a copy with cal_fail cleared by the reset pipe | failures = 3, 3 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
+| `make cal-bench` in a copy with the previous logic, which took a fifth low count as it was (earlier bench of 190 cases) | failures = 329, 190 cases failed | 6 s |
 
-The planted fault sends a tie to the lower code. Its 50 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low, and the other four end closed at code 7.
+Each copy was verilated by hand with the bench from its own edited RTL in a separate build folder, and none of the edits is in the project. The planted fault sends a tie to the lower code. Its 81 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The copy that clears cal_fail with the reset pipe fails only the three cases whose run of stopped counts crosses a restart (the ring stopped after closure for 7 counts or for good). The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low and cal_fail high, and the other four end closed at code 7 with cal_fail low.
 
-The whole loop was run once at tt with this logic (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0`, extracted VCO core, the rest schematics). It picks code 4, closes 1.252 us after rst_n and locks at 2.538 us, and cal_done stays high from closure to the end of the 5 us run, so no check after closure and no watchdog fired in a locked loop. The other corners were not run.
+The whole loop was run once at tt with this logic and the pump that takes fast_out (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0`, schematics). It picks code 4, closes 1.252 us after rst_n and locks at 2.281 us, with vctrl from 0.878 to 0.977 V after closure. The loop bench does not save cal_fail or fast_out, so the same composed deck was run again by hand in plain ngspice with both saved. There fast_out rises 231.5 ns and falls 848.8 ns after closure, and cal_fail stays below 5 nV for the whole 5 us run, so no false failure is flagged in a locked loop. The other corners were not run.
 
 ## Design failures
 
@@ -270,6 +295,8 @@ The whole loop was run once at tt with this logic (`signoff sim signoff/geosyn.t
 | Lost ref after closure: every lost-ref case of the bench kept cal_done high with the previous logic | Nothing clocked by clk watched ref, and the ref domain cannot act without ref | A watchdog on clk clears the reset pipe after 32 clk rises with no ref rise |
 | Ring stopped after closure left cal_done high | Nothing counted after closure | The counts go on after closure, and a sum below 24 restarts the sequence |
 | First cut of the two fixes above returned trim to 3'b100 at a loss of ref, so a ring still running jumped to code 4 while parked | code was reset by the pipe with the rest of the sequence | code is reset by rst_n alone, holds through a restart and is set to 3'b100 at the first count |
+| Dead ring: `cal_dead_ring` kept cal_done low and park high, the same outputs as a calibration in progress | No output told a ring that never runs from one that is still being counted | cal_fail rises at the eighth count below 24 in a row and falls at the next running count |
+| The vctrl rows after closure missed at ff_cold and in one ss_hot sample while the vctrl unit joined after an RC delay in the pump | The first compared error reaches half a VCO period plus the residual over one reference period, and twice Ip on the small capacitor turns it into a step beyond the window | fast_out lets the vctrl unit join at the fourth ref fall after en, counted by the logic instead of by an RC delay in the pump |
 
 ## Problems met
 

@@ -36,4 +36,27 @@ The fast units now drive vcap through the pump's boost output and R is never swi
 
 The integral fast gear had 26.8 to 38.6 degrees, and the loop model's draws, once their spreads came from the measured samples, locked later than 3 us 2 to 17 times in 1,000 at each corner. The fast gear now adds one 20 uA unit onto vctrl beside three onto vcap, so the proportional gain doubles with the integral one and the damping holds. The model then gives 33 to 42 degrees in the fast gear and no late draw at the five corners (`signoff sim signoff/geosyn.toml model --corner CORNER --samples 0` on commit 13cf38c). A what-if of the model from the same block figures ranked the splits first (300 draws a corner): three units onto vcap alone failed 1 to 5 draws a corner, one onto vctrl with two onto vcap 11 to 14 at the slow corners, and a longer or shorter fast gear (10, 12, 24 or 32 cycles) failed more.
 
-The vctrl unit joins about two reference periods after fast rises, through an RC delay in the pump, because the first compared error after closure reaches half a VCO period plus the residual over one reference period, which the divider cannot resolve. With 2 Ip on CH from closure, a forced run at tt with the divider started at its worst point (first error -3.8 ns) pulled vctrl to 0.584 V against the 0.65 V bottom of the window. With the delay it reaches 0.648 V, and a loop run at ff_hot with a first error of -3.5 ns reaches 0.706 V against 0.74 V, so the first compares with Ip alone still leave the window by up to 60 mV at the worst start. The gear change itself moves the divided period by -3.7 to 10.7 ps at tt, ss_hot, ff_cold and ff_hot and by -41.5 ps at ss_cold, and every run locks in 1.97 to 2.34 us (runs of `signoff sim signoff/geosyn.toml loop` and `loop_forced` on commits 13cf38c to 3fa5d48).
+## First compares after closure
+
+The first compared error after closure is set by the ring's phase at closure, which the divider cannot resolve below one VCO period, and by the residual over one reference period. It reaches about ±6 ns. R·CH is about 16 ns, so the charge of a compare lands on CH first, and twice Ip on CH at such an error steps vctrl beyond the window VDD/2 ± 0.25 V. The fast unit onto vctrl therefore joins only after the eighth compare. The logic counts the compares on its output `fast_out`, which rises at the eighth ref fall after en (8.5 T after closure) and falls with fast. Until then the main unit alone drives vctrl and the three boost units drive vcap.
+
+| Run | first_error_ns | residual_pct | vctrl after closure (V) | Window (V) | gear_step_ps | lock_time_us |
+|---|---|---|---|---|---|---|
+| ff_cold | 3.10 | -0.55 | 0.936 to 1.145 | 0.74 to 1.24 | -19.0 | 2.54 |
+| ss_cold | 1.91 | 1.73 | 0.686 to 0.888 | 0.56 to 1.06 | -8.9 | 2.38 |
+| ss_cold, samples 1 and 2 | | 2.43 to 3.30 | 0.644 to 0.837 | 0.56 to 1.06 | | 2.28 to 2.38 |
+| ff_hot_low_supply | -3.80 | 1.91 | 0.624 to 0.856 | 0.56 to 1.06 | -6.6 | 2.43 |
+| loop_forced at tt, ref_delay 6.3 ns | -3.35 | 1.68 | 0.755 to 0.942 | 0.65 to 1.15 | 14.4 | 2.44 |
+| loop_forced at ss_cold, ref_delay 4.62 ns | 4.81 | -2.59 | 0.808 to 1.032 | 0.56 to 1.06 | -64.5 | 2.39 |
+| loop_forced at ss_hot, ref_delay 7.6 ns | -2.93 | 1.17 | 0.693 to 0.851 | 0.56 to 1.06 | 8.6 | 2.39 |
+
+The runs are `signoff sim signoff/geosyn.toml loop --corner C --samples 2 --out build/runs/j8_C`, `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0 --out build/runs/j8_ffhls` and `signoff sim signoff/geosyn.toml loop_forced --corner C --at ref_delay=D --samples 0 --out build/runs/aim_C`, with the drawn and extracted VCO core and every other block as its schematic.
+
+The forced runs' reference delays were aimed again for this circuit. In the run before, the divider started 2.3 to 3.5 ns after closure, so the first errors lay within 0.7 ns of zero. Each delay now puts the closing ref edge just after a falling clk edge, on the side where the residual makes the error grow, so the divider waits almost a whole VCO period. Note that at that start at ss_cold the divided period steps by -64.5 ps at the fall of fast, beyond the 0.1% of the lock test, although the loop locks at 2.39 us. The gear-step rows read the corner and sample runs only, where it is -8.9 to -19.0 ps in the runs above.
+
+### Attempts on the first kick
+
+1. The fast unit onto vctrl from closure. A forced run at tt with a first error of -3.8 ns took vctrl to 0.584 V against 0.65 V.
+2. The unit joined through an RC delay in the pump, about two reference periods after fast rose (60 to 170 ns over the corners). The first compare then ran on Ip alone, but at ff_cold the unit joined before the second compare, whose error was still 2.6 ns, and vctrl reached 1.255 V against 1.24 V (CI run of commit cabde52). One ss_hot sample and ff_hot_low_supply reached 0.545 and 0.526 V.
+3. The unit joined at the fourth ref fall after en, counted by the logic. ff_cold reached 1.145 V and ff_hot_low_supply 0.624 V, but in the forced run at ss_cold, with a residual of -2.5%, the error grew from 0.7 to 3.1 ns over the first four compares, and the unit joining at the fifth took vctrl to 1.070 V against 1.06 V. The gear step there was 22.3 ps, and -47.0 ps at ss_cold (runs in `build/runs/j4_*` of the same commands).
+4. The unit joins at the eighth ref fall (kept). A time-stepped scratch model of the loop, not kept in the project, at tt values (Ip 20 uA, R 45 kohm, C 15 pF, CH 0.35 pF, Ko 60 MHz/V, residual ±3.5%, every divider start) ranked the join: the worst step of vctrl fell from 0.41 V with four compares to 0.28 V with eight, which equals the step with no fast unit onto vctrl at all, while the lock after closure grew from 1.18 to 1.34 us. Routing the main unit onto boost for the first compare, so that the first kick lands on C, gave no gain in that model, because with the integral path alone the phase error grows for several periods at the residual and meets the unit later at a larger value.

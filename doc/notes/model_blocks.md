@@ -29,6 +29,7 @@ The corner's parameters are stated after each deck's body, so a deck's own defau
 | `divider_delay_s` | s | `divider_delay.sp` | From the 8th clk rise after run to the fb rise, div8 loaded by the detector |
 | `closure_s` | s | `logic_timing.sp` | From rst_n release to the rise of cal_done |
 | `enable_delay_s` | s | `logic_timing.sp` | From the rise of cal_done to the rise of en |
+| `fast_out_delay_s` | s | `logic_timing.sp` | From the rise of cal_done to the rise of fast_out, where the fast unit onto vctrl joins |
 | `gear_end_s` | s | `logic_timing.sp` | From the rise of cal_done to the fall of fast |
 | `park_offset_v` | V | `park_offset.sp` | Mean of vctrl - VDD/2 over the first count window, park on from the supply ramp |
 | `noise_hz` | Hz | `cell_noise.sp` | 31 points, 10 a decade from 10 kHz to 10 MHz |
