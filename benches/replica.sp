@@ -51,6 +51,11 @@ foreach k 0 1 2
   alter vctrl dc = $&level
   alter vctrlc dc = $&level
   set lv = "$&level"
+
+  * Inject into the broken loop alone
+  * Two AC sources in one run add at every node, also through the shared bias, so each transfer gets its own run.
+  alter @vinject[acmag] = 1
+  alter @vctrlc[acmag] = 0
   run
 
   * Measure the loop gain
@@ -61,15 +66,22 @@ foreach k 0 1 2
   meas ac phu find phase when mag=0 fall=1
   let pm = 180 + phu
   let ugf = fu/1e6
+  set pm$k = "$&pm"
+  set ugf$k = "$&ugf"
+  set pmnow = "$&pm"
+  set ugfnow = "$&ugf"
+
+  * Drive the closed copy alone
+  alter @vinject[acmag] = 0
+  alter @vctrlc[acmag] = 1
+  run
 
   * Measure the vctrl pole
   let resp = db(v(vcnc))
   let ref = resp[0] - 3
   meas ac fp when resp=$&ref fall=1
   let pole = fp/1e6
-  echo vctrl $lv V: phase margin $&pm deg at $&ugf MHz, vctrl pole $&pole MHz
-  set pm$k = "$&pm"
-  set ugf$k = "$&ugf"
+  echo vctrl $lv V: phase margin $pmnow deg at $ugfnow MHz, vctrl pole $&pole MHz
   set pole$k = "$&pole"
 end
 

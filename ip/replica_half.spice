@@ -9,13 +9,21 @@ XRl vref vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRh
 * Compare vctrl with the reference
 XMc d1m vctrl v2s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold conducts down to 0.56 V at ss_cold
 XRc v2s vss vss sky130_fd_pr__res_high_po w=1 l=300 $ about 100 kohm, linear over the window
-XMr d2m vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMc, balances it at VDD/2
+XMr rm vref v2r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMc, balances it at VDD/2
 XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
 
-* Add a pedestal that follows the tail current
-* The pedestal sets how far the control steers the tail of XM3 and XM4. Because it grows with the sense current, the relative tuning stays between 8 and 10 % per 0.25 V at every corner.
-XMp1 d1m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a small share of the tail current
-XMp2 d2m vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as XMp1
+* Subtract the reference current from the control side
+* XMrx takes the current of XMr out of the control diode, so d1 carries the pedestal plus (vctrl - VDD/2)/R and d2 the pedestal alone.
+* Neither diode then carries the (VDD/2 - Vgs)/R term, which made Ko follow the supply and the threshold.
+XMrr rm rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+XMrx d1m rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+
+* Add a pedestal from the bias
+* The pedestal sets the divisor of the gain cell. It is an lvt copy of the bias over its own resistor, as the sink XMk is, so it follows 1/R and cancels the 1/R of XRc.
+XMp1 d1m ibias v2p1 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ the density of XMk, 14.6 uA at tt, 12.4 uA at ss_cold and 17.1 uA at ff_hot (VDD/2)
+XRp1 v2p1 vss vss sky130_fd_pr__res_high_po w=1 l=44.3 $ about 14 kohm, XRk scaled to the current of XMp1
+XMp2 d2m ibias v2p2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ same as XMp1
+XRp2 v2p2 vss vss sky130_fd_pr__res_high_po w=1 l=44.3 $ same as XRp1
 
 * Mirror both sides up
 XMcd d1m d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, small for a pole above 100 MHz
@@ -23,23 +31,29 @@ XMco d1 d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMrd d2m d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
 XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
 
+* Take a share of the tail off the diodes
+* The ring needs the largest tail at the slow corners, where the same control current is the smallest share of it.
+* XMn1 and XMn2 lower the divisor as the tail grows, so the relative tuning holds between ss and ff.
+XMn1 d1 vcn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=2 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ 2.7 uA at tt, 3.1 uA at ss_cold and 1.9 uA at ff_hot (VDD/2)
+XMn2 d2 vcn vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=2 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ same as XMn1
+
 * Scale the control by the sense current
-XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=200 $ about 65 kohm, lifts the diodes to leave room for the tail XMg
-XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for weak inversion, so the pair splits its tail as the diodes split theirs, 16 um2 for matching
+XRt tcom vss vss sky130_fd_pr__res_high_po w=1 l=68 $ about 22 kohm, tcom 0.41 V at ss_cold to 0.60 V at ff_hot (VDD/2), leaves room for the tail XMg
+XMd1 d1 d1 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11.3 uA at tt, the density of XM3 and XM4 there, so the pair splits its tail as the diodes split theirs, 16 um2 for matching
 XMd2 d2 d2 tcom vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
-XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
-XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as XMd1
-XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ sets Ko, vds 0.24 V against vdsat 0.19 V at ss_cold_low_passives and 0.28/0.18 V at ss_cold (vctrl VDD/2 - 0.25 V), 0.36/0.17 V at ff_hot_low_supply, from the operating point of v2i, vco and d2s at code 4
-XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, low overdrive for the smallest swing
-XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMod
+XM3 o3 d1 gs vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ twice XMd1 for the tail of twice the diode current, vds - vdsat at least 169 mV (ss_cold_low_passives, VDD/2 + 0.25 V)
+XM4 amp d2 gs vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same as XM3
+XMg gs vcn vss vss sky130_fd_pr__nfet_01v8 w=5.9 l=1 ad=1.711 as=1.711 pd=12.38 ps=12.38 $ sets Ko, 1.47 times the current of XMs at tt, vds - vdsat 192 mV at ss_cold and 201 mV at ss_cold_low_passives (VDD/2)
+XMod o3 o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 mirror, wide so that o3 stays high enough for XM3 at ss_cold
+XMo amp o3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMod
 
 * Sense the swing
 XRs vdd amp vss sky130_fd_pr__res_high_po w=0.5 l=39.6 $ about 26 kohm, narrow to keep its own capacitance small
 
 * Source the fixed share from the bias
 XMfix fix ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the bias diode, 20 uA
-XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low overdrive so XMfo stays saturated at the smallest swing
-XMfo amp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=26.5 l=1 ad=7.685 as=7.685 pd=53.58 ps=53.58 $ about 44 uA
+XMfd fix fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low overdrive so XMfo stays saturated at the smallest swing
+XMfo amp fix vdd vdd sky130_fd_pr__pfet_01v8_lvt w=53 l=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ 44 to 45 uA, wide for a low vdsat, vds - vdsat 161 mV at ff_hot_low_supply (81 mV at 26.5/1), so its output resistance keeps the replica loop's gain at the hot corners
 
 * Sink a share that follows the sheet resistance
 * The sink takes most of the 1/R term of XRs away, so the band moves by about 13 % between high and low passives instead of 25 %.
@@ -68,6 +82,7 @@ Cwamp amp vss 2f
 Cwvref vref vss 1f
 Cwd1m d1m vss 1f
 Cwd2m d2m vss 1f
+Cwrm rm vss 1f
 Cwd1 d1 vss 1f
 Cwd2 d2 vss 1f
 Cwgs gs vss 1f

@@ -31,17 +31,33 @@ The node capacitance moves by less than 1 % over the corners, so the frequency h
 
 The sink takes most of the 1/R term of `XRs` away, so the sense current is roughly the fixed share plus (swing - 0.9 V)/R. At one transistor corner the band then moves by about 13 % between high and low passives (up with low passives at ss, down at ff), against 25 % at ss with the earlier sink that hung on VDD/2. The control input still compares `vctrl` with the VDD/2 divider (`XRh`, `XRl`), so the park lands on the zero point at every supply, and with `vctrl` held a supply step moves the ring by about -15 to -29 MHz/V, about Ko/2.
 
+## Gain cell
+
+The control share comes from a gain cell that divides a copy of the tail by two diode currents. `XMg` (about 1.5 times the current of `XMs`) is split by the pair `XM3`, `XM4` in the ratio of the diodes `XMd1`, `XMd2`, and the difference goes into the sense node. `XMrx` takes the current of the reference follower `XMr` out of the control side, so `XMd1` carries the pedestal plus (vctrl - VDD/2)/R and `XMd2` the pedestal alone. Neither diode carries the (VDD/2 - Vgs)/R term of the earlier cell, which made Ko follow the supply and the threshold. The zero point is still the VDD/2 divider, so the park lands on it at every supply.
+
+| Part | Device | Current at tt, VDD/2 | Behaviour |
+|---|---|---|---|
+| Pedestal | `XMp1`, `XMp2`, lvt copies of the bias on `XRp1`, `XRp2` | 14.6 uA each | Follows 1/R as the sink does, 12.4 uA at ss_cold and 17.1 uA at ff_hot |
+| Tail share off the diodes | `XMn1`, `XMn2` on `vcn` | 2.7 uA each | Largest at the slow corners (3.1 uA at ss_cold, 1.9 uA at ff_hot) |
+| Divided tail | `XMg` | 46.5 uA | 1.47 times `XMs` |
+
+The pedestal follows 1/R, so it cancels the 1/R of `XRc` and Ko is nearly independent of the sheet resistance. The slow corners need the largest tail for the same frequency, and the same control current is then the smallest share of it. `XMn1` and `XMn2` lower the divisor as the tail grows, which holds the relative tuning between ss and ff. The operating points in the device comments come from hand runs of `v2i` closed with the drawn core at the corner, at VDD/2 and VDD/2 ± 0.25 V.
+
+Note that Ko·R, and with it the loop gain K, does not hold to ±20 % over the crossings. With the sheet resistance of res_high_po at 277, 325 and 370 ohm/sq for the low, typical and high passives (the PDK's corner values, without the temperature coefficient) and Ko taken as the mean of both window ends in the `trim` table below, Ko·R runs from -23 % (ff_hot_low_supply) to +19 % (ss_cold_high_supply) of tt, against -13 % to +30 % with the earlier cell. Before `XMfo` was widened (see Replica loop) it ran from -13 % to +25 %.
+
+## Start-up of the replica loop
+
 The sink holds the sense node below `vcp` when no tail current flows, so the replica loop has a second, dead state. `XMsu` lifts the sense node until `XMsl`, a tenth of a load device on `vcp`, carries more than the 0.5 uA of `XMsn`. The amplifier's tails take their gate from their own wide diode `XMtd` (10 uA), so they keep 70 mV above vdsat at the lowest `vcp`.
 
-Supply current at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim circuit with the V2I, the ring and `d2s` on separate supplies, average over 180 to 260 ns):
+Power at tt, 1.8 V, code 4 and `vctrl` at VDD/2 (hand run of the trim circuit with the V2I, the ring and `d2s` on separate supplies, average over 180 to 260 ns, bias current not included):
 
-| Part | Current | Power |
-|---|---|---|
-| `v2i` | 272 uA | 0.49 mW |
-| `vco` | 199 uA | 0.36 mW |
-| `d2s` | 66 uA | 0.12 mW |
+| Part | Power |
+|---|---|
+| `v2i` | 0.62 mW |
+| `vco` | 0.36 mW |
+| `d2s` | 0.27 mW |
 
-The `d2s` figure was taken with 15 uA tails. The tails now take 80 uA in all, about 50 uA (0.09 mW) more, which has not been measured in this run.
+The V2I and the ring take 0.98 mW. The gain cell added about 0.13 mW to the V2I (0.49 mW before).
 
 ## Trim and tuning
 
@@ -51,57 +67,65 @@ Frequency in MHz at VDD/2 for every code, with the drawn and extracted core and 
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 194.1 | 185.5 | 189.3 | 199.0 | 179.0 | 189.2 | 173.8 | 192.4 | 217.7 |
-| 1 | 182.5 | 171.6 | 176.3 | 189.2 | 170.4 | 174.8 | 166.0 | 182.4 | 203.2 |
-| 2 | 170.2 | 157.7 | 162.9 | 178.7 | 161.1 | 160.7 | 156.8 | 171.6 | 188.4 |
-| 3 | 163.4 | 149.5 | 154.9 | 172.5 | 156.1 | 152.5 | 152.2 | 165.6 | 179.5 |
-| 4 | 154.8 | 140.2 | 145.7 | 164.3 | 149.6 | 143.0 | 145.6 | 158.2 | 169.5 |
-| 5 | 148.2 | 132.7 | 138.4 | 158.4 | 144.5 | 135.3 | 140.7 | 152.2 | 161.0 |
-| 6 | 142.7 | 126.8 | 132.4 | 153.9 | 140.2 | 129.3 | 136.5 | 147.3 | 154.4 |
-| 7 | 138.2 | 121.7 | 127.4 | 149.4 | 136.8 | 124.2 | 133.2 | 143.3 | 148.8 |
+| 0 | 193.8 | 184.2 | 189.0 | 199.4 | 185.9 | 188.2 | 181.8 | 190.8 | 221.4 |
+| 1 | 182.4 | 170.3 | 176.1 | 188.6 | 177.3 | 173.9 | 173.2 | 180.9 | 206.6 |
+| 2 | 170.0 | 156.5 | 162.7 | 178.2 | 167.7 | 159.8 | 163.9 | 170.1 | 191.5 |
+| 3 | 163.1 | 148.4 | 154.7 | 171.7 | 162.3 | 151.6 | 158.8 | 164.2 | 182.5 |
+| 4 | 154.7 | 139.1 | 145.5 | 164.5 | 155.7 | 142.1 | 152.2 | 156.8 | 172.0 |
+| 5 | 148.0 | 131.8 | 138.2 | 158.4 | 150.3 | 134.6 | 147.0 | 150.9 | 163.6 |
+| 6 | 142.6 | 125.8 | 132.2 | 153.2 | 145.9 | 128.5 | 142.7 | 146.1 | 157.0 |
+| 7 | 138.0 | 120.9 | 127.3 | 149.2 | 142.3 | 123.5 | 139.1 | 142.1 | 151.1 |
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| code (picked) | 4 | 2 | 3 | 6 | 3 | 3 | 2 | 4 | 6 |
-| code_mhz | 154.8 | 157.7 | 154.9 | 153.9 | 156.1 | 152.5 | 156.8 | 158.2 | 154.4 |
-| best_code | 4 | 2 | 3 | 5 | 3 | 2 | 2 | 4 | 6 |
-| span_margin_pct | 7.8 | 9.2 | 7.4 | 8.5 | 10.3 | 5.6 | 13.1 | 10.8 | 5.6 |
-| ko_low_mhz_v | 61.8 | 66.3 | 61.5 | 64.4 | 72.2 | 55.6 | 96.6 | 77.7 | 47.4 |
-| ko_high_mhz_v | 51.6 | 51.8 | 48.1 | 56.3 | 61.5 | 47.5 | 75.9 | 62.2 | 39.1 |
+| code (picked) | 4 | 2 | 3 | 6 | 4 | 3 | 4 | 4 | 6 |
+| code_mhz | 154.7 | 156.5 | 154.7 | 153.2 | 155.7 | 151.6 | 152.2 | 156.8 | 157.0 |
+| best_code | 4 | 2 | 3 | 6 | 4 | 3 | 4 | 4 | 6 |
+| span_margin_pct | 9.7 | 8.0 | 8.0 | 11.1 | 9.8 | 8.6 | 7.3 | 8.2 | 7.1 |
+| ko_low_mhz_v | 57.5 | 53.9 | 47.0 | 64.6 | 61.6 | 59.6 | 52.7 | 56.2 | 50.3 |
+| ko_high_mhz_v | 66.1 | 67.7 | 52.6 | 78.2 | 70.4 | 69.4 | 58.4 | 70.4 | 54.9 |
 
-`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code. The span margin and Ko are taken at `best_code`, the code with the largest span margin. Ko misses 45 to 80 MHz/V at two crossings, because the control input's gain is set against the VDD/2 divider, whose share falls with the supply (see Open items).
+`code` is the code nearest 155.52 MHz at VDD/2, a tie going to the higher code. The span margin and Ko are taken at `best_code`, the code with the largest span margin. Ko stays within 45 to 80 MHz/V at both window ends at every corner and crossing, from 47.0 MHz/V (ss_hot, bottom of the window) to 78.2 MHz/V (ff_cold, top). The earlier gain cell gave 96.6 MHz/V at ff, 1.62 V and 39.1 MHz/V at ff with high passives.
 
-The `pushing` bench picks the code in the same way at the corner's supply and prints the change of that code's frequency at VDD/2 from 1.62 to 1.98 V (`supply_shift_pct`, row `band_supply_shift`, within ±4 %) and, with `vctrl` held at the corner's VDD/2, the slope over a step of ±50 mV about the corner's supply (`pushing_mhz_v`). Same commands with `pushing` for `trim`. These figures were taken before the wire loads were added to the benches and have not been repeated:
+The `pushing` bench picks the code in the same way at the corner's supply and prints the change of that code's frequency at VDD/2 from 1.62 to 1.98 V (`supply_shift_pct`, row `band_supply_shift`, within ±4 %) and, with `vctrl` held at the corner's VDD/2, the slope over a step of ±50 mV about the corner's supply (`pushing_mhz_v`). Same commands with `pushing` for `trim`:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| code | 4 | 3 | 3 | 6 | 3 | 3 | 3 | 5 | 6 |
-| supply_shift_pct | 1.51 | 1.96 | 1.45 | 1.66 | 2.73 | 1.98 | 2.78 | 1.75 | 1.72 |
-| pushing_mhz_v | -23.5 | -17.3 | -20.0 | -22.5 | -24.7 | -18.2 | -28.7 | -22.6 | -15.0 |
+| code | 4 | 2 | 3 | 6 | 4 | 3 | 4 | 4 | 6 |
+| supply_shift_pct | 1.61 | 2.14 | 1.53 | 1.91 | 2.29 | 2.14 | 2.29 | 2.06 | 1.62 |
+| pushing_mhz_v | -23.7 | -16.0 | -16.0 | -28.4 | -24.1 | -25.2 | -17.7 | -17.2 | -20.2 |
 
-Over the ten mismatch samples at ss_cold with the wire loads (`signoff sim signoff/geosyn.toml trim --corner ss_cold --samples 10 -j 3`), and at ss_hot before the wire loads (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot -j 2`):
+Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml trim --corner ss_cold,ss_hot --samples 10 -j 2`):
 
-| Figure | ss_cold | ss_hot, without wire loads |
+| Figure | ss_cold | ss_hot |
 |---|---|---|
-| code, samples 1 to 10 | 2, 0, 3, 3, 3, 1, 2, 2, 1, 3 | 2, 1, 4, 3, 4, 2, 3, 3, 2, 4 |
-| span_margin_pct | 6.68 to 10.03 | 5.89 to 8.39 |
-| ko_low_mhz_v | 61.3 to 71.6 | 59.6 to 65.7 |
-| ko_high_mhz_v | 46.5 to 58.4 | 45.8 to 53.7 |
-| f_code0_mhz, one sigma | 12.5 (6.7 %) | 11.1 (5.8 %) |
+| code, samples 1 to 10 | 1, 2, 3, 1, 2, 3, 2, 2, 2, 3 | 1, 2, 3, 2, 3, 3, 3, 2, 3, 4 |
+| span_margin_pct | 7.38 to 9.68 | 4.90 to 8.38 |
+| ko_low_mhz_v | 50.0 to 58.2 | 44.9 to 50.5 |
+| ko_high_mhz_v | 60.9 to 73.2 | 50.4 to 58.3 |
+| f_code0_mhz, one sigma | 10.0 (5.4 %) | 7.8 (4.1 %) |
 
-Sample 2 at ss_cold picks code 0 (156.5 MHz at code 0, 1.6 % lower than without the wire loads), so the row `trim_code_mismatch` misses in one sample of twenty. The slow corners sit in the lower half of the band while ff_cold and ff with high passives pick code 6, so the band cannot simply be moved up (see Attempts on the mismatch).
+Every sample picks a code from 1 to 6, so the row `trim_code_mismatch` is met. Three samples of twenty pick code 1, which leaves one code below them. Sample 1 at ss_hot reads 44.9 MHz/V at the bottom of the window, below the 45 MHz/V that the corners are held to, and its span margin is 4.9 %. Before the gain-cell change sample 2 at ss_cold picked code 0 and the one sigma of f_code0_mhz was 12.5 MHz (6.7 %) there. With `XMfo` at 26.5/1 the same samples picked codes 1 to 3 (four of them code 1). The slow corners still sit in the lower half of the band while ff_cold and ff with high passives pick code 6, so the band cannot simply be moved up (see Attempts on the mismatch).
 
 ## Replica loop
 
-The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER --samples 0`, and `signoff/crossings.toml` for the crossings).
+The `replica` bench breaks the loop at the amplifier output (1 GH and 1 F), so the output keeps its real load, and a closed copy of `v2i` gives the response of `vcn` to `vctrl`. Each transfer is taken in an AC run of its own, with the other source's AC set to 0. Both sources share the bias node, so a single run read their sum (30.6 MHz at ff_hot where the closed copy alone gives 13.2 MHz). Each figure is the worst of VDD/2 and VDD/2 ± 0.25 V (`signoff sim signoff/geosyn.toml replica --corner CORNER --samples 0`, and `signoff/crossings.toml` for the crossings).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| phase_margin_deg | 63.5 | 59.7 | 67.1 | 59.4 | 83.7 | 60.2 | 84.6 | 51.3 | 79.3 |
-| ugf_mhz | 28.9 | 32.8 | 18.1 | 41.5 | 11.1 | 35.4 | 9.2 | 39.7 | 15.5 |
-| v2i_pole_mhz | 83.4 | 90.2 | 58.9 | 115.4 | 30.6 | 99.9 | 18.8 | 92.5 | 61.3 |
+| phase_margin_deg | 58.1 | 55.6 | 63.8 | 52.0 | 79.4 | 53.9 | 81.0 | 48.8 | 74.2 |
+| ugf_mhz | 26.2 | 27.0 | 15.7 | 38.1 | 15.2 | 30.1 | 13.6 | 34.1 | 16.0 |
+| v2i_pole_mhz | 47.9 | 49.2 | 31.4 | 65.6 | 23.1 | 56.1 | 20.3 | 58.4 | 27.4 |
 
-The hot corners have the slowest loop, because the sense path has the least gain there. The pole meets 30 MHz at the five corners, with 0.6 MHz to spare at ff_hot. At ff, 1.62 V it is 18.8 MHz, which no row holds.
+The hot corners have the slowest loop, because the sense path has the least gain there, and the V2I pole follows the loop's unity-gain frequency. The row `v2i_pole` (at least 30 MHz) misses at ff_hot (23.1 MHz), and the pole is 20.3 MHz at ff, 1.62 V and 27.4 MHz at ff with high passives, where no row holds it. `XMfo` and `XMfd` are twice as wide as before (53/1 and 24/1), so `XMfo` sits further above vdsat at the hot fast corners and its output resistance keeps the loop's gain there. That raised the pole at ff_hot from 14.4 to 23.1 MHz and took the lowest margin from 50.5 to 48.8 degrees (ss, low RC). The model's own block run of the pole (`benches/model/v2i_pole.sp`, run by hand with the same netlist at code 4) gives 22.6 MHz at ff_hot and 20.0 MHz at ff, 1.62 V.
+
+With the earlier gain cell the one-source figures were:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
+|---|---|---|---|---|---|---|---|---|---|
+| phase_margin_deg | 63.8 | 59.8 | 67.4 | 59.6 | 83.8 | 60.5 | 84.6 | 51.3 | 79.4 |
+| v2i_pole_mhz | 42.7 | 39.0 | 25.2 | 69.7 | 13.2 | 65.8 | 10.1 | 45.1 | 18.2 |
+| v2i_pole_mhz, model's block run by hand | 40.4 | 38.7 | 25.1 | 63.6 | 13.1 | 61.9 | 10.1 | 42.7 | 18.1 |
 
 ## Start-up
 
@@ -109,14 +133,14 @@ The hot corners have the slowest loop, because the sense path has the least gain
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss, 1.98 V | ff, 1.62 V | ss, low RC | ff, high RC |
 |---|---|---|---|---|---|---|---|---|---|
-| vco_start_ns | 0.3 | 6.8 | 1.4 | 2.9 | 12.9 | 2.3 | 25.2 | 2.9 | 11.1 |
-| vco_final_mhz | 157.0 | 142.0 | 147.6 | 166.9 | 151.5 | 144.8 | 147.6 | 160.4 | 171.4 |
+| vco_start_ns | 1.9 | 4.4 | 3.5 | 0.5 | 6.2 | 1.7 | 16.0 | 0.7 | 6.1 |
+| vco_final_mhz | 155.0 | 139.3 | 145.7 | 164.5 | 155.9 | 142.3 | 152.4 | 157.0 | 172.3 |
 
 With a 10 ns supply ramp (the `trim` and `pushing` benches) the V2I settles in about 80 ns at tt and slower at 85 C with fast transistors, because the amplifier's inputs start near `vdd`. Both benches count from 145 ns.
 
 ## In the loop
 
-The whole loop with this V2I (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0` and `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0`, after `make cosim layout`):
+The whole loop with the V2I before the gain-cell change (not repeated since; `signoff sim signoff/geosyn.toml loop --corner tt --samples 0` and `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0`, after `make cosim layout`):
 
 | Figure | tt | ff_hot_low_supply |
 |---|---|---|
@@ -138,14 +162,14 @@ The tails of `d2s` (`XMta`, `XMtb`) are 8/1 copies of the bias diode, 40 uA each
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| duty_pct | 50.7 | 51.0 | 51.2 | 50.5 | 50.6 |
-| duty_min_pct to duty_max_pct | 50.5 to 50.7 | 50.8 to 51.0 | 51.0 to 51.2 | 50.3 to 50.5 | 50.4 to 50.6 |
+| duty_pct | 50.8 | 51.1 | 51.2 | 50.5 | 50.6 |
+| duty_min_pct to duty_max_pct | 50.6 to 50.8 | 50.8 to 51.1 | 51.0 to 51.2 | 50.3 to 50.5 | 50.4 to 50.6 |
 
-Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml vco --corner ss_cold,ss_hot -j 2`), row `duty_cycle_mismatch`, the duty cycle runs from 48.5 to 52.7 % at ss_cold and from 48.8 to 53.6 % at ss_hot (sample 7), one sigma 1.4 to 1.5 %. The row holds 45 to 55 %, but sample 7 at ss_hot is 0.6 % above the 53 % the loop was planned with. The spread comes from the small mirrors of the two amplifiers (1/0.35 pfets and 0.5/0.5 nfets). With those mirrors at four times the area (2/0.7 and 1/1) the ten ss_hot samples run from 48.5 to 52.9 % (hand copy of the tree, same command at ss_hot). That change has not been run at the other corners or at ss_cold, so it is not in `ip/d2s.spice`.
+Over the ten mismatch samples at each slow corner (`signoff sim signoff/geosyn.toml vco --corner ss_cold,ss_hot --samples 10 -j 2`), row `duty_cycle_mismatch`, the duty cycle runs from 47.8 to 54.3 % at ss_cold and from 47.7 to 54.9 % at ss_hot (sample 9), one sigma 2.1 to 2.2 %, which leaves 0.15 % to the row's 55 %. Before the gain-cell change it ran from 48.5 to 52.7 % and from 48.8 to 53.6 % (sample 7), one sigma 1.4 to 1.5 %. The new devices in `replica_half` also move the mismatch draws of every device netlisted after them, so this run does not show how much of the change the V2I itself causes. The earlier figures follow. With the earlier V2I sample 7 at ss_hot was 0.6 % above the 53 % the loop was planned with. The spread comes from the small mirrors of the two amplifiers (1/0.35 pfets and 0.5/0.5 nfets). With those mirrors at four times the area (2/0.7 and 1/1) the ten ss_hot samples run from 48.5 to 52.9 % (hand copy of the tree, same command at ss_hot). That change has not been run at the other corners or at ss_cold, so it is not in `ip/d2s.spice`.
 
 ## Planted fault
 
-`tests/faults/replica_no_compensation.patch` removes `XCc`. With the patch applied, the replica bench at tt gives a phase margin of -28.6 degrees (unity gain near 128 MHz), against 63.9 degrees on the clean tree.
+`tests/faults/replica_no_compensation.patch` removes `XCc`. With the patch applied, the replica bench at tt gives a phase margin of -28.6 degrees (unity gain near 128 MHz), against 63.9 degrees on the clean tree at that time. It has not been repeated since the gain-cell change.
 
 ## Running the benches
 
@@ -160,7 +184,7 @@ Each `trim` level is measured over two periods from the second rising edge after
 
 ## Design failures
 
-Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner named.
+Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner named. The V2I poles in failures 14, 29 and 30 were read with both AC sources of the `replica` bench in one run, so they are sums and not the pole.
 
 | # | Failing case | Fix |
 |---|---|---|
@@ -196,10 +220,16 @@ Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner
 | 29 | Fixed share through an L = 2 pfet mirror (`XMfix` 16/1 at 80 uA, `XMfd` 96/2, `XMfo` 49/2): every ss_cold and ss_hot sample picked code 1 to 4, but the longer `XMfo` raised the replica loop gain, phase margin 40.7 degrees at ff_cold and 37.0 at ss, low RC, `v2i_pole` 21.2 MHz at ff_hot | Not kept, see Attempts on the mismatch |
 | 30 | Fixed share from `XMfix` 16/1 and `XMfd` 48/1 at L = 1: `v2i_pole` at ff_hot 19.6 MHz with `XMfo` 24.85 um, 26.8 MHz with 25.4 um, and with 26.2 um (38.0 MHz) ff_cold and ff with high passives picked code 7 | Not kept |
 | 31 | `d2s` tails at 15 uA: duty 45.7 % at ss_hot. At 40 uA the first cycle of code 0 in the `vco` bench read 56.3 % at ff_hot, while the V2I settled from the ramp | 40 uA tails, and the bench measures code 0 from 120 ns |
+| 32 | Pedestal of about 7.8 uA from `ibias` on both diodes (`XMp1`, `XMp2` 2.6/2 on `ibias`), `XRt` 80 um, `XMg` 5.2/1, `XM3` and `XM4` 32/1: at ss_cold Ko fell to 33.4 and 4.9 MHz/V, because `XM3` left saturation under the 4/1 mirror `XMod` at 24 uA. Elsewhere 38.6 (ss_hot) to 70 MHz/V (hand runs) | `XMod` and `XMo` 12/1 |
+| 33 | As 32 with `XMod` 12/1 and the reference current subtracted (`XMrx`), pedestal 9.8 uA from `ibias`: Ko 46.2 (ss_hot) to 93.0 MHz/V (ff_hot), about inversely with the sense current, which the ring needs 2.5 times larger at ss than at ff (hand runs) | Pedestal that follows 1/R and a tail share off the diodes |
+| 34 | As 33 with the divider at 24/0.5 and 48/0.5, or at 32/1 and 96/1, for deeper weak inversion: the ratio of Ko between ss_hot and ff_hot stayed at 1.8 (hand runs at five points) | Not kept, the division was already exact to 3 % |
+| 35 | Fixed-share pfet mirror at four times the area (`XMfd` 24/2, `XMfo` 53/2): phase margin 38.0 degrees at ss, low RC and 38.6 at ff_cold, from the larger output resistance of `XMfo`, with the V2I pole 20.8 MHz at ff_hot. With `XCc` 12.5 um the margin was 46.6 degrees and the pole 15.4 MHz, with 15 um 59.4 degrees and 10.2 MHz (hand runs of the `replica` deck) | Not kept, the margin falls below 45 degrees, and with more `XCc` the pole falls back |
+| 36 | `XMfix` 10/4 against the 4/1 bias diode, with `XMfd` 24/2, `XMfo` 53/2 and the gain-cell mirrors `XMcd` to `XMro` at 8/2: the fixed share fell from 44.6 to 41.4 uA at tt and from 42.9 to 37.3 uA at ff, 1.62 V, where `XMfo` had 18 mV above vdsat (hand operating points) | Not kept, a cascode on `XMfo` has no room there |
+| 37 | `XMfd` 48/1 and `XMfo` 106/1: V2I pole 28.4 MHz at ff_hot and 24.9 MHz at ff, 1.62 V, phase margin 45.3 degrees at ss, low RC (hand runs of the `replica` deck). With `XCc` 12 um the margin was 51.2 degrees and the pole 22.7 MHz, and 24/1 and 53/1 with `XCc` 11.5 um gave 51.7 degrees and 20.7 MHz | 24/1 and 53/1 with `XCc` unchanged |
 
 ## Attempts on the V2I pole
 
-The row `v2i_pole` (at least 30 MHz) is met at the five corners since attempt 6, with 0.7 MHz to spare at ff_hot. Each attempt is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs. Poles are in MHz and margins in degrees.
+The figures of attempts 1 to 6 were read with both AC sources in one run, so they are the sum of the two transfers and not the V2I pole. At ff_hot attempt 6 reads 13.2 MHz with one source (see Replica loop). Each attempt is a full set of `signoff sim signoff/geosyn.toml replica --corner CORNER` runs. Poles are in MHz and margins in degrees.
 
 | Attempt | tt | ss_cold | ss_hot | ff_cold | ff_hot | Lowest phase margin |
 |---|---|---|---|---|---|---|
@@ -208,7 +238,10 @@ The row `v2i_pole` (at least 30 MHz) is met at the five corners since attempt 6,
 | 3. As 2, with `vcp` filtered at the amplifier input | 23.2 | 47.1 | 15.5 | 35.1 | 1.9 | 56.3 (ff_cold) |
 | 4. Wide pair on two 5 uA tails with 40 kohm, corner sink through a mirror | 38.4 | 99.9 | 29.1 | 51.4 | 17.3 | 57.2 (ff_cold) |
 | 5. Sink from `XMk`, `XRs` a third larger, 53 kohm | 43.3 | 94.8 | 30.2 | 58.1 | 21.9 | 49.1 (ff_cold) |
-| 6. Bias from `ibias`, `XRs` about 26 kohm, 10 uA amplifier tails (present) | 83.7 | 90.5 | 59.1 | 116.1 | 30.7 | 59.7 (ff_cold) |
+| 6. Bias from `ibias`, `XRs` about 26 kohm, 10 uA amplifier tails | 83.7 | 90.5 | 59.1 | 116.1 | 30.7 | 59.7 (ff_cold) |
+| 7. As 6, one source per run | 42.7 | 39.0 | 25.2 | 69.7 | 13.2 | 51.3 (ss, low RC) |
+| 8. Gain cell with the pedestal that follows 1/R, one source per run | 48.8 | 51.2 | 32.0 | 67.3 | 14.4 | 50.5 (ss, low RC) |
+| 9. As 8 with `XMfd` 24/1 and `XMfo` 53/1 (present) | 47.9 | 49.2 | 31.4 | 65.6 | 23.1 | 48.8 (ss, low RC) |
 
 In attempt 3 the filter removed the replica's positive path only above 1 MHz, so the response to `vctrl` dropped by that path's share above it, and it was removed. The loop crosses unity more than twice as fast at the cold corners as at the hot ones, and the cold corners set the phase margin, so the hot corners cannot simply be sped up.
 
@@ -226,15 +259,17 @@ A hand run of the V2I alone at its operating point (replica_amp and a copy of re
 
 The fixed share dominates, and the bias mirror (`XMfix` against the bias diode) and the pfet mirror (`XMfd`, `XMfo`) take about half each. Four times the area of the pfet mirror cut its sigma to 1.64 uA, four times `XMfix` and `XMfd` to 1.60 uA, and both to 1.29 uA, with 3.6 uA (3.8 %) left on the tail current. Four times the pedestal area (`XMp1`, `XMp2`) left the control share at 1.06 uA. In the `trim` bench the frequency sigma at ss_cold fell only from 12.7 to 11.7 MHz (6.3 %), so the rest of the spread comes from the ring and the half-cell replica.
 
-The sense current at ff_hot is a small difference (about 18 uA of 44 uA fixed share less 41 uA sink), so 1 % in the fixed share moves the band there by about 3 % and also moves `v2i_pole`, which has 0.6 MHz to spare. Every larger mirror changed the fixed share's corner ratio by a few percent, which either pushed ff_cold and ff with high passives to code 7 or dropped the ff_hot pole below 30 MHz (design failures 29 and 30). A longer `XMfix` gives 1.1 % more at ss_cold than at ff_cold, and a shorter one 4.6 % more at ff_hot than at ff_cold (hand runs as above), which can trade these corners once the pole has its own margin.
+The sense current at ff_hot is a small difference (about 18 uA of 44 uA fixed share less 41 uA sink), so 1 % in the fixed share moves the band there by about 3 % and also moves `v2i_pole`. Every larger mirror changed the fixed share's corner ratio by a few percent, which either pushed ff_cold and ff with high passives to code 7 or dropped the ff_hot pole below 30 MHz (design failures 29 and 30). A longer `XMfix` gives 1.1 % more at ss_cold than at ff_cold, and a shorter one 4.6 % more at ff_hot than at ff_cold (hand runs as above), which can trade these corners once the pole has its own margin.
 
 ## Open items
 
-- Ko misses 45 to 80 MHz/V at two crossings: 96.6 MHz/V at the bottom of the window at ff, 1.62 V and 39.1 MHz/V at the top at ff with high passives. With the wire loads ss, 1.98 V reads 47.5 MHz/V. The gain cell normalizes the control by currents of (VDD/2 - Vgs)/R, so Ko falls as the supply rises. Design failures 27 and 28 are the attempts.
+- The row `v2i_pole` misses at ff_hot, 23.1 MHz against 30 MHz, and the pole is 20.3 MHz at ff, 1.62 V. The pole follows the replica loop's unity-gain frequency, which is 2.5 times lower at the hot fast corners than at ss with low passives, where the phase margin (48.8 degrees) sets the loop's speed. A higher output resistance on the sense node raises the hot pole and costs margin at the cold corners (design failures 35 and 37).
+- Ko·R holds to -23 % and +19 % of tt over the crossings, not ±20 % (see Gain cell). Ko itself is nearly independent of R.
+- Ko is 47.0 MHz/V at the bottom of the window at ss_hot, close to the 45 MHz/V limit.
 - The sense current is a difference of the fixed share and the sink, so a 1 % error in the fixed share moves the band by about 3 %, and `v2i_pole` at ff_hot moves with it (see Attempts on the mismatch).
-- Over mismatch ss_cold sample 2 picks code 0 (156.5 MHz at code 0). The slow corners sit low in the band and the fast cold and high-passive cases pick code 6, so a share that is larger at ss than at ff, independent of R, is still needed.
-- ff_cold and ff with high passives pick code 6, with no code to spare above.
+- Over mismatch three samples of twenty pick code 1, so the slow corners keep only one code below them. The fixed share's mirrors were not enlarged (design failures 35 and 36).
+- ff_cold and ff with high passives pick code 6, with no code to spare above (code 5 before `XMfo` was widened).
 - The divided-period step at the fall of fast is -55.2 ps at tt against ±51.44 ps in the loop run above.
 - After a 10 ns supply ramp the V2I takes about 80 ns to settle at tt and longer at 85 C with fast transistors, so the `vco` bench starts code 0 at 120 ns.
-- The duty cycle over mismatch reaches 53.6 % (ss_hot sample 7), from the small mirrors in `d2s`.
+- The duty cycle over mismatch reaches 54.9 % (ss_hot sample 9), against 53.6 % before the gain-cell change, when the spread was traced to the small mirrors in `d2s`.
 - The costs of `XCstart` (frequency, duty and phase) were measured on the MIM-loaded ring and have not been repeated on the present one.
