@@ -77,13 +77,13 @@ ccal_fail cal_fail 0 5f
 .meas tran div_run_delay_ns param={(div_run_rise - closure)*1e9}
 .meas tran fast_ns param={(fast_fall - closure)*1e9}
 
-* Time the fast unit onto vctrl, which joins 4.5 T after closure
+* Time the fast unit onto vctrl, which joins 8.5 T after closure
 .meas tran fast_out_rise when v(fast_out)={vdd/2} rise=1
 .meas tran fast_out_fall when v(fast_out)={vdd/2} fall=1
 .meas tran fast_out_ns param={(fast_out_rise - closure)*1e9}
 .meas tran fast_out_end_ns param={(fast_out_fall - closure)*1e9}
 
-* Check that a running ring never raises cal_fail, 0 expected
+* Check cal_fail from reset release on, 0 expected while the kept code is in the band
 .meas tran cal_fail_max_v max v(cal_fail) from={rst_time + 1n} to=3u
 .meas tran cal_fail_high param={cal_fail_max_v > vdd/2}
 
@@ -92,5 +92,13 @@ ccal_fail cal_fail 0 5f
 .meas tran trim1_v find v(trim1) when v(en)={vdd/2} rise=1
 .meas tran trim2_v find v(trim2) when v(en)={vdd/2} rise=1
 .meas tran code param={(trim0_v > vdd/2) + 2*(trim1_v > vdd/2) + 4*(trim2_v > vdd/2)}
+
+* Read cal_fail as en rises, so a band failure shows at closure
+.meas tran cal_fail_en_v find v(cal_fail) when v(en)={vdd/2} rise=1
+.meas tran cal_fail_at_en param={cal_fail_en_v > vdd/2}
+
+* Work out the kept code's sum from its source, since the counters are not
+* visible. Outside 44 to 52 cal_fail must rise at closure.
+.meas tran kept_sum param={6*fclk/((1 + code*fstep)*fref)}
 
 .end

@@ -39,11 +39,13 @@ cwref ref 0 5f
 cwfb fb 0 5f
 
 * drive en and the gear through kit cells
+* fast_out has a buffer of its own, as in the logic's view, and here falls with fast.
 venable enablesrc 0 pwl(0 0 {10n+1.5*period} 0 {10n+1.5*period+200p} {vdd})
 xenable enablesrc 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vfast fastsrc 0 pwl(0 0 {start+7*group+10n+0.5*period} 0 {start+7*group+10n+0.5*period+200p} {vdd})
 xfast fastsrc 0 0 vdd vdd fast sky130_fd_sc_hd__buf_2
 xfastb fastsrc 0 0 vdd vdd fastb sky130_fd_sc_hd__inv_2
+xfast_out fastsrc 0 0 vdd vdd fast_out sky130_fd_sc_hd__buf_2
 
 * hold out at 0.5 to 1.1 V, then at 0.8 V in the fast gear
 * Each step falls 40 ns after the last in-phase pulse of the group before, outside every measured window.
@@ -61,13 +63,13 @@ voutdn outdn hold 0
 
 * place the detector and pump under test
 xpfd ref fb en up upb dn dnb vmain 0 pfd
-xcp up upb dn dnb fast fastb fast out out ibias vmain 0 cp
+xcp up upb dn dnb fast fastb fast_out out out ibias vmain 0 cp
 
 * split the edges over two pump copies
 * A second detector drives one copy per side, each with its other side held off, so every output keeps the load of one pump.
 xpfdcopy ref fb en upcopy upbcopy dncopy dnbcopy vdd 0 pfd
-xcpup upcopy upbcopy 0 vdd fast fastb fast outup outup ibiasup vdd 0 cp
-xcpdn 0 vdd dncopy dnbcopy fast fastb fast outdn outdn ibiasdn vdd 0 cp
+xcpup upcopy upbcopy 0 vdd fast fastb fast_out outup outup ibiasup vdd 0 cp
+xcpdn 0 vdd dncopy dnbcopy fast fastb fast_out outdn outdn ibiasdn vdd 0 cp
 
 * leave the fast gear at a ref falling edge
 * A third detector sees the same edge on both inputs, so its pump runs exactly in phase. fast rises and falls at ref falling edges 16 cycles apart, as in the loop.
@@ -78,8 +80,9 @@ xpfdgear refgear fbgear en upgear upbgear dngear dnbgear vdd 0 pfd
 vgearsrc gearsrc 0 pwl(0 0 {gear_on} 0 {gear_on+200p} {vdd} {gear_off} {vdd} {gear_off+200p} 0)
 xgearfast gearsrc 0 0 vdd vdd gearfast sky130_fd_sc_hd__buf_2
 xgearfastb gearsrc 0 0 vdd vdd gearfastb sky130_fd_sc_hd__inv_2
+xgearfast_out gearsrc 0 0 vdd vdd gearfast_out sky130_fd_sc_hd__buf_2
 voutgear outgear half 0
-xcpgear upgear upbgear dngear dnbgear gearfast gearfastb gearfast outgear outgear ibiasgear vdd 0 cp
+xcpgear upgear upbgear dngear dnbgear gearfast gearfastb gearfast_out outgear outgear ibiasgear vdd 0 cp
 
 .save v(half) i(vout) i(voutup) i(voutdn) i(voutgear) i(vmainsupply)
 

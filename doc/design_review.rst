@@ -594,3 +594,87 @@ Icarus and a time-step loop calculation. Findings 42 to 46 are that review's.
        ``running_ring_not_flagged``.
      - Fixed. ``cal_fail`` rises after eight stopped counts in a row, a port
        of the logic and the top cell.
+
+Findings on the loop's dynamics over the operating range
+--------------------------------------------------------
+
+The netlists were read again with DC and operating-point runs of the V2I,
+ring, d2s and pump at the five corners and four crossings, and with the loop
+at points of the ranges that CI does not run. Findings 47 to 53 are that
+reading's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 22 20 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 47
+     - The loop gain Ip·Ko·R/2πN spread from 0.96 to 1.45 times its tt
+       value. Ko reached 96.6 MHz/V at ff_hot_low_supply, where the normal
+       gear had 44.8 degrees, because the gain cell divided the control by
+       currents of (VDD/2 − Vgs)/R that follow the supply and the threshold.
+     - Serious
+     - The gain cell subtracts the reference branch's current from the
+       control side, and takes its divisor from a pedestal of the bias over
+       its own resistor, with a share of the tail taken off the diodes.
+     - ``trim`` Ko rows at every corner and crossing, ``model`` phase margin
+       at every corner and crossing.
+     - STATUS47
+   * - 48
+     - One of twenty trim samples picked code 0 at ss_cold. The fixed share
+       came from small mirrors (4 um² against the bias diode).
+     - Serious
+     - Larger fixed-share mirrors. The cascode on ``XMfo`` was not built,
+       because ``XMfo`` has only 161 mV above vdsat at ff_hot_low_supply.
+     - ``trim_code_mismatch`` over twenty samples.
+     - STATUS48
+   * - 49
+     - The first compares after closure threw vctrl out of its window
+       (1.255 V at ff_cold, 0.526 V at ff_hot_low_supply), since twice Ip
+       landed on CH at first errors of up to about 6 ns.
+     - Serious
+     - The fast unit onto vctrl joins at the eighth compare, counted by the
+       logic's ``fast_out``. Routing the main unit onto ``boost`` for the
+       first compares was not built, because a time-step model showed the
+       phase error growing under the integral path alone (loop notes).
+     - vctrl rows after closure at every corner, sample and crossing, and
+       the forced runs at the worst divider start.
+     - STATUS49
+   * - 50
+     - Ip is not held: the up current runs 19.9 to 24.6 uA over the corners
+       and 7.6% one sigma over ss_cold samples.
+     - Serious
+     - A reference chain of large, long devices at the output's vds.
+     - None yet.
+     - Open, not built.
+   * - 51
+     - The ring's swing falls to 0.2 V at the fast, hot corners, and its
+       noise sets the jitter estimate (76.3 ps rms at ff_hot).
+     - Serious
+     - Regular-threshold loads or a swing set from a reference.
+     - ``model.jitter_ps_rms`` (stretch), the swing printed by the model's
+       block runs.
+     - Open, not built.
+   * - 52
+     - The ripple row has 6% margin at ss_cold, and reaches 13.7 mV at a
+       process point outside the corners, because the pump's up and down
+       paths are matched at tt only (skew 57 to 355 ps).
+     - Serious
+     - Match the paths over process (steered sources with the dump node
+       held by a buffer).
+     - ``pump_skew``, ``pump_charge``, ripple at every corner, sample and
+       crossing.
+     - Open, ``pump_skew`` and ``pump_charge`` pending.
+   * - 53
+     - The V2I pole row passed on an artifact: the bench ran two AC sources
+       in one analysis, and read 30.6 MHz at ff_hot where the closed copy
+       alone gives 13.2 MHz.
+     - Serious
+     - Each transfer in a run of its own.
+     - ``replica.v2i_pole_mhz`` against the model's ``v2i_pole`` block run.
+     - STATUS53

@@ -96,8 +96,9 @@ XMpfc fast_up_out vbpc fast_up_source vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5
 XMpog fast_up_out fastb boost vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gear switch, same width as the down one
 
 * Gate the vctrl unit's switches
-* fast_out comes from the logic, which lets the unit join only after the first
-* four compares, while their error is still set by the ring's phase at closure.
+* fast_out comes from the logic, which lets the unit join at the eighth ref fall
+* after en (8.5 T after closure), once the error set by the ring's phase at
+* closure and the residual has been turned by Ip alone.
 XMvu1 vctrl_up_nand up vctrl_up_stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out, minimum load on up
 XMvu2 vctrl_up_stack fast_out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out
 XMvu3 vctrl_up_nand up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nand of up and fast_out
@@ -127,7 +128,7 @@ XMgvm out fastb out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * Balance the gear switch charge
 * The nfet gear switch puts about 0.9 fC more on boost than the pfet as the gear changes, at every corner. A small nfet on boost, turned on by fastb, takes it back.
-XMgdm boost fastb boost vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sized on the gear change at tt
+XMgdm boost fastb boost vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sized on the gear change with fast_out on its own buffer: 0.22 fC at tt, 0.74 fC at ff_hot (0.07 and 1.11 fC at w=0.9)
 
 * Add estimated wire loads
 Cwns down_switch vss 2f

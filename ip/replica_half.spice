@@ -15,8 +15,8 @@ XRr v2r vss vss sky130_fd_pr__res_high_po w=1 l=300 $ same as XRc
 * Subtract the reference current from the control side
 * XMrx takes the current of XMr out of the control diode, so d1 carries the pedestal plus (vctrl - VDD/2)/R and d2 the pedestal alone.
 * Neither diode then carries the (VDD/2 - Vgs)/R term, which made Ko follow the supply and the threshold.
-XMrr rm rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
-XMrx d1m rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+XMrr rm rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror of the reference branch alone
+XMrx d1m rm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMrr
 
 * Add a pedestal from the bias
 * The pedestal sets the divisor of the gain cell. It is an lvt copy of the bias over its own resistor, as the sink XMk is, so it follows 1/R and cancels the 1/R of XRc.
@@ -26,10 +26,10 @@ XMp2 d2m ibias v2p2 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=
 XRp2 v2p2 vss vss sky130_fd_pr__res_high_po w=1 l=44.3 $ same as XRp1
 
 * Mirror both sides up
-XMcd d1m d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror, small for a pole above 100 MHz
-XMco d1 d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
-XMrd d2m d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
-XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMcd
+XMcd d1m d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1:1 mirror of the pedestal and control, wide so that XMco keeps 40 mV over vdsat at the top of the window at ff_hot_low_supply (-57 mV at w=4)
+XMco d1 d1m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMcd
+XMrd d2m d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMcd
+XMro d2 d2m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as XMcd
 
 * Take a share of the tail off the diodes
 * The ring needs the largest tail at the slow corners, where the same control current is the smallest share of it.

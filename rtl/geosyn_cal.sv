@@ -24,6 +24,8 @@ module geosyn_cal (
   localparam logic [3:0] LAST_SINGLE_CYCLE = 4'd7;
   localparam logic [4:0] LONGEST_REF_GAP = 5'd31;
   localparam logic [2:0] LAST_STOPPED_COUNT = 3'd7;
+  localparam logic [6:0] LOWEST_BAND_SUM = 7'd44;
+  localparam logic [6:0] HIGHEST_BAND_SUM = 7'd52;
 
   typedef enum logic [1:0] {
     WAITING,
@@ -203,18 +205,47 @@ module geosyn_cal (
   // flops are cleared by rst_n alone, so that a run of stopped counts carries
   // through a restart and a loss of ref.
   logic [2:0] stopped_counts;
+  logic       ring_fail;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       stopped_counts <= 3'd0;
-      cal_fail       <= 1'b0;
+      ring_fail      <= 1'b0;
     end else if (phase != WAITING && step == READ_STEP) begin
       if (!stopped) begin
         stopped_counts <= 3'd0;
-        cal_fail       <= 1'b0;
-      end else if (stopped_counts == LAST_STOPPED_COUNT) cal_fail <= 1'b1;
+        ring_fail      <= 1'b0;
+      end else if (stopped_counts == LAST_STOPPED_COUNT) ring_fail <= 1'b1;
       else stopped_counts <= stopped_counts + 3'd1;
     end
+
+  // Flag a kept code out of the band
+  // The loop still closes on it, but its vctrl window cannot pull more than
+  // about one code step. The third count's verdict is kept instead of its
+  // sum, and only rst_n or the next closure clears the flag.
+  logic in_band;
+  logic third_in_band;
+  logic fourth_kept;
+  logic band_fail;
+
+  assign in_band = sum_read >= LOWEST_BAND_SUM && sum_read <= HIGHEST_BAND_SUM;
+  assign fourth_kept = (chosen_code == high_code) == fourth_higher;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      third_in_band <= 1'b0;
+      band_fail     <= 1'b0;
+    end else if (phase == COUNTING && step == READ_STEP && taken)
+      case (trial)
+        2'd2: third_in_band <= in_band;
+        2'd3: band_fail <= !(fourth_kept ? in_band : third_in_band);
+        default: ;
+      endcase
+
+  // Report either failure
+  // The two flags never change in opposite directions at one edge, because a
+  // closure follows a running count, so the OR cannot glitch.
+  assign cal_fail = ring_fail || band_fail;
 
   // Open, close, read and clear on ref falling edges
   // The counts go on after closure with the final code, to see a ring that

@@ -34,6 +34,7 @@ constexpr int MOST_COUNTS = 200;
 constexpr int REF_LOST_CLK_RISES = 35;
 constexpr int REF_FOUND_CLK_RISES = 3;
 constexpr int FAIL_COUNTS = 8;
+constexpr int BAND_REACH = 4;
 
 // Reference model of the search
 
@@ -47,6 +48,8 @@ struct Search {
   bool closes;
   int code;
   int repeats;
+  int kept_sum;
+  std::array<int, 8> sums;
 };
 
 // A count reads the share of its window in which the ring runs, so a stopped
@@ -56,7 +59,7 @@ struct Search {
 // split between them within one, so a sum above 126 reads 126.
 Search expected_search(const std::array<int, 8>& sums, const std::function<double(int)>& running_share,
                        int most_counts) {
-  Search search{{}, false, 0, 0};
+  Search search{{}, false, 0, 0, 0, sums};
 
   // The first running count after a stopped one is repeated too, because a
   // ring that starts inside its window leaves a partial count.
@@ -98,15 +101,18 @@ Search expected_search(const std::array<int, 8>& sums, const std::function<doubl
   const int lower = fourth_is_higher ? third : fourth;
   const int higher_sum = fourth_is_higher ? fourth_sum : third_sum;
   const int lower_sum = fourth_is_higher ? third_sum : fourth_sum;
+  bool keep_higher = true;
   if (higher_sum >= TARGET_SUM && lower_sum >= TARGET_SUM) {
-    search.code = higher;
+    keep_higher = true;
   } else if (higher_sum < TARGET_SUM && lower_sum < TARGET_SUM) {
-    search.code = lower;
+    keep_higher = false;
   } else {
     const int higher_distance = std::abs(higher_sum - TARGET_SUM);
     const int lower_distance = std::abs(lower_sum - TARGET_SUM);
-    search.code = lower_distance < higher_distance ? lower : higher;
+    keep_higher = lower_distance >= higher_distance;
   }
+  search.code = keep_higher ? higher : lower;
+  search.kept_sum = keep_higher ? higher_sum : lower_sum;
   search.closes = true;
   return search;
 }
@@ -120,12 +126,20 @@ Search expected_search(const std::array<int, 8>& sums, const std::function<doubl
 // counting, which lets a case put a sum exactly on 47, 48 or 49. The anchor
 // moves to the first edge after a change of code. With a sum of at least 13
 // that edge comes before the window opens half a ref period later, and the
-// second edge of each polarity after the close comes before the read.
+// second edge of each polarity after the close comes before the read. A case
+// can move the ring to a second band at a set time, which is placed where no
+// window is open.
 class Ring {
  public:
   explicit Ring(const std::array<int, 8>& sums) : sums_(sums) {}
 
+  void change_band(Time time, const std::array<int, 8>& sums) {
+    change_at_ = time;
+    later_sums_ = sums;
+  }
+
   void start(Time time, int code) {
+    if (time >= change_at_) sums_ = later_sums_;
     running_ = true;
     sum_ = sums_[code];
     anchor_ = time;
@@ -141,6 +155,7 @@ class Ring {
   // Toggle, then place the next edge for the present code
   void step(int code) {
     level_ = !level_;
+    if (next_ >= change_at_) sums_ = later_sums_;
     if (sums_[code] != sum_) {
       sum_ = sums_[code];
       anchor_ = next_;
@@ -152,6 +167,8 @@ class Ring {
 
  private:
   std::array<int, 8> sums_;
+  std::array<int, 8> later_sums_{};
+  Time change_at_ = NEVER;
   bool running_ = false;
   bool level_ = false;
   int sum_ = 0;
@@ -174,6 +191,8 @@ struct Case {
   int stop_count = -1;   // count of the run before which the ring stops, or for RING_STOP the count after closure
   int stop_counts = 0;   // counts that the ring stays stopped inside the run
   Time start_inside = 0;  // delay of a late ring's start past the count's set-up, into its window
+  bool band_changes = false;  // the ring takes later_sums at a second reset or a stop after closure
+  std::array<int, 8> later_sums{};
 };
 
 struct Event {
@@ -249,7 +268,7 @@ class Bench {
 
  private:
   bool ring_runs(Time time) const;
-  Search search_from(Time edge, int most_counts) const;
+  Search search_from(Time edge, const std::array<int, 8>& sums, int most_counts) const;
   Time end_of(Time edge, const Search& search) const;
   void simulate(const std::vector<std::pair<Time, int>>& resets, Time ref_stop, Time ref_return, Time end);
   void read_outputs(std::array<int, SIGNALS>& values) const;
@@ -282,7 +301,7 @@ bool Bench::ring_runs(Time time) const {
 }
 
 // Model the search of a run, each count reading the share of its window with the ring running
-Search Bench::search_from(Time edge, int most_counts) const {
+Search Bench::search_from(Time edge, const std::array<int, 8>& sums, int most_counts) const {
   auto share = [&](int count) {
     const Time open = count_start(edge, count) + HALF_REF;
     const Time close = open + 3 * REF_PERIOD;
@@ -294,7 +313,7 @@ Search Bench::search_from(Time edge, int most_counts) const {
     }
     return static_cast<double>(running) / static_cast<double>(close - open);
   };
-  return expected_search(test_.sums, share, most_counts);
+  return expected_search(sums, share, most_counts);
 }
 
 // End a run 36 T after closure, or after 20 counts when it never closes
@@ -387,8 +406,9 @@ void Bench::check_run(const Run& run, bool last) {
   if (!last)
     std::printf("  interrupted run, trial codes%s\n", seen.empty() ? " none" : seen.c_str());
   else if (search.closes)
-    std::printf("  trial codes%s, model sums%s, %d repeats, code %s (model %s)\n", seen.c_str(), sums.c_str(),
-                search.repeats, code_text(values_[TRIM]).c_str(), code_text(search.code).c_str());
+    std::printf("  trial codes%s, model sums%s, %d repeats, code %s (model %s, kept sum %d)\n", seen.c_str(),
+                sums.c_str(), search.repeats, code_text(values_[TRIM]).c_str(), code_text(search.code).c_str(),
+                search.kept_sum);
   else
     std::printf("  trial codes%s, model sums%s, no closure expected, cal_done %d, park %d\n", seen.c_str(),
                 sums.c_str(), values_[CAL_DONE], values_[PARK]);
@@ -454,22 +474,32 @@ void Bench::check_interruption(const Interruption& interruption) {
   if (held > 0) fail(std::to_string(held) + " output changes while parked after " + interruption.cause);
 }
 
-// Compare cal_fail with a count of stopped counts over every run
+// Compare cal_fail with the two failures over every run
 // Each count, repeats and checks after closure included, is judged at the ref
-// rise 5 T after its code was set. Eight stopped counts in a row raise
-// cal_fail, a running count lowers it, and only rst_n clears the count.
+// rise 5 T after its code was set. Eight stopped counts in a row raise the
+// ring failure, a running count lowers it, and only rst_n clears the count.
+// Each closure sets the band failure when the kept code's sum lies more than
+// 4 from 48 and clears it otherwise, and rst_n clears it too. cal_fail is high
+// while either failure holds.
+enum Verdict { RST_N_LOW, RUNNING_COUNT, STOPPED_COUNT, IN_BAND, OUT_OF_BAND };
+
 void Bench::check_fail(const std::vector<Run>& runs, const std::vector<std::pair<Time, int>>& resets, Time origin,
                        Time end) {
-  std::vector<std::pair<Time, int>> judged;  // 1 for a stopped count, 0 for a running one, -1 for rst_n low
+  std::vector<std::pair<Time, Verdict>> judged;
 
-  // Judge the counts of each run up to its end
+  // Judge the counts and the closure of each run up to its end
   for (const Run& run : runs) {
     const Time until = run.judged_until != 0 ? run.judged_until : run.end;
     const int counts = static_cast<int>(run.search.counts.size());
     for (int k = 0; k < counts && count_start(run.edge, k + 1) < until; ++k)
-      judged.emplace_back(count_start(run.edge, k + 1), run.search.counts[k].sum < RUNNING_SUM ? 1 : 0);
+      judged.emplace_back(count_start(run.edge, k + 1),
+                          run.search.counts[k].sum < RUNNING_SUM ? STOPPED_COUNT : RUNNING_COUNT);
     if (!run.search.closes) continue;
-    const int full = std::min(test_.sums[run.search.code], 2 * COUNTER_TOP);
+    const Time closure = count_start(run.edge, counts);
+    if (closure < until)
+      judged.emplace_back(closure,
+                          std::abs(run.search.kept_sum - TARGET_SUM) > BAND_REACH ? OUT_OF_BAND : IN_BAND);
+    const int full = std::min(run.search.sums[run.search.code], 2 * COUNTER_TOP);
     for (int check = counts; count_start(run.edge, check + 1) < until; ++check) {
       const Time open = count_start(run.edge, check) + HALF_REF;
       Time running = 0;
@@ -479,21 +509,30 @@ void Bench::check_fail(const std::vector<Run>& runs, const std::vector<std::pair
         if (to > from) running += to - from;
       }
       const int sum = static_cast<int>(static_cast<double>(running) / WINDOW * full);
-      judged.emplace_back(count_start(run.edge, check + 1), sum < RUNNING_SUM ? 1 : 0);
+      judged.emplace_back(count_start(run.edge, check + 1), sum < RUNNING_SUM ? STOPPED_COUNT : RUNNING_COUNT);
     }
   }
   for (const auto& [time, level] : resets)
-    if (level == 0) judged.emplace_back(time, -1);
+    if (level == 0) judged.emplace_back(time, RST_N_LOW);
   std::sort(judged.begin(), judged.end());
 
-  // Follow the count of stopped counts
+  // Follow both failures, taking cal_fail once every verdict of an edge is in
   std::vector<std::pair<Time, int>> want, got;
   int stopped = 0;
+  bool out_of_band = false;
   int level = 0;
-  for (const auto& [time, verdict] : judged) {
-    if (time >= end) break;
-    stopped = verdict == 1 ? stopped + 1 : 0;
-    const int next = stopped >= FAIL_COUNTS ? 1 : 0;
+  for (size_t at = 0; at < judged.size() && judged[at].first < end; ++at) {
+    const auto [time, verdict] = judged[at];
+    if (verdict == RST_N_LOW) {
+      stopped = 0;
+      out_of_band = false;
+    } else if (verdict == IN_BAND || verdict == OUT_OF_BAND) {
+      out_of_band = verdict == OUT_OF_BAND;
+    } else {
+      stopped = verdict == STOPPED_COUNT ? stopped + 1 : 0;
+    }
+    if (at + 1 < judged.size() && judged[at + 1].first == time) continue;
+    const int next = stopped >= FAIL_COUNTS || out_of_band ? 1 : 0;
     if (next != level) want.emplace_back(time, next);
     level = next;
   }
@@ -605,6 +644,7 @@ int Bench::run(int index) {
   std::vector<Run> runs;
   std::vector<Interruption> interruptions;
   std::vector<std::pair<Time, int>> resets = {{first_release, 1}};
+  const std::array<int, 8>& later_sums = test_.band_changes ? test_.later_sums : test_.sums;
   Time ref_stop = NEVER;
   Time ref_return = NEVER;
   Time end = 0;
@@ -626,7 +666,7 @@ int Bench::run(int index) {
   switch (test_.disturbance) {
     case UNDISTURBED: {
       schedule_ring(first_edge);
-      const Search search = search_from(first_edge, MOST_COUNTS);
+      const Search search = search_from(first_edge, test_.sums, MOST_COUNTS);
       end = end_of(first_edge, search);
       runs.push_back({first_release, first_edge, end, search, true, FIRST_CODE});
       break;
@@ -638,9 +678,11 @@ int Bench::run(int index) {
       schedule_ring(edge);
       resets.emplace_back(disturbed_at, 0);
       resets.emplace_back(release, 1);
-      runs.push_back({first_release, first_edge, disturbed_at, search_from(first_edge, MOST_COUNTS), true, FIRST_CODE});
+      if (test_.band_changes) ring_.change_band(disturbed_at, later_sums);
+      runs.push_back({first_release, first_edge, disturbed_at, search_from(first_edge, test_.sums, MOST_COUNTS), true,
+                      FIRST_CODE});
       interruptions.push_back({disturbed_at, disturbed_at, release, FIRST_CODE, "second reset"});
-      const Search search = search_from(edge, MOST_COUNTS);
+      const Search search = search_from(edge, later_sums, MOST_COUNTS);
       end = end_of(edge, search);
       runs.push_back({release, edge, end, search, true, FIRST_CODE});
       break;
@@ -650,17 +692,18 @@ int Bench::run(int index) {
     // the sequence, and start it again after stopped_counts of the new run
     case RING_STOP: {
       ring_on_.push_back({ring_phase, NEVER});
-      const Search first = search_from(first_edge, MOST_COUNTS);
+      const Search first = search_from(first_edge, test_.sums, MOST_COUNTS);
       const int stop = static_cast<int>(first.counts.size()) + test_.stop_count;
       ring_on_.back().second = ring_change(first_edge, stop);
       const Time restart = count_start(first_edge, stop + 1);
       const Time release = restart + REF_PERIOD + 1;
       const Time edge = release_edge(release);
       if (test_.stopped_counts < NEVER_STARTS) ring_on_.push_back({ring_change(edge, test_.stopped_counts), NEVER});
+      if (test_.band_changes) ring_.change_band(restart, later_sums);
       runs.push_back({first_release, first_edge, restart, first, true, FIRST_CODE});
       runs.back().judged_until = restart + 1;
       interruptions.push_back({restart, restart, release, first.code, "ring stop after closure"});
-      const Search search = search_from(edge, MOST_COUNTS);
+      const Search search = search_from(edge, later_sums, MOST_COUNTS);
       end = end_of(edge, search);
       runs.push_back({release, edge, end, search, false, first.code});
       break;
@@ -694,10 +737,11 @@ int Bench::run(int index) {
     const Time released = *(found + (REF_FOUND_CLK_RISES - 1));
     const Time missing = ref_stop + (HALF_REF - (ref_stop - REF_PHASE) % HALF_REF) % HALF_REF;
     const Time edge = release_edge(released);
-    runs.push_back({first_release, first_edge, missing, search_from(first_edge, MOST_COUNTS), true, FIRST_CODE});
+    runs.push_back(
+        {first_release, first_edge, missing, search_from(first_edge, test_.sums, MOST_COUNTS), true, FIRST_CODE});
     const int held = code_at(runs.back(), missing);
     interruptions.push_back({missing, parked, released, held, "loss of ref"});
-    const Search search = search_from(edge, MOST_COUNTS);
+    const Search search = search_from(edge, test_.sums, MOST_COUNTS);
     runs.push_back({released, edge, end_of(edge, search), search, false, held});
   }
 
@@ -763,6 +807,12 @@ Case ring_stop(const std::string& name, const std::array<int, 8>& sums, int coun
   test.disturbance = RING_STOP;
   test.stop_count = count_after_closure;
   test.stopped_counts = stopped_counts;
+  return test;
+}
+
+Case rebanded(Case test, const std::array<int, 8>& later_sums) {
+  test.band_changes = true;
+  test.later_sums = later_sums;
   return test;
 }
 
@@ -852,6 +902,30 @@ std::vector<Case> cases() {
       ring_stop("ring stopped in the fast gear for good", band(62, 4), 1, NEVER_STARTS),
       disturbed("reset while cal_fail is high", band(62, 4), RESET, 50.2, 1.1, 2),
       disturbed("reset while cal_fail is high, with no ring after it", fixed(48), RESET, 50.2, 1.1, NEVER_STARTS),
+
+      // Kept code out of the band, flagged on cal_fail
+      {"fixed clock at 100 MHz", fixed(31)},
+      {"fixed clock at 135 MHz", fixed(42)},
+      {"fixed clock at 44", fixed(44)},
+      {"fixed clock at 52", fixed(52)},
+      {"fixed clock at 43", fixed(43)},
+      {"fixed clock at 53", fixed(53)},
+      {"code 0 at 44", band(44, 2)},
+      {"code 0 at 43", band(43, 2)},
+      {"code 7 at 52", band(66, 2)},
+      {"code 7 at 53", band(67, 2)},
+      {"tie 52 and 44, code 5 kept at 44", {68, 64, 60, 56, 52, 44, 40, 36}},
+      {"tie 53 and 43, code 5 kept at 43", {70, 66, 62, 58, 53, 43, 40, 38}},
+      disturbed("band failure, then rst_n", fixed(42), RESET, 40.2, 1.1),
+      rebanded(disturbed("band failure, then rst_n and a good band", fixed(42), RESET, 40.2, 1.1), band(62, 4)),
+      rebanded(disturbed("good band, then rst_n and a band failure", band(62, 4), RESET, 40.2, 1.1), fixed(31)),
+      ring_stop("band failure, then a stopped ring and the same band", fixed(42), 1, 2),
+      rebanded(ring_stop("band failure, then a stopped ring and a good band", fixed(42), 1, 2), band(62, 4)),
+      rebanded(ring_stop("band failure, then a ring stopped for 10 counts and a good band", fixed(31), 2, 10),
+               band(57, 2)),
+      rebanded(ring_stop("good band, then a stopped ring and a band failure", band(62, 4), 2, 1), fixed(53)),
+      ring_stop("band failure, then a ring stopped for good", fixed(42), 1, NEVER_STARTS),
+      disturbed("band failure, then ref lost", fixed(31), REF_LOSS, 45.3, 10.0),
   };
 
   // Sweep linear bands across the target

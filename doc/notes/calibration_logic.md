@@ -1,6 +1,6 @@
 # Calibration logic
 
-The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It closes only on a running ring, and it keeps watching both clocks once the loop is closed, so cal_done is low whenever the ring or the reference has stopped. A ring that stays stopped for eight counts in a row raises cal_fail, which tells a dead ring apart from a calibration in progress. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
+The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up. With the control node parked, it counts VCO edges over three reference periods for four trial codes, keeps the code nearest 155.52 MHz and closes the loop in the fast gear. It closes only on a running ring, and it keeps watching both clocks once the loop is closed, so cal_done is low whenever the ring or the reference has stopped. A ring that stays stopped for eight counts in a row raises cal_fail, which tells a dead ring apart from a calibration in progress. cal_fail also rises when the code kept at closure leaves the ring further from 155.52 MHz than the loop can pull. It runs on ref (T = 51.44 ns) and on clk, the undivided VCO clock.
 
 ## Ports
 
@@ -16,7 +16,7 @@ The calibration logic (`rtl/geosyn_cal.sv`) picks the VCO trim code at power-up.
 | fast | output | 0 | Fast gear of the pump and loop filter |
 | fast_out | output | 0 | Fast unit of the pump onto vctrl. It rises at the eighth ref fall after en, so the first eight compares run without it, and it falls with fast |
 | cal_done | output | 0 | High once the loop is closed on a running ring. It stays low while the ring does not run and falls when ref is lost or the ring stops |
-| cal_fail | output | 0 | High once eight counts in a row have read below 24. It falls at the next count of 24 or more and is held low while rst_n is low |
+| cal_fail | output | 0 | High while either failure holds (see Fail flag). A ring failure is set by eight counts in a row below 24 and cleared by the next count of 24 or more. A band failure is set at a closure whose kept code reads below 44 or above 52 and cleared by a later closure within 44 to 52. Both are cleared while rst_n is low |
 | window | output | 0 | Count window, for probing only. It keeps opening every 5 T after closure |
 
 ## Sequence
@@ -59,17 +59,27 @@ The logic closes only once the four counts of the search have read 24 or more, s
 |---|---|---|---|---|---|---|---|
 | Reset | rst_n low | 1 | 0 | 0 | 0 | 3'b100 | rst_n high, through the two-flop pipe |
 | Waiting | Release edge of the pipe | 1 | 0 | 0 | Held | Held | 3 T later |
-| Counting | End of the wait | 1 | 0 | 0 | 0 | Trial code | Fourth count of 24 or more |
-| Retrying | A count below 24 | 1 | 0 | 0 | 1 from the eighth count below 24 in a row | Same code | Two counts of 24 or more in a row, the first of them repeated |
-| Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, fast_out from 8.5 T to 16.5 T, div_run on the next clk fall | 0 | Final code | A check below 24, or ref lost |
+| Counting | End of the wait | 1 | 0 | 0 | Band failure held | Trial code | Fourth count of 24 or more |
+| Retrying | A count below 24 | 1 | 0 | 0 | 1 from the eighth count below 24 in a row, or band failure held | Same code | Two counts of 24 or more in a row, the first of them repeated |
+| Closed | Closure | 0 | 1 | en 0.5 T later, fast for 16.5 T, fast_out from 8.5 T to 16.5 T, div_run on the next clk fall | 1 if the kept code read below 44 or above 52, else 0 | Final code | A check below 24, or ref lost |
 | Ring stopped | A check after closure below 24 | 1 | 0 | 0 | Held | Held | One T later, then Waiting |
 | Ref lost | 32 clk rises with no ref rise seen | 1 | 0 | 0 | Held | Held | The third clk rise after ref's next rise, then the pipe and Waiting |
 
 ### Fail flag
 
-Every count is judged at the ref rise 5 T after its code was set, which covers the repeats and the checks after closure. A 3-bit counter (stopped_counts) counts the counts below 24 in a row, and cal_fail rises at the eighth of them. The first count of 24 or more clears both, even when that count is itself repeated as the first one after a stop. Both registers are cleared by rst_n alone, like the code, so a run of stopped counts carries through a restart after closure and through a loss of ref.
+cal_fail is the OR of two flags, ring_fail and band_fail, which are both cleared by rst_n alone, like the code. A failure therefore stays visible through a restart after closure and through a loss of ref. The two flags never change in opposite directions at the same ref rise, because the count just before a closure always ran, so the output cannot glitch.
+
+Every count is judged at the ref rise 5 T after its code was set, which covers the repeats and the checks after closure. A 3-bit counter (stopped_counts) counts the counts below 24 in a row, and ring_fail rises at the eighth of them. The first count of 24 or more clears both, even when that count is itself repeated as the first one after a stop.
 
 With a ring that never runs from reset, cal_fail rises at R + 43 T, 44 to 45 T (2.26 to 2.31 us) after rst_n. A ring that stops after closure is flagged at the seventh count of the new calibration, because the check that saw it stop is the first of the eight. Note that a ring running below 77.8 MHz at the code tried is flagged like a stopped one.
+
+### Band failure
+
+A ring that runs but has no code near 155.52 MHz (every code too slow or every code too fast) still closes, at code 0 or 7. The kept code's sum is therefore checked at closure. A sum below 44 or above 52, more than 4 counts (about one code step) from 48, is beyond what the loop's vctrl window can pull, so band_fail is set. A sum from 44 to 52 clears it. The loop closes and tries to lock either way, so cal_done, park, en and the gear are not affected. band_fail holds until rst_n falls or until a later closure, after a restart, keeps a code within 44 to 52.
+
+The fourth count is judged from sum_read at closure. The third count's verdict is stored as the flop third_in_band instead of its sum, so the check needs only one comparator. When code 7 is counted twice, the third count decides, because the search keeps that count.
+
+With a clock fixed at 100 MHz or 135 MHz (sums 31 and 42) the search closes at code 0 and cal_fail rises with cal_done at R + 23 T, 1.242 us after rst_n in the co-simulation bench.
 
 ### Late ring
 
@@ -118,9 +128,11 @@ Probe the count window as `v(xcal.window)`. Use one instance per circuit and one
 | fast_ns | fast high time, expected 16.5 T (848.8 ns) |
 | fast_out_ns | fast_out rise after cal_done rise, expected 8.5 T (437.2 ns) |
 | fast_out_end_ns | fast_out fall after cal_done rise, expected with fast |
-| cal_fail_high | 1 if cal_fail crossed above VDD/2 after rst_n rise, 0 expected |
+| cal_fail_high | 1 if cal_fail crossed above VDD/2 after rst_n rise, 0 expected while kept_sum lies from 44 to 52 |
+| cal_fail_at_en | 1 if cal_fail is above VDD/2 when en rises, which is a band failure |
+| kept_sum | Sum of the kept code worked out from its source, 6 fclk/((1 + code fstep) fref). It is not counted |
 
-The runs below are of the RTL in d_cosim with the kit buffers as schematics, from `signoff sim signoff/geosyn.toml cal_cosim --corner CORNER --samples 0`. At exactly 8 times the reference every window holds 48 edges, so every bit is kept and the code is 7.
+The runs below are of the RTL in d_cosim with the kit buffers as schematics, from `signoff sim signoff/geosyn.toml cal_cosim --corner CORNER --samples 0`. At exactly 8 times the reference every window holds 48 edges, so every bit is kept and the code is 7. Every corner also gave cal_fail_at_en = 0 and kept_sum = 48.
 
 | Corner | code | cal_end_us | first_window_ns | counts | en_delay_ns | div_run_delay_ns | fast_ns | fast_out_ns | fast_out_end_ns | cal_fail_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -130,12 +142,14 @@ The runs below are of the RTL in d_cosim with the kit buffers as schematics, fro
 | ff_cold | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.14 | 848.74 | 437.19 | 848.73 | 0 |
 | ff_hot | 7 | 1.242 | 238.81 | 4 | 25.67 | 3.15 | 848.74 | 437.19 | 848.73 | 0 |
 
-These cases were run at tt with `signoff sim signoff/geosyn.toml cal_cosim --corner tt --samples 0 --at NAME=VALUE`, one `--at` for each parameter. The expected sum of code k is 6 f(k)/fref, within one count.
+These cases were run at tt with `signoff sim signoff/geosyn.toml cal_cosim --corner tt --samples 0 --at NAME=VALUE`, one `--at` for each parameter (for example `--at fclk=135e6 --at fstep=0`). The expected sum of code k is 6 f(k)/fref, within one count. Every row was run with the logic that flags a band failure. The rows with cal_fail_high = 1 miss the bench's rows `cal_code_fixed_clock` and `running_ring_not_flagged`, which are meant for the default run only.
 
 | Case | Parameters | Expected | code | counts | cal_end_us | first_window_ns | fast_out_ns | cal_fail_high |
 |---|---|---|---|---|---|---|---|---|
 | Slow fixed clock | fclk = 150 MHz | 0 (sum 46.3) | 0 | 4 | 1.2421 | 238.83 | 437.19 | 0 |
-| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7) | 7 | 4 | 1.2421 | 238.86 | 437.15 | 0 |
+| Band failure, slow | fclk = 100 MHz, fstep = 0 | 0 (sum 30.9), cal_fail at closure | 0 | 4 | 1.2421 | 238.85 | 437.23 | 1 |
+| Band failure, slow | fclk = 135 MHz, fstep = 0 | 0 (sum 41.7), cal_fail at closure | 0 | 4 | 1.2421 | 238.82 | 437.20 | 1 |
+| Fast fixed clock | fclk = 200 MHz | 7 (sum 61.7), cal_fail at closure | 7 | 4 | 1.2421 | 238.86 | 437.12 | 1 |
 | Nearest code 3 | fclk = 203 MHz, fstep = 0.1 | 3 (sums 48.2 and 44.8) | 3 | 4 | 1.2421 | 238.82 | 437.19 | 0 |
 | Nearest code 5 | fclk = 232.3 MHz, fstep = 0.1 | 5 (sums 51.2, 47.8 and 44.8) | 5 | 4 | 1.2421 | 238.81 | 437.17 | 0 |
 | Late clock | as code 3, clk_delay = 600 ns | 3, two repeats (the ring starts 111 ns into the first window, and the first running count is repeated) | 3 | 6 | 1.7565 | 238.81 | 437.19 | 0 |
@@ -143,7 +157,7 @@ These cases were run at tt with `signoff sim signoff/geosyn.toml cal_cosim --cor
 | Reset just before a ref edge | rst_time = 257.0 ns | 4.5 T | 7 | 4 | 1.235 | 231.81 | 437.19 | 0 |
 | Reset just after a ref edge | rst_time = 257.4 ns | 5.5 T | 7 | 4 | 1.2861 | 282.85 | 437.19 | 0 |
 
-In the later-clock case fast_out rises and fast falls after the 3 us run, so `signoff sim` voids the run, and its figures were read from the run's log. A clock that never runs is the bench below. Ties and exact boundary sums were not run in ngspice, because the bench cannot show the sums. The logic was not run with the transistor VCO in this bench.
+In the later-clock case fast_out rises and fast falls after the 3 us run, so `signoff sim` voids the run, and its figures were read from the run's log. A clock that never runs is the bench below. In the three band failures cal_fail_at_en is 1, so cal_fail was already high when en rose 0.5 T after closure. Ties and exact boundary sums were not run in ngspice, because the bench does not count the sums (kept_sum is worked out from the sources). The logic was not run with the transistor VCO in this bench.
 
 ## Dead-ring bench
 
@@ -215,22 +229,22 @@ Counted from the mean clock arrival (`at_mean_arrival`), ref-domain outputs must
 
 ### Results
 
-These come from `flow/run.sh` (the script behind `make flow`), which took 2 min 51 s of wall time on two cores. A run before it on the same RTL and constraints gave the same figures in 2 min 40 s. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
+These come from `flow/run.sh` (the script behind `make flow`) on the logic with the band failure, which took 2 min 24 s of wall time on two cores. Each corner is timed in its own OpenSTA session with the parasitics extracted from the routed layout, and the script fails unless `check_setup` is clean.
 
 | Figure | Slow | Fast | Worst path |
 |---|---|---|---|
-| Setup slack | 0.108 ns | 1.495 ns | rise_count[0] to rise_count[5] (slow), div_run to its port (fast) |
-| Hold slack | 0.199 ns | 0.090 ns | Removal check from reset_pipe[1] to third_code at both corners |
+| Setup slack | 0.112 ns | 1.495 ns | rise_count[0] to rise_count[3] (slow), div_run to its port (fast) |
+| Hold slack | 0.355 ns | 0.114 ns | Removal check from restart to reset_pipe[0] at both corners |
 
-The bench figures `setup_slack_ns` (0.108) and `hold_slack_ns` (0.090) are the worst of the two corners. fast_out and cal_fail are timed as ref-domain outputs with the others. Their worst port slacks are 24.44 ns (setup) and 0.94 ns (hold) at the slow corner and 25.21 ns and 0.27 ns at the fast corner, from a separate OpenSTA session on the same routed design.
+The bench figures `setup_slack_ns` (0.112) and `hold_slack_ns` (0.114) are the worst of the two corners. fast_out and cal_fail are timed as ref-domain outputs with the others. cal_fail now comes from an OR gate after its two flags. Its worst port slacks are 23.60 ns (setup) and 1.13 ns (hold) at the slow corner and 25.01 ns and 0.34 ns at the fast corner, and those of fast_out are 24.44 ns and 0.95 ns, and 25.23 ns and 0.27 ns. They come from a separate OpenSTA session on the same routed design.
 
 | Figure | Value |
 |---|---|
 | route_violations | 0 (detailed router's final count) |
-| power_uw | 732 at the fast corner (502 at the slow corner) |
-| Cells | 373 after routing (342 after synthesis), with 74 flops and 13 clock tree cells. The 140 tap cells and the fill are not counted |
-| Cell area | 4477 um2 (3861 um2 after synthesis) |
-| Die | 109.0 um by 109.0 um (11889 um2) |
+| power_uw | 735 at the fast corner |
+| Cells | 427 after routing (397 after synthesis), with 76 flops and 8 clock buffers from CTS. The tap cells and the fill are not counted |
+| Cell area | 4692 um2 (4160 um2 after synthesis) |
+| Die | 113.1 um by 113.1 um (12781 um2) |
 
 The power uses the flow's default activity with clk at 250 MHz, so it is an upper bound. The counters now run after closure too, so their share is spent for as long as the loop runs. The slow-corner setup path is a counter, whose ripple increment and saturation logic take most of the 4.0 ns period, so a faster clk or a wider counter would need a different structure. Its slack moves by a few tens of picoseconds from one placement to the next. If the slack turns negative after a change of the RTL, read the paths in `build/flow/timing_slow.log`.
 
@@ -242,15 +256,15 @@ The power uses the flow's default activity with clk at 250 MHz, so it is an uppe
 
 Each case sets the sum of each code. The ring places the edges of a code at floor(n 3T/sum) femtoseconds after an anchor at its first edge, so every 3 T interval holds exactly that many edges and a sum can be set on 47, 48 or 49. Sums are at least 13, so that the last edges of a window reach both counters before the read.
 
-A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats and final code, or no closure when a needed count never reads 24. A count reads 0 when the bench's ring is stopped at its read. From the model the testbench predicts every change of trim, window, park, cal_done, fast, fast_out, en and div_run up to 36 T after closure, the checks after closure included, or over 20 counts of a run that never closes. A run can be cut short by a second reset, a ring that stops after closure, or a loss of ref. The bench then requires that no output changes between the disturbance and the parking instant, that every output is at its parked value from then until the next release, and that the next run matches the model from its own release. The parking instant is the disturbance itself for a reset, the restart rise for a stopped ring, and the 35th recorded clk rise after ref's last rise for a loss of ref. The release after a loss of ref is the third clk rise after ref's first rise on return. Each signal that differs counts as one failed check, as do a first window outside 4.5 to 5.5 T after an rst_n release and an output that leaves its reset value while rst_n is low. Nothing is random.
+A reference model of the search, written from this note and not from the RTL, gives the trial codes, repeats, final code and the kept code's sum, or no closure when a needed count never reads 24. A count reads 0 when the bench's ring is stopped at its read. From the model the testbench predicts every change of trim, window, park, cal_done, fast, fast_out, en and div_run up to 36 T after closure, the checks after closure included, or over 20 counts of a run that never closes. A run can be cut short by a second reset, a ring that stops after closure, or a loss of ref. The bench then requires that no output changes between the disturbance and the parking instant, that every output is at its parked value from then until the next release, and that the next run matches the model from its own release. The parking instant is the disturbance itself for a reset, the restart rise for a stopped ring, and the 35th recorded clk rise after ref's last rise for a loss of ref. The release after a loss of ref is the third clk rise after ref's first rise on return. Each signal that differs counts as one failed check, as do a first window outside 4.5 to 5.5 T after an rst_n release and an output that leaves its reset value while rst_n is low. Nothing is random.
 
-cal_fail is cleared by rst_n alone, so it is checked over the whole case instead of run by run. The model judges every count of every run, the checks after closure included, at the ref rise 5 T after its code was set, counts the counts below 24 in a row and clears the count at rst_n low. Any difference from the model's changes of cal_fail counts as one failed check. A partial count is modelled as the running share of its window times the sum, which can be one edge low, so the cases that start a ring inside a window keep more than one edge away from 24.
+cal_fail is cleared by rst_n alone, so it is checked over the whole case instead of run by run. The model judges every count of every run, the checks after closure included, at the ref rise 5 T after its code was set, counts the counts below 24 in a row and clears the count at rst_n low. At each closure it sets or clears the band failure from the kept sum, and it takes cal_fail only once every verdict of a ref rise is in. Any difference from the model's changes of cal_fail counts as one failed check. A case can move the ring to a second set of sums at its second reset or at a ring stop after closure, so that a band failure can be followed by a good band. A partial count is modelled as the running share of its window times the sum, which can be one edge low, so the cases that start a ring inside a window keep more than one edge away from 24.
 
 | Group | Cases | Checked |
 |---|---|---|
 | Boundaries | Clocks that ignore trim at sums of 47, 48 and 49. Code 4 at 47, 48 and 49. Codes 2, 3 and 4 at 48, 47 and 46. Code 7 at 48. Code 0 at 47 | A sum of 48 keeps its bit, 47 clears it |
 | Ties | Third and fourth sums of 50 and 46, and of 49 and 47, with the fourth code above and below the third | A tie goes to the higher code |
-| Band ends | Every code too fast (sums 100 to 86, every sum 126, every sum 160), every code too slow (46 to 25) | Codes 7 and 0, counters stopped at 63 |
+| Band ends | Every code too fast (sums 100 to 86, every sum 126, every sum 160), every code too slow (46 to 25) | Codes 7 and 0, counters stopped at 63, a band failure for the fast ones |
 | Late rings | Ring stopped for 1, 4, 5, 6 and 30 counts. Sums of 24 on every code | Repeats without limit, then the normal search |
 | Dead and slow rings | No ring. Sums of 13 and 23 on every code. Sums of 20 at codes 6 and 7, with and without a ring stopped for 2 counts | No closure over 20 counts, park high and the same code retried |
 | Ring stopping during the search | Stopped at the second count for 3 counts, at the fourth count for 1, at the third count for good | The stopped counts repeated with their code, or no closure |
@@ -259,9 +273,10 @@ cal_fail is cleared by rst_n alone, so it is checked over the whole case instead
 | Lost ref | Lost high for 10 T and low for 4 T in the normal gear, for 20 T in the fast gear, in the third count, and before the first count | Parking at the 35th clk rise with the code held, nothing before it, and a whole new calibration once ref is back |
 | Fast unit | A reset 0.1 T after fast_out rises and 0.6 T before it falls. ref lost 2 T before fast_out rises and just after it. A restart 0.5 T after fast_out rises, with the ring running again at once or after 2 counts | fast_out from 4 T after en to the fall of fast, low from the parking instant on |
 | Fail flag | A ring that starts after 7 and after 8 stopped counts, or 0.5 T and 1.7 T into the ninth count. A ring stopped after closure that runs again after 6 or 7 counts, or never (in the fast gear and in the normal gear). A reset while cal_fail is high, with a ring after it and with none | cal_fail at the eighth count below 24 in a row, across a restart, and low at the first count of 24 or more or at rst_n low |
+| Band failure | Fixed clocks at 100 MHz and 135 MHz (sums 31 and 42). Fixed clocks at 43, 44, 52 and 53. Code 0 kept at 43 and 44, code 7 at 52 and 53. Ties of 52 and 44, and of 53 and 43, keeping code 5. A band failure followed by rst_n, with the same clock and with a good band, and a good band followed by rst_n and a band failure. A band failure followed by a stop after closure, with the same band, with a good band after 2 and 10 stopped counts, and stopped for good. A good band followed by a stop and a band failure. A band failure followed by a loss of ref | cal_fail at closure for a kept sum below 44 or above 52, held through a restart and a loss of ref, cleared by rst_n or by a closure within 44 to 52 |
 | Sweep | 146 linear bands, the sum falling by 1, 2, 3, 4 or 6 a code, from 44 at code 0 upward | Every code and boundary reached by a monotonic band |
 
-Every case above also checks cal_fail, which rises in the dead-ring, slow-ring and stopped-for-good cases and in the ring stopped for 30 counts. The testbench does not reach the depth of the window synchronisers, a ring that stops inside a window, a lost ref with a stopped ring, nor a gap in ref too short to be seen.
+Every case above also checks cal_fail, which rises in the dead-ring, slow-ring and stopped-for-good cases and in the ring stopped for 30 counts. It also rises at closure wherever the kept sum lies outside 44 to 52, which includes the slow ring at 24 and the late rings on a band ending at 53. The sweep keeps every code within 44 to 52, so it never raises cal_fail. The testbench does not reach the depth of the window synchronisers, a ring that stops inside a window, a lost ref with a stopped ring, nor a gap in ref too short to be seen.
 
 ### Reset test
 
@@ -271,11 +286,15 @@ Every case above also checks cal_fail, which rises in the dead-ring, slow-ring a
 
 | Command | Figure | Wall time |
 |---|---|---|
-| `make cal-bench` | failures = 0, 207 cases, none failed | 8 s from an empty build folder, of which the run takes 0.2 s |
+| `make cal-bench` | failures = 0, 228 cases, none failed | 6.5 s from an empty build folder |
 | `signoff sim signoff/geosyn.toml cal_bench --corner tt --samples 0` | failures = 0 | Seconds |
 | `make cal-reset` | unknown_outputs = 0 | 3 s |
 | `signoff sim signoff/geosyn.toml cal_reset --corner tt --samples 0` | unknown_outputs = 0 | Seconds |
-| The bench on the RTL with the planted tie fault applied | failures = 81, 52 of 207 cases failed | Not timed |
+| The bench on the RTL with the planted tie fault applied | failures = 90, 59 of 228 cases failed | Not timed |
+| The bench on the logic before the band failure (`git show HEAD:rtl/geosyn_cal.sv`) | failures = 22, 22 of 228 cases failed | Not timed |
+| The bench on a copy with the band limits at 43 and 53 | failures = 8, 8 cases failed | Not timed |
+| The bench on a copy that judges the band by the third count alone | failures = 21, 21 cases failed | Not timed |
+| The bench on a copy with band_fail cleared by the reset pipe | failures = 5, 5 cases failed | Not timed |
 | The bench on a copy of the RTL with fast_out rising one ref fall early (seventh instead of eighth) | failures = 210, 199 cases failed | Not timed |
 | The bench on a copy with fast_out falling one ref period after fast | failures = 200, 198 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
 | The bench on a copy with cal_fail at the seventh stopped count | failures = 18, 18 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
@@ -283,7 +302,7 @@ Every case above also checks cal_fail, which rises in the dead-ring, slow-ring a
 | The bench on a copy with cal_fail cleared by the reset pipe | failures = 3, 3 cases failed | Not timed, run while fast_out rose at the fourth ref fall |
 | `make cal-bench` in a copy with the previous logic, which took a fifth low count as it was (earlier bench of 190 cases) | failures = 329, 190 cases failed | 6 s |
 
-Each copy was verilated by hand with the bench from its own edited RTL in a separate build folder, and none of the edits is in the project. The planted fault sends a tie to the lower code. Its 81 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The copy that clears cal_fail with the reset pipe fails only the three cases whose run of stopped counts crosses a restart (the ring stopped after closure for 7 counts or for good). The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low and cal_fail high, and the other four end closed at code 7 with cal_fail low.
+Each copy was verilated by hand with the bench from its own edited RTL in a separate build folder, and none of the edits is in the project. The copies with fast_out or the ring failure changed were run with the earlier bench of 207 cases, and the previous logic with one of 190. The planted fault (`tests/faults/cal_tie_lower.patch`) sends a tie to the lower code. Its 90 failed checks are all on trim: at closure, at the first count after a restart, and in the code held while parked. The logic before the band failure fails every case that closes outside 44 to 52, each in one check on cal_fail. The copy with the wider limits fails only the cases at 43 and 53, and the copy that clears band_fail with the reset pipe fails only the cases with a restart or a loss of ref after a band failure. The copy that clears cal_fail with the reset pipe fails only the three cases whose run of stopped counts crosses a restart (the ring stopped after closure for 7 counts or for good). The previous logic fails every case, because its windows stop at closure. Beyond that it fails each dead-ring and lost-ref case in 6 to 14 checks. In the reset test the copies without a ring end parked at code 3'b100 with cal_done low and cal_fail high, and the other four end closed at code 7 with cal_fail low.
 
 The whole loop was run once at tt with this logic and the pump that takes fast_out (`signoff sim signoff/geosyn.toml loop --corner tt --samples 0`, schematics). It picks code 4, closes 1.252 us after rst_n and locks at 2.281 us, with vctrl from 0.878 to 0.977 V after closure. The loop bench does not save cal_fail or fast_out, so the same composed deck was run again by hand in plain ngspice with both saved. There fast_out rises 231.5 ns and falls 848.8 ns after closure, and cal_fail stays below 5 nV for the whole 5 us run, so no false failure is flagged in a locked loop. The other corners were not run.
 
@@ -296,6 +315,7 @@ The whole loop was run once at tt with this logic and the pump that takes fast_o
 | Ring stopped after closure left cal_done high | Nothing counted after closure | The counts go on after closure, and a sum below 24 restarts the sequence |
 | First cut of the two fixes above returned trim to 3'b100 at a loss of ref, so a ring still running jumped to code 4 while parked | code was reset by the pipe with the rest of the sequence | code is reset by rst_n alone, holds through a restart and is set to 3'b100 at the first count |
 | Dead ring: `cal_dead_ring` kept cal_done low and park high, the same outputs as a calibration in progress | No output told a ring that never runs from one that is still being counted | cal_fail rises at the eighth count below 24 in a row and falls at the next running count |
+| Band failure: with clk fixed at 100 MHz or 135 MHz on every code the search closed at code 0, cal_done rose at 1.242 us and cal_fail stayed low | When no code reaches 155.52 MHz the search keeps an end code, and nothing judged the kept sum | band_fail is set at closure for a kept sum below 44 or above 52 and drives cal_fail with ring_fail |
 | The vctrl rows after closure missed at ff_cold and in one ss_hot sample while the vctrl unit joined after an RC delay in the pump | The first compared error reaches half a VCO period plus the residual over one reference period, and twice Ip on the small capacitor turns it into a step beyond the window | fast_out lets the vctrl unit join at the fourth ref fall after en, counted by the logic instead of by an RC delay in the pump |
 
 ## Problems met
@@ -307,3 +327,4 @@ The whole loop was run once at tt with this logic and the pump that takes fast_o
 - `signoff sim` does not replace `$ROOT` in a cell listed in `[library] cells`, so listing cal_logic there failed with "d_cosim failed to load simulation binary $ROOT/build/cosim/cal_logic.so". The deck now includes it.
 - ngspice has no `round()` in measure expressions. The bench uses `floor(x + 0.5)`.
 - The first `cal_dead_ring` run after the RTL change used the library built before it, because `make cosim` had not been run, and it showed the old behaviour. Run `make cosim` after every change of rtl/.
+- The first cut of the band check kept the third sum and chose between the two sums with a 7-bit multiplexer. It routed with one met3 spacing violation between the wire from the cal_fail pin and a VDD via stack of the met4 strap at the right edge of the core. Storing the third count's verdict instead changed the netlist and its placement, and the route came out clean. The violation depends on where a pin lands next to those via stacks, so if route_violations is not 0 after a change, read `build/flow/reports/sky130hd/geosyn_cal/base/5_route_drc.rpt`.
