@@ -601,7 +601,11 @@ Findings on the loop's dynamics over the operating range
 The netlists were read again with DC and operating-point runs of the V2I,
 ring, d2s and pump at the five corners and four crossings, and with the loop
 at points of the ranges that CI does not run. Findings 47 to 53 are that
-reading's.
+reading's. The gain cell and the counted join of the fast unit change the
+architecture, so one reviewer who had only the specification, the plan and
+the change read it for faults, with operating points, trim, replica and
+start-up runs at the corners and crossings and runs of the logic in Icarus.
+Findings 54 to 57 are that review's.
 
 .. list-table::
    :header-rows: 1
@@ -624,7 +628,10 @@ reading's.
        its own resistor, with a share of the tail taken off the diodes.
      - ``trim`` Ko rows at every corner and crossing, ``model`` phase margin
        at every corner and crossing.
-     - STATUS47
+     - Fixed for Ko: 49.2 to 76.0 MHz/V at both window ends at every corner
+       and crossing, and the normal gear keeps 54.8 degrees or more at every
+       corner and crossing (CI run of commit 3097c51). Ko·R still spreads by about -23 to +19% of tt, since Ko now
+       hardly follows R, and the V2I pole (finding 53) limits the margin.
    * - 48
      - One of twenty trim samples picked code 0 at ss_cold. The fixed share
        came from small mirrors (4 um² against the bias diode).
@@ -632,7 +639,8 @@ reading's.
      - Larger fixed-share mirrors. The cascode on ``XMfo`` was not built,
        because ``XMfo`` has only 161 mV above vdsat at ff_hot_low_supply.
      - ``trim_code_mismatch`` over twenty samples.
-     - STATUS48
+     - Fixed: codes from 1 over the twenty samples, span margin at least
+       4.9% (CI run of commit 3097c51).
    * - 49
      - The first compares after closure threw vctrl out of its window
        (1.255 V at ff_cold, 0.526 V at ff_hot_low_supply), since twice Ip
@@ -644,7 +652,10 @@ reading's.
        phase error growing under the integral path alone (loop notes).
      - vctrl rows after closure at every corner, sample and crossing, and
        the forced runs at the worst divider start.
-     - STATUS49
+     - Fixed in part: vctrl stays in the window at every corner, crossing
+       and forced run aimed at the worst divider start, but reaches 1.096 V
+       against 1.06 V in one ss_hot sample with a residual of -4.1% (CI run
+       of commit 3097c51), pending.
    * - 50
      - Ip is not held: the up current runs 19.9 to 24.6 uA over the corners
        and 7.6% one sigma over ss_cold samples.
@@ -677,4 +688,38 @@ reading's.
      - Serious
      - Each transfer in a run of its own.
      - ``replica.v2i_pole_mhz`` against the model's ``v2i_pole`` block run.
-     - STATUS53
+     - Bench fixed. The row now reads 23.0 MHz at ff_hot against 30 (CI)
+       and is pending, with about 20 MHz at ff_hot_low_supply.
+   * - 54
+     - cal_fail covered only a stopped ring. A ring that runs but that no
+       code brings to 155.52 MHz (135 MHz on every code, 42 counts) closed
+       with cal_done high and cal_fail low.
+     - Serious
+     - cal_fail also rises when the kept code's sum lies more than 4 counts
+       from 48, held until rst_n or a closure within the band.
+     - The logic's testbench (100 and 135 MHz rings, sums of 43, 44, 52 and
+       53), the row ``band_failure_flagged``.
+     - Fixed.
+   * - 55
+     - The gain-cell mirrors ``XMcd`` to ``XMro`` at 4/1 carry the pedestal
+       at about 0.4 V of overdrive. At ff_hot_low_supply ``XMco`` had -57 mV
+       over vdsat at the top of the window, and Ko fell 15 to 17% from
+       1.98 to 1.62 V.
+     - Minor
+     - The mirrors at 12/1.
+     - ``trim`` Ko rows at the crossings, ``replica`` margin and pole.
+     - Fixed: 40 mV over vdsat there in the review's run.
+   * - 56
+     - Comments in the pump and the co-simulation bench gave the join as
+       after four compares and at 4.5 T.
+     - Minor
+     - Both say the eighth ref fall after en, 8.5 T after closure.
+     - None.
+     - Fixed.
+   * - 57
+     - The pending row on the crossings' phase margin still blamed Ko of
+       96.6 MHz/V, while the trim bench gave 52.7 and 58.4 MHz/V.
+     - Minor
+     - Read the model again at the crossings.
+     - ``model`` at the crossings.
+     - Fixed: the row passes at every crossing and left the list.

@@ -1,6 +1,6 @@
 # Geosyn
 
-Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 line-card transmitter. It multiplies a 19.44 MHz reference by 8 to a locked 155.52 MHz transmit clock on the 1.8 V devices, from one supply of 1.62 to 1.98 V over -40 to 85 C. At power-up it trims its own VCO band: a park holds the control node at VDD/2 while a successive search counts VCO edges against the reference and picks the trim code nearest 155.52 MHz, and the loop then closes in a fast gear that falls back to the normal loop after 16 reference cycles.
+Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 line-card transmitter. It multiplies a 19.44 MHz reference by 8 to a locked 155.52 MHz transmit clock on the 1.8 V devices, from one supply of 1.62 to 1.98 V over -40 to 85 C. At power-up it trims its own VCO band: a park holds the control node at VDD/2 while a successive search counts VCO edges against the reference and picks the trim code nearest 155.52 MHz, and the loop then closes in a fast gear that falls back to the normal loop after 16 reference cycles. In that gear the pump's unit onto the control node joins only at the eighth compare, so the first compares after closure, whose error is set by the ring's phase at closure, run on Ip alone. The output cal_fail reports a ring that does not run, or that no code brings within about one code step of 155.52 MHz.
 
 ```
             en            fast                                        trim[2:0]
@@ -19,53 +19,57 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-Every figure below comes from the CI run of commit cabde52 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` and `signoff/crossings.toml` ended SIGNOFF FAIL, because three rows of the pending list named rows that passed and seven design misses were not on it yet. Commit e16225b puts the pending list in line with that run, and changes no circuit, bench or limit, so the same fixed-seed simulations should end SIGNOFF OPEN. That was not checked: the run was not repeated after it. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
+Every figure below comes from the CI run of commit 3097c51 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` and `signoff/crossings.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` ended SIGNOFF FAIL on one row not yet on the pending list, the highest vctrl after closure in one ss_hot mismatch sample. The next commit adds that row to `signoff/pending` and changes no circuit, bench or limit, so the same fixed-seed runs end SIGNOFF OPEN. That was not checked by a second run. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
-| Lock time after reset release | at most 3 us | 2.43 us | ss_cold | 2.23 us | met |
-| Lock time over mismatch | at most 3 us | 2.54 us | ss_cold, sample 1 | | met |
-| Lock time at the crossings | at most 3 us | 2.38 us | ss_cold_low_passives | | met |
-| Static phase error (extracted VCO) | at most 150 ps | 57.5 ps | ff_hot | 33.4 ps | met |
-| Control ripple | at most 8 mV | 7.53 mV | ss_cold | 1.87 mV | met |
-| Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.87% | ss_hot | 50.42% | met |
-| Duty cycle of the drawn core and d2s, ten samples | 45 to 55% | 53.61% | ss_hot, sample 7 | | met |
-| Power | at most 3 mW at tt | | | 1.31 mW | met |
-| Trim span margin, 10 samples | at least 0% | 6.44% | ss_hot, sample 6 | | met |
-| Band shift over 1.62 to 1.98 V | at most 4% | 2.73% | ff_hot | 1.49% | met |
-| Loop phase margin (model) | at least 50 degrees | 52.1 degrees | ff_hot | 58.9 degrees | met; 44.8 at ff_hot_low_supply, missed |
-| Model lock time against transistors | at most 20% | | | 5.3% | met |
-| Replica loop phase margin | at least 45 degrees | 51.3 degrees | ss_cold_low_passives | 63.5 degrees | met |
-| VCO start after the supply ramp | at most 200 ns | 32.3 ns | ff_hot_low_supply | 4.3 ns | met |
-| Calibration logic flow, slow and fast corners | no negative slack | setup 0.058 ns, hold 0.143 ns | | | met |
-| Jitter generation, estimate from `.noise` (stretch) | at most 64 ps rms | 76.3 ps | ff_hot | 36.6 ps | missed |
-| Lock failures in 1,000 model draws (stretch) | none | 0 | every corner and crossing | 0 | met |
-| Fast gear phase margin (model, stretch) | at least 45 degrees | 12.9 degrees | ff_hot_low_supply | 38.7 degrees | missed |
+| Lock time after reset release | at most 3 us | 2.38 us | ff_hot | 2.33 us | met |
+| Lock time over mismatch | at most 3 us | 2.49 us | ss_hot, sample 1 | | met |
+| Lock time at the crossings | at most 3 us | 2.49 us | ss_cold_low_passives | | met |
+| Static phase error (extracted VCO) | at most 150 ps | 57.6 ps | ff_hot | 34.8 ps | met |
+| Control ripple | at most 8 mV | 7.17 mV | ss_cold | 1.87 mV | met |
+| Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.87% | ss_hot | 50.43% | met |
+| Duty cycle of the drawn core and d2s, ten samples | 45 to 55% | 54.90% | ss_hot, sample 9 | | met |
+| Power | at most 3 mW at tt | | | 1.45 mW | met |
+| Trim span margin, 10 samples | at least 0% | 4.94% | ss_cold and ss_hot samples | | met |
+| Trim code over 20 samples | 1 to 6 | 1 | ss_cold and ss_hot samples | | met |
+| Ko at both window ends, corners and crossings | 45 to 80 MHz/V | 49.2 and 76.0 MHz/V | ss_hot, ff_cold | 58.5 and 66.8 MHz/V | met |
+| Band shift over 1.62 to 1.98 V | at most 4% | 2.58% | ff_hot_low_supply | 1.76% | met |
+| Loop phase margin (model) | at least 50 degrees | 54.8 degrees | ff_hot | 58.3 degrees | met, and 55.5 to 57.6 at the crossings |
+| Model lock time against transistors | at most 20% | | | 4.8% | met |
+| Replica loop phase margin | at least 45 degrees | 49.3 degrees | ss_cold_low_passives | 58.5 degrees | met |
+| V2I pole, one AC source a run | at least 30 MHz | 23.0 MHz | ff_hot | 47.8 MHz | missed |
+| VCO start after the supply ramp | at most 200 ns | 16.5 ns | ff_hot_low_supply | 2.3 ns | met |
+| Highest vctrl after closure, slow-corner samples | at most 1.06 V | 1.096 V | ss_hot, sample 1 | | missed |
+| Calibration logic flow, slow and fast corners | no negative slack | setup 0.112 ns, hold 0.114 ns | | | met |
+| Jitter generation, estimate from `.noise` (stretch) | at most 64 ps rms | 70.5 ps | ff_hot | 35.0 ps | missed |
+| Lock failures in 1,000 model draws (stretch) | none | 2 | ss_cold_low_passives | 0 | missed at one crossing |
+| Fast gear phase margin (model, stretch) | at least 45 degrees | 30.5 degrees | ff_hot_high_passives | 37.1 degrees | missed |
 
-The design's own rows and their misses are in `signoff/geosyn.toml`, `signoff/crossings.toml` and `signoff/pending`: the pump's skew and charge, one ss_cold trim sample at code 0, the step at the fall of fast at ss_cold (-56.3 ps and 62.0 ps in one sample, against 51.4 ps), vctrl after closure up to 35 mV outside VDD/2 ± 0.25 V at ff_cold, one ss_hot sample and the fast crossing at 1.62 V, and Ko outside 45 to 80 MHz/V at two crossings. The hand-over of every loop run of the same CI run, written by `python3 -m geosyn.handover` (the margins are the model's at the run's corner):
+The design's own rows and their misses are in `signoff/geosyn.toml`, `signoff/crossings.toml` and `signoff/pending`: the pump's skew and charge, the V2I pole, and the vctrl row of one ss_hot sample, whose code leaves a residual of -4.1%. The hand-over of every loop run of the same CI run, written by `python3 -m geosyn.handover` (the margins are the model's at the run's corner):
 
 | Configuration | Run | Code | Residual (%) | vctrl after closure (V) | Gear step (ps) | Lock (us) | Ripple (mV) | Normal gear (deg) | Fast gear (deg) |
 |---|---|---|---|---|---|---|---|---|---|
-| geosyn | ff_cold | 6 | -0.55 | 0.97 to 1.26 | -9.9 | 2.43 | 2.20 | 57.1 | 38.9 |
-| geosyn | ff_hot | 3 | 1.38 | 0.84 to 1.04 | 7.9 | 2.18 | 5.97 | 52.1 | 26.0 |
-| geosyn | ss_cold | 2 | 1.73 | 0.71 to 0.89 | -56.3 | 2.43 | 7.53 | 58.0 | 36.5 |
-| geosyn | ss_cold, sample 1 | 2 | -1.83 | 0.76 to 0.95 | 62.0 | 2.54 | 5.91 | 58.0 | 36.5 |
-| geosyn | ss_cold, sample 2 | 3 | -2.01 | 0.81 to 1.04 | 10.6 | 2.33 | 5.40 | 58.0 | 36.5 |
-| geosyn | ss_hot | 3 | 0.45 | 0.81 to 0.86 | -11.2 | 2.07 | 4.81 | 56.4 | 33.5 |
-| geosyn | ss_hot, sample 1 | 3 | -0.31 | 0.75 to 0.89 | 42.5 | 2.38 | 3.49 | 56.4 | 33.5 |
-| geosyn | ss_hot, sample 2 | 2 | 3.40 | 0.55 to 0.85 | -34.0 | 2.13 | 3.73 | 56.4 | 33.5 |
-| geosyn | tt | 4 | 0.54 | 0.88 to 1.01 | -8.6 | 2.23 | 1.87 | 58.9 | 38.7 |
-| geosyn | ss_cold_ref_delay_1.82e-09, forced residual | 2 | -2.52 | 0.81 to 1.02 | 45.2 | 2.49 | 6.85 | 58.0 | 36.5 |
-| geosyn | ss_hot_ref_delay_4.3e-09, forced residual | 2 | 1.21 | 0.76 to 0.85 | -13.3 | 2.13 | 5.04 | 56.4 | 33.5 |
-| geosyn | tt_ref_delay_3e-09, forced residual | 3 | 1.54 | 0.83 to 0.94 | -6.5 | 2.18 | 1.85 | 58.9 | 38.7 |
-| crossings | ff_hot_low_supply | 2 | 1.90 | 0.53 to 0.86 | 12.0 | 2.13 | 5.24 | 44.8 | 12.9 |
-| crossings | ss_cold_low_passives | 5 | -1.65 | 0.77 to 0.95 | -10.9 | 2.38 | 6.76 | 56.7 | 37.2 |
+| geosyn | ff_cold | 6 | -0.07 | 0.93 to 1.05 | -20.5 | 2.33 | 2.26 | 57.1 | 36.2 |
+| geosyn | ff_hot | 4 | 1.92 | 0.84 to 1.04 | -1.5 | 2.38 | 5.97 | 54.8 | 30.9 |
+| geosyn | ss_cold | 2 | 1.36 | 0.75 to 0.83 | 4.9 | 2.33 | 7.17 | 57.9 | 36.3 |
+| geosyn | ss_cold, sample 1 | 1 | -1.33 | 0.81 to 0.98 | -28.5 | 2.23 | 6.41 | 57.9 | 36.3 |
+| geosyn | ss_cold, sample 2 | 2 | 0.12 | 0.70 to 0.87 | 2.9 | 2.38 | 6.66 | 57.9 | 36.3 |
+| geosyn | ss_hot | 3 | 0.53 | 0.81 to 0.85 | -5.4 | 1.92 | 4.81 | 58.8 | 37.8 |
+| geosyn | ss_hot, sample 1 | 2 | -4.06 | 0.82 to 1.10 | -36.0 | 2.49 | 3.66 | 58.8 | 37.8 |
+| geosyn | ss_hot, sample 2 | 3 | -0.73 | 0.81 to 0.91 | -26.9 | 2.33 | 4.32 | 58.8 | 37.8 |
+| geosyn | tt | 4 | 0.97 | 0.87 to 0.94 | -4.6 | 2.33 | 1.87 | 58.3 | 37.1 |
+| geosyn | ss_cold_ref_delay_2.62e-09, forced residual | 2 | -3.00 | 0.81 to 1.02 | -39.3 | 2.33 | 7.24 | 57.9 | 36.3 |
+| geosyn | ss_hot_ref_delay_7.1e-09, forced residual | 2 | 1.29 | 0.68 to 0.85 | 20.3 | 2.39 | 4.70 | 58.8 | 37.8 |
+| geosyn | tt_ref_delay_5.3e-09, forced residual | 3 | 2.11 | 0.74 to 0.94 | 17.0 | 2.44 | 1.85 | 58.3 | 37.1 |
+| crossings | ff_hot_low_supply | 4 | -0.78 | 0.81 to 0.90 | -24.0 | 2.33 | 4.84 | 55.6 | 33.7 |
+| crossings | ss_cold_low_passives | 4 | 1.63 | 0.66 to 0.84 | 18.4 | 2.49 | 6.93 | 56.6 | 38.5 |
 
-The loop runs at the five corners, in two fixed-seed mismatch samples at each slow corner, in three forced-residual runs with the divider started near its worst point, and at the two crossings where the band missed before. `doc/bench_times.md` has each bench's time in that run. The whole `make test` took 34.9 minutes on 8 cores, over the 30 minutes aimed for, and a loop run at tt takes about 7 minutes of one thread.
+The loop runs at the five corners, in two fixed-seed mismatch samples at each slow corner, in three forced-residual runs with the reference moved so that the divider starts at its worst point, and at the two crossings where the band missed before. The fast unit onto vctrl joins at the eighth compare, so the gear step stays within -36.0 to 20.3 ps in every run. `doc/bench_times.md` has each bench's time in that run. The whole `make test` took 32.2 minutes on 8 cores, over the 30 minutes aimed for, and a loop run at tt took 8.1 minutes on the machine with other runs beside it (`make loop` on commit d2dfb9b, before the V2I change).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The lock plot and the layout picture come from earlier runs (commit c460691 and `make layout-picture`), before the changes of the pump and the V2I.
+The lock plot comes from the tt loop run of the same CI run. The layout picture, from `make layout-picture`, is unchanged by the present layout script.
 
 ![Drawn VCO core](doc/vco_layout.png)
 

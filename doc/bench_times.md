@@ -7,31 +7,31 @@ command line) being written to its log being closed, on a machine shared by ever
 run that signoff starts at once, so it is an upper bound on the one-thread time of
 that run.
 
-The whole `make test` took 34.9 minutes.
+The whole `make test` took 32.2 minutes.
 
 | Configuration | Bench | Runs | Shortest (s) | Median (s) | Longest (s) |
 |---|---|---|---|---|---|
-| crossings | loop | 2 | 690 | 711 | 732 |
-| crossings | model | 4 | 160 | 164 | 166 |
-| crossings | pump | 4 | 406 | 428 | 448 |
-| crossings | pushing | 4 | 54 | 61 | 66 |
-| crossings | replica | 4 | 3 | 3 | 4 |
-| crossings | startup | 4 | 48 | 54 | 58 |
-| crossings | trim | 4 | 138 | 146 | 151 |
-| geosyn | agreement | 1 | 395 | 395 | 395 |
-| geosyn | cal_bench | 1 | 10 | 10 | 10 |
-| geosyn | cal_cosim | 5 | 9 | 10 | 12 |
-| geosyn | cal_dead_ring | 5 | 7 | 7 | 8 |
-| geosyn | cal_flow | 1 | 138 | 138 | 138 |
+| crossings | loop | 2 | 636 | 637 | 639 |
+| crossings | model | 4 | 185 | 189 | 191 |
+| crossings | pump | 4 | 430 | 441 | 455 |
+| crossings | pushing | 4 | 63 | 66 | 72 |
+| crossings | replica | 4 | 4 | 4 | 5 |
+| crossings | startup | 4 | 50 | 53 | 57 |
+| crossings | trim | 4 | 140 | 149 | 153 |
+| geosyn | agreement | 1 | 364 | 364 | 364 |
+| geosyn | cal_bench | 1 | 11 | 11 | 11 |
+| geosyn | cal_cosim | 10 | 9 | 11 | 16 |
+| geosyn | cal_dead_ring | 5 | 9 | 9 | 10 |
+| geosyn | cal_flow | 1 | 165 | 165 | 165 |
 | geosyn | cal_reset | 1 | 2 | 2 | 2 |
-| geosyn | divider | 5 | 58 | 59 | 63 |
-| geosyn | loop | 9 | 506 | 838 | 973 |
-| geosyn | loop_forced | 3 | 444 | 472 | 498 |
-| geosyn | model | 5 | 86 | 92 | 102 |
-| geosyn | pump | 5 | 158 | 170 | 190 |
-| geosyn | pushing | 5 | 25 | 26 | 43 |
-| geosyn | replica | 5 | 1 | 1 | 2 |
-| geosyn | startup | 5 | 16 | 16 | 28 |
-| geosyn | trim | 25 | 41 | 89 | 144 |
-| geosyn | vco | 20 | 27 | 28 | 30 |
-| vco | vco | 5 | 102 | 116 | 130 |
+| geosyn | divider | 5 | 56 | 57 | 59 |
+| geosyn | loop | 9 | 428 | 778 | 875 |
+| geosyn | loop_forced | 3 | 364 | 398 | 411 |
+| geosyn | model | 5 | 98 | 105 | 108 |
+| geosyn | pump | 5 | 145 | 154 | 171 |
+| geosyn | pushing | 5 | 25 | 26 | 45 |
+| geosyn | replica | 5 | 2 | 2 | 3 |
+| geosyn | startup | 5 | 16 | 18 | 34 |
+| geosyn | trim | 25 | 39 | 77 | 152 |
+| geosyn | vco | 20 | 26 | 27 | 30 |
+| vco | vco | 5 | 96 | 105 | 132 |

@@ -50,9 +50,9 @@ The first compared error after closure is set by the ring's phase at closure, wh
 | loop_forced at ss_cold, ref_delay 4.62 ns | 4.81 | -2.59 | 0.808 to 1.032 | 0.56 to 1.06 | -64.5 | 2.39 |
 | loop_forced at ss_hot, ref_delay 7.6 ns | -2.93 | 1.17 | 0.693 to 0.851 | 0.56 to 1.06 | 8.6 | 2.39 |
 
-The runs are `signoff sim signoff/geosyn.toml loop --corner C --samples 2 --out build/runs/j8_C`, `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0 --out build/runs/j8_ffhls` and `signoff sim signoff/geosyn.toml loop_forced --corner C --at ref_delay=D --samples 0 --out build/runs/aim_C`, with the drawn and extracted VCO core and every other block as its schematic.
+These runs were made before the V2I's gain cell changed (commit d2dfb9b and its working tree). The runs are `signoff sim signoff/geosyn.toml loop --corner C --samples 2 --out build/runs/j8_C`, `signoff sim signoff/crossings.toml loop --corner ff_hot_low_supply --samples 0 --out build/runs/j8_ffhls` and `signoff sim signoff/geosyn.toml loop_forced --corner C --at ref_delay=D --samples 0 --out build/runs/aim_C`, with the drawn and extracted VCO core and every other block as its schematic.
 
-The forced runs' reference delays were aimed again for this circuit. In the run before, the divider started 2.3 to 3.5 ns after closure, so the first errors lay within 0.7 ns of zero. Each delay now puts the closing ref edge just after a falling clk edge, on the side where the residual makes the error grow, so the divider waits almost a whole VCO period. Note that at that start at ss_cold the divided period steps by -64.5 ps at the fall of fast, beyond the 0.1% of the lock test, although the loop locks at 2.39 us. The gear-step rows read the corner and sample runs only, where it is -8.9 to -19.0 ps in the runs above.
+The forced runs' reference delays were aimed again for this circuit. In the run before, the divider started 2.3 to 3.5 ns after closure, so the first errors lay within 0.7 ns of zero. Each delay now puts the closing ref edge just after a falling clk edge, on the side where the residual makes the error grow, so the divider waits almost a whole VCO period. In those runs, at that start at ss_cold, the divided period stepped by -64.5 ps at the fall of fast, beyond the 0.1% of the lock test, although the loop locked at 2.39 us. With the present V2I and the delays aimed again (2.62, 5.3 and 7.1 ns at ss_cold, tt and ss_hot) the forced runs step by -39.3 to 20.3 ps.
 
 ### Attempts on the first kick
 
@@ -60,3 +60,7 @@ The forced runs' reference delays were aimed again for this circuit. In the run 
 2. The unit joined through an RC delay in the pump, about two reference periods after fast rose (60 to 170 ns over the corners). The first compare then ran on Ip alone, but at ff_cold the unit joined before the second compare, whose error was still 2.6 ns, and vctrl reached 1.255 V against 1.24 V (CI run of commit cabde52). One ss_hot sample and ff_hot_low_supply reached 0.545 and 0.526 V.
 3. The unit joined at the fourth ref fall after en, counted by the logic. ff_cold reached 1.145 V and ff_hot_low_supply 0.624 V, but in the forced run at ss_cold, with a residual of -2.5%, the error grew from 0.7 to 3.1 ns over the first four compares, and the unit joining at the fifth took vctrl to 1.070 V against 1.06 V. The gear step there was 22.3 ps, and -47.0 ps at ss_cold (runs in `build/runs/j4_*` of the same commands).
 4. The unit joins at the eighth ref fall (kept). A time-stepped scratch model of the loop, not kept in the project, at tt values (Ip 20 uA, R 45 kohm, C 15 pF, CH 0.35 pF, Ko 60 MHz/V, residual ±3.5%, every divider start) ranked the join: the worst step of vctrl fell from 0.41 V with four compares to 0.28 V with eight, which equals the step with no fast unit onto vctrl at all, while the lock after closure grew from 1.18 to 1.34 us. Routing the main unit onto boost for the first compare, so that the first kick lands on C, gave no gain in that model, because with the integral path alone the phase error grows for several periods at the residual and meets the unit later at a larger value.
+
+### In CI
+
+In the CI run of commit 3097c51 every corner, forced run and crossing keeps vctrl within its window after closure, and the gear step lies within -36.0 to 20.3 ps (README, hand-over table). One ss_hot mismatch sample misses: its code leaves a residual of -4.1%, the compared error grows from 2.6 to 5.0 ns over the first four compares with Ip alone, and vcap has to climb about 0.13 V at a Ko near 47 MHz/V, so vctrl reaches 1.096 V against 1.06 V before the fast unit joins. That is the fifth attempt's result and stays pending. A residual that large is half a code step, so a finer trim or an integral path that pulls the frequency in faster during the first compares is the next thing to try.

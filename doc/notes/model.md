@@ -4,7 +4,7 @@
 
 ## Equations
 
-The pump drives vctrl with Iout and vcap with Iboost. In the normal gear Iout is Ip and Iboost is zero. In the fast gear both are the currents that the pump block run reads onto out and onto boost with fast high, so the model follows `ip/cp.spice` however its fast units are split. With CH on vctrl, R between vctrl and vcap and C on vcap, the nodal equations give the control voltage per unit current into each node:
+The pump drives vctrl with Iout and vcap with Iboost. In the normal gear Iout is Ip and Iboost is zero. In the fast gear both are the currents that the pump block run reads onto out and onto boost with fast high, so the model follows `ip/cp.spice` however its fast units are split. The fast unit onto out joins at `fast_out_delay_s` after closure, which the co-simulated logic gives (8.5 T), so in the lock transient Iout is Ip until then. The phase margin of the fast gear is taken with the unit joined. With CH on vctrl, R between vctrl and vcap and C on vcap, the nodal equations give the control voltage per unit current into each node:
 
 | Quantity | Expression |
 |---|---|

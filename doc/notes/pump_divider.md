@@ -20,7 +20,7 @@ The pump (`cp`) switches each current source at its source, so no switch touches
 
 The up sources are low-threshold pfets, because a plain pfet needs about 1.2 V of gate drive at 20 uA and L=1, which leaves the reference too little drain voltage at 1.62 V. The down cascode is low-threshold for headroom at out = 0.5 V. Every up switch and its replica copies are pfet_01v8_hvt. At ff_hot and 0.5 V a plain L=0.15 pfet held off leaks 2.6 nA/um against 6 pA/um, for an on-resistance only 15 to 20% higher. The kicks are sized to balance the inner-node tails at tt.
 
-The fast gear adds one 20 uA unit a side onto out and three onto boost, which the top cell ties to vcap. The proportional gain doubles and the integral gain rises five times, so the fast gear keeps a damping near the normal gear's while its crossover doubles. Each group has its own unit switches, gated by up or dn and fast, and its own gear switches, so the drift of the boost units' inner nodes stays off vctrl. The W=12 and W=6 dummy gates on upb and dn keep the detector edges where the kicks were sized.
+The fast gear adds one 20 uA unit a side onto out and three onto boost, which the top cell ties to vcap. The proportional gain doubles and the integral gain rises five times, so the fast gear keeps a damping near the normal gear's while its crossover doubles. The unit onto out is gated by fast_out instead of fast, which the logic raises at the eighth compare after closure (loop notes, First compares after closure). Each group has its own unit switches, gated by up or dn and its enable, and its own gear switches, so the drift of the boost units' inner nodes stays off vctrl. The W=12 and W=6 dummy gates on upb and dn keep the detector edges where the kicks were sized.
 
 The up sources are W/L 32 at L=0.35 and the up cascodes W/L 60 at L=0.5, and the cascode bias drop is 81 kohm, so the up stack keeps its sources and cascodes in saturation at the top of the window (VDD/2 + 0.25 V) at 1.62 V. The short source keeps the charge of the inner nodes near that of the earlier W=8 L=0.5 source.
 
@@ -160,6 +160,8 @@ At the fall of fast the divided period stepped by 55 to 280 ps and restarted the
 ### Gear change charge
 
 The fall of fast added about 2 fC to vctrl (gear_charge_fc 1.96 fC at tt, 2.71 fC at ss_cold, 2.11 fC at ss_hot, 1.81 fC at ff_cold, 1.05 fC at ff_hot, old bench). The gear switch edge lifted the unit sources, and the dead units' inner nodes drifted into out for microseconds. Unit switches gated by fast, with the gear switches, bring it to 0.27 to 0.67 fC. In hand transients (`ngspice -b` of one detector and the pump on the schematics), holding the unit sources, moving the gear switch next to vdd and gating the unit switches alone each left more charge at tt, and a transmission gate as gear switch put −1.47 fC on out.
+
+Once the unit onto vctrl took its own enable, fast_out, from the logic, the pump bench first tied fast_out to fast, and then gave it a buffer of its own as the logic's view does. With the own buffer and the balancing dummy `XMgdm` at W = 0.9, gear_charge_fc was 0.07 (tt), 0.30 (ss_cold), 0.15 (ss_hot), 0.84 (ff_cold) and 1.11 fC (ff_hot), against 1 fC. At W = 1.3 and 1.6 it rose to 0.46 and 0.75 fC at tt and 1.63 and 2.02 fC at ff_hot. At W = 0.6 it gave 0.22 (tt), 0.36 (ss_hot), 0.48 (ff_cold) and 0.74 fC (ff_hot), which is kept (`signoff sim signoff/geosyn.toml pump --corner C --samples 0` on copies of the tree with each width).
 
 ### Attempts on skew and charge
 
