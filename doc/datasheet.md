@@ -185,7 +185,7 @@ The drawn VCO core alone passes its own sign-off (`signoff run signoff/vco.toml`
 
 ## Curves
 
-The tuning curves of the eight codes at tt and the two extreme corners, from `make curves` on the tree of commit b9920ac (the `tuning` bench, transistors with the VCO extracted). The grey band is the control window VDD/2 ± 0.25 V, and the dashed line is 155.52 MHz.
+The tuning curves of the eight codes at tt and the two extreme corners, from `make curves` on the tree of commit f2690da (the `tuning` bench, transistors with the VCO extracted). The grey band is the control window VDD/2 ± 0.25 V, and the dashed line is 155.52 MHz.
 
 ![Tuning curves](tuning.png)
 
