@@ -19,7 +19,7 @@ Geosyn is a charge-pump PLL clock multiplier, hard IP in SKY130 for an STM-1 lin
 
 ## Results
 
-Every figure below comes from the CI run of commit 3097c51 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` and `signoff/crossings.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` ended SIGNOFF FAIL on one row not yet on the pending list, the highest vctrl after closure in one ss_hot mismatch sample. The next commit adds that row to `signoff/pending` and changes no circuit, bench or limit, so the same fixed-seed runs end SIGNOFF OPEN. That was not checked by a second run. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
+Every figure below comes from the CI run of commit 3097c51 on a clean clone with an empty HOME (`HOME= CI=true bash .ci/run`). The VCO core is the drawn layout, extracted by Magic (capacitance only), in every bench and block run that holds it, and every other block is its schematic with estimated wire loads. `signoff/vco.toml` and `signoff/crossings.toml` ended SIGNOFF PASS. `signoff/geosyn.toml` ended SIGNOFF FAIL on one row not yet on the pending list, the highest vctrl after closure in one ss_hot mismatch sample. Commit f2690da adds that row to `signoff/pending` and changes no circuit, bench or limit. Its own CI run on a clean clone with an empty HOME ended SIGNOFF OPEN for `signoff/geosyn.toml`, with every failure pending and the same figures, and SIGNOFF PASS for the other two, in 31.3 minutes. The [datasheet](doc/datasheet.md) has every row at every corner and crossing.
 
 | Row | Limit | Worst | Where | tt | Status |
 |---|---|---|---|---|---|
