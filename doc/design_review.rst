@@ -97,7 +97,7 @@ Findings on the plan
        most 3%, switch charge at most 0.3 fC.
      - ``loop.ripple_mv`` at every corner and over mismatch; the ``pump``
        bench prints skew and charge.
-     - Ripple 2.1 to 4.6 mV over the five corners and at most 5.3 mV over mismatch, against 8 mV, from ``signoff run signoff/geosyn.toml`` in the CI run of commit a082dc5 (schematic). The pump's own skew (44 to 277 ps) and charge (0.26 to 1.48 fC) still miss the budget's 20 ps and 0.3 fC (rows ``pump_skew`` and ``pump_charge``, pending).
+     - Ripple 1.87 to 7.17 mV over the five corners and at most 6.66 mV over the four loop samples, against 8 mV, from ``signoff run signoff/geosyn.toml`` in the CI run of commit 3097c51 (VCO extracted). The samples do not bound the spread (finding 58). The pump's own skew (57 to 355 ps) and charge (0.30 to 1.64 fC) still miss the budget's 20 ps and 0.3 fC (rows ``pump_skew`` and ``pump_charge``, pending).
    * - 9
      - Static phase error budget left out the pump offset and the settling
        tail, and summed to 174 ps at ss_hot.
@@ -486,7 +486,8 @@ clone (``signoff/geosyn.toml``, ``signoff/crossings.toml`` and
      - A row on the short ``vco`` bench over ten samples at each slow
        corner.
      - ``vco.duty_pct`` over 10 samples at ss_cold and ss_hot.
-     - Met: 48.47 to 53.61% over the twenty samples.
+     - Met by the twenty samples run, 47.7 to 54.9% in the CI run of commit
+       3097c51, which do not bound the spread (finding 58).
    * - 37
      - Loads were missing at the block boundaries.
      - Minor
@@ -723,3 +724,11 @@ Findings 54 to 57 are that review's.
      - Read the model again at the crossings.
      - ``model`` at the crossings.
      - Fixed: the row passes at every crossing and left the list.
+   * - 58
+     - The README and the datasheet gave the duty-cycle and ripple samples as
+       bounds over mismatch, and other draws at ss_hot and ss_cold fail those
+       rows.
+     - Minor
+     - Each row says that its samples are not a bound.
+     - None.
+     - Fixed.

@@ -28,6 +28,14 @@ SOURCES = {
     "cal_flow": "routed logic, OpenSTA",
 }
 
+# Mismatch rows whose samples pass but do not bound the spread
+NOT_A_BOUND = {
+    "duty_cycle_mismatch": ("Not a bound. Mismatch can take the duty cycle above 55 %, "
+                            "and a draw at ss_hot other than those run fails the row."),
+    "control_ripple_mismatch": ("Not a bound. Over mismatch the ripple at ss_cold can exceed "
+                                "8 mV, and a draw there other than those run fails the row."),
+}
+
 
 def read_rows(config, key="spec"):
     """[[spec]] rows (or another table array) of a configuration and its includes, in order"""
@@ -96,6 +104,8 @@ def table(config, values):
             corners_run = sorted({where.split(" sample ")[0] for where in found if " sample " in where})
             spread = (f"{cell(row, worst(row, samples))}, worst of {len(samples)} at "
                       f"{' and '.join(corners_run)}")
+            if row["name"] in NOT_A_BOUND:
+                spread += f". {NOT_A_BOUND[row['name']]}"
         if not found:
             corners = ["not run"] + [""] * (len(corners_all) - 1)
         name = row.get("about", row["name"])

@@ -29,7 +29,7 @@ Every figure below comes from the CI run of commit 3097c51 on a clean clone with
 | Static phase error (extracted VCO) | at most 150 ps | 57.6 ps | ff_hot | 34.8 ps | met |
 | Control ripple | at most 8 mV | 7.17 mV | ss_cold | 1.87 mV | met |
 | Duty cycle of clk_out (extracted VCO) | 45 to 55% | 50.87% | ss_hot | 50.43% | met |
-| Duty cycle of the drawn core and d2s, ten samples | 45 to 55% | 54.90% | ss_hot, sample 9 | | met |
+| Duty cycle of the drawn core and d2s, ten samples at each slow corner | 45 to 55% | 54.90% | ss_hot, sample 9 | | met by the samples run, not a bound (mismatch can take it above 55%, and a draw at ss_hot other than those run fails the row) |
 | Power | at most 3 mW at tt | | | 1.45 mW | met |
 | Trim span margin, 10 samples | at least 0% | 4.94% | ss_cold and ss_hot samples | | met |
 | Trim code over 20 samples | 1 to 6 | 1 | ss_cold and ss_hot samples | | met |

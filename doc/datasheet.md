@@ -66,7 +66,7 @@ Figures of the CI run of commit 3097c51 (`HOME= CI=true bash .ci/run` on a clean
 | Output frequency error at lock (transistors) | at most 1000 ppm | 10.47 | 17.15 | 10.44 | 8.508 | 9.981 |  | transistors, VCO extracted |
 | Lock time over mismatch at 1.62 V, -40 and 85 C (transistors) | at most 3 us |  |  |  |  |  | 2.486, worst of 4 at ss_cold and ss_hot | transistors, VCO extracted |
 | Static phase error over mismatch at 1.62 V, -40 and 85 C (transistors) | at most 150 ps |  |  |  |  |  | 50.09, worst of 4 at ss_cold and ss_hot | transistors, VCO extracted |
-| Control ripple over mismatch at 1.62 V, -40 and 85 C (transistors) | at most 8 mV |  |  |  |  |  | 6.663, worst of 4 at ss_cold and ss_hot | transistors, VCO extracted |
+| Control ripple over mismatch at 1.62 V, -40 and 85 C (transistors) | at most 8 mV |  |  |  |  |  | 6.663, worst of 4 at ss_cold and ss_hot. Not a bound. Over mismatch the ripple at ss_cold can exceed 8 mV, and a draw there other than those run fails the row. | transistors, VCO extracted |
 | Phase margin of the replica-bias amplifier loop (transistors) | at least 45 deg | 58.45 | 55.94 | 64.13 | 52.52 | 79.52 |  | transistors, VCO extracted |
 | VCO running at 90% of its final frequency, counted from the end of the supply ramp (transistors) | at most 200 ns | 2.308 | 4.368 | 3.988 | 0.6797 | 6.363 |  | transistors, VCO extracted |
 | Model lock time against the transistor loop (model and transistors) | at most 20 % | 4.781 |  |  |  |  |  | model and transistors, VCO extracted |
@@ -119,7 +119,7 @@ Figures of the CI run of commit 3097c51 (`HOME= CI=true bash .ci/run` on a clean
 | Margin by which the best code spans 155.52 MHz within VDD/2 +- 0.25 V (transistors, extracted VCO) | at least 5 % | 9.43 | 7.889 | 8.129 | 11.4 | 9.321 |  | transistors, VCO extracted |
 | Code the calibration leaves in the whole loop (transistors, extracted VCO) | 1 to 6 | 4 | 2 | 3 | 6 | 4 |  | transistors, VCO extracted |
 | Code the calibration leaves in the whole loop, over mismatch (transistors, extracted VCO) | 1 to 6 |  |  |  |  |  | 1, worst of 4 at ss_cold and ss_hot | transistors, VCO extracted |
-| Worst duty cycle of clk from the drawn VCO through d2s over the eight codes at VDD/2, over mismatch (transistors, extracted VCO) | 45 to 55 % |  |  |  |  |  | 54.9, worst of 20 at ss_cold and ss_hot | transistors, VCO extracted |
+| Worst duty cycle of clk from the drawn VCO through d2s over the eight codes at VDD/2, over mismatch (transistors, extracted VCO) | 45 to 55 % |  |  |  |  |  | 54.9, worst of 20 at ss_cold and ss_hot. Not a bound. Mismatch can take the duty cycle above 55 %, and a draw at ss_hot other than those run fails the row. | transistors, VCO extracted |
 | Phase margin of the fast gear, printed beside the normal gear's locked row (model from block runs at the corner), stretch | at least 45 deg | **37.12** (missed) | **36.28** (missed) | **37.78** (missed) | **36.25** (missed) | **30.89** (missed) |  | model from block runs, VCO extracted |
 | cal_done never rises while clk never runs, 5.75 us after reset release; cal_done_max_v is printed beside it (co-simulated logic) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | cal_dead_ring |
 | park never falls while clk never runs; park_min_v is printed beside it (co-simulated logic) | at most 0 | 0 | 0 | 0 | 0 | 0 |  | cal_dead_ring |
@@ -213,7 +213,7 @@ The logic is `rtl/geosyn_cal.sv`, about 430 sky130_fd_sc_hd cells (427 in the fl
 
 The items below are open in `signoff/pending`, with figures from the CI run of commit 3097c51.
 
-- The pump's switching skew (57 to 355 ps) and net charge (0.30 to 1.64 fC) miss the design's own budgets of 20 ps and 0.3 fC (pump bench, schematic). Ripple and static phase error meet the specification at every corner, sample and crossing.
+- The pump's switching skew (57 to 355 ps) and net charge (0.30 to 1.64 fC) miss the design's own budgets of 20 ps and 0.3 fC (pump bench, schematic). Ripple and static phase error meet the specification at every corner and crossing. Over mismatch the ripple at ss_cold can exceed 8 mV, where a sample fails it, although the four loop samples run stay within 6.7 mV.
 - In one ss_hot mismatch sample the calibration leaves a residual of -4.1%, and vctrl reaches 1.096 V after closure, above the 1.06 V top of the window VDD/2 + 0.25 V. The loop still locks at 2.49 us.
 - The V2I's pole is 23.0 MHz at ff_hot, below the 30 MHz of the loop's budget. The normal gear still keeps 54.8 degrees there and at least 55.5 degrees at every crossing (model).
 - The fast gear's phase margin is 30.5 to 38.5 degrees (model), below the 45 degrees aimed for, and the model's draws lock later than 3 us twice in 1,000 at one crossing (stretch).

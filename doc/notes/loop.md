@@ -27,6 +27,7 @@ At a TMAX of 20 ps the first run at tt took 11 minutes of one thread, against a 
 - The first run at ss_cold chose code 0 and never locked (frequency error 2,675 ppm, vctrl at 1.21 V against the 1.06 V top of the window), because the first VCO band was too slow at ss_cold and 1.62 V. The VCO was resized so that code 0 gives 155.2 MHz at VDD/2 at ss_cold, and the loop then locked there in 2.02 us.
 - At ff_hot the first compared edge came 7.0 ns early (code 7, and the divider released up to one VCO period after closure). The plan's fast gear put 80 uA for 7 ns on CH and pulled vctrl to 0.16 V, below the 0.74 V bottom of the window, where the down source leaves saturation. The loop still locked, in 2.59 us, but the linear lock estimate does not hold there.
 - At tt the lock time is set by the 0.1% period test (51 ps a cycle). The fall of fast, 16.5 reference periods after closure, moved the divided period by about 55 ps and restarted the count, so the lock landed near closure + 0.85 us + 10 cycles, within 3 us at every corner run.
+- The README and the datasheet gave the control ripple as within 8 mV at every sample, from the four loop samples (worst 6.66 mV at ss_cold, CI run of commit 3097c51). A draw at ss_cold other than those run exceeds 8 mV (reported against the documents, not run here), while the five corners and the crossings meet the row. The documents now give the samples' worst as not a bound. The ripple's margin follows the pump's skew and charge, which stay pending.
 
 ## Fast gear
 

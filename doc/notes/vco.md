@@ -227,6 +227,7 @@ Hand runs are ngspice runs of the same circuits outside `signoff`, at the corner
 | 36 | `XMfix` 10/4 against the 4/1 bias diode, with `XMfd` 24/2, `XMfo` 53/2 and the gain-cell mirrors `XMcd` to `XMro` at 8/2: the fixed share fell from 44.6 to 41.4 uA at tt and from 42.9 to 37.3 uA at ff, 1.62 V, where `XMfo` had 18 mV above vdsat (hand operating points) | Not kept, a cascode on `XMfo` has no room there |
 | 37 | `XMfd` 48/1 and `XMfo` 106/1: V2I pole 28.4 MHz at ff_hot and 24.9 MHz at ff, 1.62 V, phase margin 45.3 degrees at ss, low RC (hand runs of the `replica` deck). With `XCc` 12 um the margin was 51.2 degrees and the pole 22.7 MHz, and 24/1 and 53/1 with `XCc` 11.5 um gave 51.7 degrees and 20.7 MHz | 24/1 and 53/1 with `XCc` unchanged |
 | 38 | The gain-cell mirrors `XMcd` to `XMro` at 4/1 carry the 15 to 19 uA pedestal at about 0.4 V of overdrive, and at ff_hot_low_supply `XMco` had 26, -16 and -57 mV above vdsat at vctrl 0.56, 0.81 and 1.06 V, so Ko there fell to 52.7 and 58.4 MHz/V against 61.6 and 70.4 at ff_hot (design review, operating points of the V2I with the extracted core at code 4) | `XMcd` to `XMro` at 12/1. The review's runs gave 121, 80 and 40 mV above vdsat, Ko 57.0 and 64.6 MHz/V and a span margin of 8.7% at ff_hot_low_supply, the replica margin 49.1 degrees at ss_cold_low_passives and the pole 20.2 and 22.9 MHz at ff_hot_low_supply and ff_hot |
+| 39 | The README and the datasheet gave the worst of the twenty samples (54.9 %) as the duty cycle over mismatch, but a draw at ss_hot other than those run lies above 55 % and fails the row (reported against the documents, not run here) | Each row gives the samples' worst as not a bound, and `d2s` stays as it is |
 
 ## Attempts on the V2I pole
 
